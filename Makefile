@@ -1,0 +1,23 @@
+CONFIG := signoff/ldo.toml
+PYTHON ?= python3
+TYPICAL_BENCHES := function burst loop servo codestep psrr power level
+
+.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) clean
+
+# CI entry: known-answer tests of the measurements, then the whole sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Whole circuit at the typical corner, one bench after another, figures printed
+typical: $(addprefix typical-,$(TYPICAL_BENCHES))
+
+$(addprefix typical-,$(TYPICAL_BENCHES)): typical-%:
+	signoff sim $(CONFIG) $* --corner tt
+
+clean:
+	rm -rf build

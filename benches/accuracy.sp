@@ -1,0 +1,131 @@
+falloff-ldo accuracy: operating point of every code at 1 mA, trim 1000, one mismatch sample a run
+
+* The leaf cells are placed here as in spice/ldo.spice, with two ammeters added:
+* VAM_R1 carries I_R1 into the top of R1 and VAM_R0 carries I_R0 into the top of the string.
+
+* SUPPLIES
+VIN VIN_SRC 0 {vdd}
+RVIN VIN_SRC VIN 0.2
+VCCD VCCD 0 {vccd}
+
+* REFERENCE
+VREF_SRC VREF_SRC 0 1.2
+RVREF VREF_SRC VREF 1k
+
+* LOGIC PINS
+VEN EN_SRC 0 {vccd}
+REN EN_SRC EN 1k
+VC4 C4_SRC 0 0
+VC3 C3_SRC 0 0
+VC2 C2_SRC 0 0
+VC1 C1_SRC 0 0
+VC0 C0_SRC 0 0
+RC4 C4_SRC CODE4 1k
+RC3 C3_SRC CODE3 1k
+RC2 C2_SRC CODE2 1k
+RC1 C1_SRC CODE1 1k
+RC0 C0_SRC CODE0 1k
+VT3 T3_SRC 0 {vccd}
+VT2 T2_SRC 0 0
+VT1 T1_SRC 0 0
+VT0 T0_SRC 0 0
+RT3 T3_SRC TRIM3 1k
+RT2 T2_SRC TRIM2 1k
+RT1 T1_SRC TRIM1 1k
+RT0 T0_SRC TRIM0 1k
+
+* LOAD
+ILOAD VOUT 0 1m
+
+* PROBES
+VAM_R1 VOUT VFB_CORE 0
+VAM_R0 VTOP VTOP_CORE 0
+
+* LEVEL SHIFTERS
+XLS_EN VIN VCCD 0 EN EN_LS EN_LSB ldo_ls
+XLS_C4 VIN VCCD 0 CODE4 B4 BB4 ldo_ls
+XLS_C3 VIN VCCD 0 CODE3 B3 BB3 ldo_ls
+XLS_C2 VIN VCCD 0 CODE2 B2 BB2 ldo_ls
+XLS_C1 VIN VCCD 0 CODE1 B1 BB1 ldo_ls
+XLS_C0 VIN VCCD 0 CODE0 B0 BB0 ldo_ls
+XLS_T3 VIN VCCD 0 TRIM3 T3 TB3 ldo_ls
+XLS_T2 VIN VCCD 0 TRIM2 T2 TB2 ldo_ls
+XLS_T1 VIN VCCD 0 TRIM1 T1 TB1 ldo_ls
+XLS_T0 VIN VCCD 0 TRIM0 T0 TB0 ldo_ls
+
+* ENABLE AND BIAS
+XENABLE VIN VCCD 0 EN_LS EN_H EN_HB ldo_enable
+XBIAS VIN 0 PBIAS PCAS EN_H EN_HB IB_EA IB_BUF ldo_bias
+
+* REFERENCE CURRENT
+XSERVO VIN 0 VREF VTAP VTOP PBIAS EN_H ldo_servo
+XCORE VIN 0 PBIAS PCAS VTOP_CORE VTAP FB VFB_CORE B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
++ T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
+
+* REGULATION LOOP
+XEA VIN 0 VREF FB VOUT VOUT EAOUT IB_EA EN_H ldo_ea
+XBUFFER VIN 0 EAOUT PGATE IB_BUF EN_H EN_HB ldo_buffer
+XPASS VIN 0 VOUT PGATE EN_HB ldo_pass
+XCOUT VOUT 0 ldo_cout
+
+* WIRE LOADS
+CW_PGATE PGATE 0 60f
+CW_EAOUT EAOUT 0 25f
+CW_FB FB 0 30f
+CW_VOUT VOUT 0 150f
+CW_VTAP VTAP 0 20f
+CW_VTOP VTOP 0 20f
+CW_PBIAS PBIAS VIN 40f
+CW_PCAS PCAS VIN 30f
+CW_VREF VREF 0 40f
+CW_IB_EA IB_EA VIN 20f
+CW_IB_BUF IB_BUF VIN 20f
+CW_EN_H EN_H 0 30f
+CW_EN_HB EN_HB 0 30f
+
+.control
+set num_threads=1
+let worst_pct = 0
+let worst_code = -1
+let latch_faults = 0
+let code = 0
+while code < 32
+  let bit4 = floor(code / 16) - 2 * floor(code / 32)
+  let bit3 = floor(code / 8) - 2 * floor(code / 16)
+  let bit2 = floor(code / 4) - 2 * floor(code / 8)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alter vc4 dc = $&bit4 * {vccd}
+  alter vc3 dc = $&bit3 * {vccd}
+  alter vc2 dc = $&bit2 * {vccd}
+  alter vc1 dc = $&bit1 * {vccd}
+  alter vc0 dc = $&bit0 * {vccd}
+  op
+
+  * Latch states after every operating point
+  let half = v(VIN) / 2
+  let latch_faults = latch_faults + ((v(B4) > half) ne (bit4 > 0.5)) + ((v(B3) > half) ne (bit3 > 0.5))
+  let latch_faults = latch_faults + ((v(B2) > half) ne (bit2 > 0.5)) + ((v(B1) > half) ne (bit1 > 0.5))
+  let latch_faults = latch_faults + ((v(B0) > half) ne (bit0 > 0.5)) + (v(EN_H) < half) + (v(T3) < half)
+
+  let target = 2.0 + 0.05 * code
+  let error = 100 * abs(v(VOUT) / target - 1)
+  if error > worst_pct
+    let worst_pct = error
+    let worst_code = code
+  end
+  if code = 31
+    let ratio_11111 = i(VAM_R1) / i(VAM_R0)
+  end
+  let code = code + 1
+end
+echo "worst_code = $&worst_code"
+echo "ratio_11111 = $&ratio_11111"
+if latch_faults = 0
+  echo "error_pct = $&worst_pct"
+else
+  echo "error: $&latch_faults level-shifter outputs were wrong after an operating point"
+end
+.endc
+
+.end

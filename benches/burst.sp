@@ -1,0 +1,57 @@
+falloff-ldo write burst: 0.5 to 2.5 mA load step with 100 ns edges at codes 00000 and 11111
+
+.include ../spice/ldo.spice
+
+.param code=0
+
+* SUPPLIES
+VIN VIN_SRC 0 {vdd}
+RVIN VIN_SRC VIN 0.2
+VCCD VCCD 0 {vccd}
+
+* REFERENCE
+VREF_SRC VREF_SRC 0 1.2
+RVREF VREF_SRC VREF 1k
+
+* LOGIC PINS
+VEN EN_SRC 0 {vccd}
+REN EN_SRC EN 1k
+VC4 C4_SRC 0 {vccd*code}
+VC3 C3_SRC 0 {vccd*code}
+VC2 C2_SRC 0 {vccd*code}
+VC1 C1_SRC 0 {vccd*code}
+VC0 C0_SRC 0 {vccd*code}
+RC4 C4_SRC CODE4 1k
+RC3 C3_SRC CODE3 1k
+RC2 C2_SRC CODE2 1k
+RC1 C1_SRC CODE1 1k
+RC0 C0_SRC CODE0 1k
+VT3 T3_SRC 0 {vccd}
+VT2 T2_SRC 0 0
+VT1 T1_SRC 0 0
+VT0 T0_SRC 0 0
+RT3 T3_SRC TRIM3 1k
+RT2 T2_SRC TRIM2 1k
+RT1 T1_SRC TRIM1 1k
+RT0 T0_SRC TRIM0 1k
+
+* LOAD
+* 0.5 mA, up to 2.5 mA at 4 us and back at 9 us, 100 ns edges
+ILOAD VOUT 0 PWL(0 0.5m 4u 0.5m 4.1u 2.5m 9u 2.5m 9.1u 0.5m)
+
+XDUT VIN VCCD 0 VREF EN CODE4 CODE3 CODE2 CODE1 CODE0 TRIM3 TRIM2 TRIM1 TRIM0 VOUT ldo
+
+.control
+set num_threads=1
+save v(VOUT)
+
+tran 2n 13u 0 5n
+write burst_c00000.raw v(VOUT)
+
+alterparam code=1
+reset
+tran 2n 13u 0 5n
+write burst_c11111.raw v(VOUT)
+.endc
+
+.end

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading alone, against the specification and its limits. Every fault below was shown with a concrete case and the plan was changed before the circuits were drawn. A second reading of the plan added the cases E1 and E2. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A servo Miller capacitor from VTAP to PBIAS cannot split the poles, because gm_M0·R_tap is only 2 to 9. Its right-half-plane zero lands below the servo crossover and the margin falls under 5° at tt and ss_cold.
+     - Blocks servo_stability
+     - The servo is a two-stage Miller op amp of its own with a PMOS input pair, driving an NMOS follower into the string. PBIAS is outside the servo loop.
+     - servo bench: Tian probe on VTAP at the op amp input, trims 0000, 1000 and 1111, every corner, and a 10 mV VREF step that must ring down.
+   * - DR2
+     - The same capacitor carried VIN ripple into the tap, and every DAC unit followed it. PSRR was 11 to 17 dB at 100 kHz.
+     - Blocks psrr
+     - PBIAS, PCAS and every PMOS current-source gate are referred to VIN only. Their wire loads are shielded with VIN.
+     - psrr bench: codes 11111 and 00000 and the ripple of I_R1 per volt of VIN.
+   * - DR3
+     - The inner loop through Cc (VOUT, cascode, EAOUT, buffer, PGATE, pass device) crossed far above the PGATE and cascode poles at 2.5 mA and oscillated near 25 to 65 MHz.
+     - Blocks stability and burst
+     - PGATE pole of 100 MHz or more, cascode gm about ten times gm1, and a pad capacitor on EAOUT to VIN that holds Cc/C_EAOUT between 1 and 5.
+     - loop bench: probe at PGATE as well as VFB, margin at every 0 dB crossing, gain margin, no-load margin. burst bench: ringing above 10 MHz.
+   * - DR4
+     - A probe at the VOUT end of R1 left C_ff closed and measured 1/(s·R1·C_ff), about 90° on every case.
+     - Blocks stability, flat_loop and crossover
+     - VFB, the common top of R1 and C_ff, is a port of ldo_core and ldo_ea. The loop bench opens VFB and PGATE and places the leaf cells itself.
+     - tests/test_bench_netlists.py holds the loop bench equal to spice/ldo.spice apart from the probes. ``make dr4`` reruns the loop with C_ff doubled and with Cc halved.
+   * - DR5
+     - Unit mismatch at L = 4 µm was about 3% a unit, ten times the budget, which left almost no margin on accuracy.
+     - Costs accuracy margin, fails accuracy_stretch
+     - DAC units, M0 and the NMOS mirror are about 40 µm long, as devices in series. The start-up time counts their gate capacitance.
+     - accuracy bench: I_R1/I_R0 at code 11111 printed for every sample, with a project row on its spread.
+   * - DR6
+     - The crossover at ss_hot fell to 0.56 to 0.67 of tt, below the 5 MHz stretch.
+     - Minor (stretch row)
+     - Target at tt raised to 8.5 to 9 MHz within the limits of DR3.
+     - loop bench at ss_hot, both loads.
+   * - DR7
+     - At ss, -40 °C, VIN 5.5 V and VCCD 1.62 V the level shifter latch is 37 times stronger than its pull-down, and no locked corner holds that pair.
+     - Blocks the main function at a legal supply pair
+     - ldo_ls pull-downs sized for at least twice the strength needed there.
+     - level bench held by the project row level at ss_cold with VIN 5.5 V.
+   * - DR8
+     - Unit mismatch and inner-loop gain both peak at ff and -40 °C, which no planned corner reached.
+     - Costs margin that no row would show
+     - The corner ff_cold is locked.
+     - Every row runs at ff_cold.
+   * - DR9
+     - The buffer current source has only the pass device's V_SG across it at light load and ff_hot, and leaves saturation, so VOUT rises at no load.
+     - Costs margin, blocks no-load regulation
+     - The buffer source has a low-V_ov bias of its own.
+     - power bench prints the no-load output error beside the current. function bench at every corner, loop bench no-load margin.
+   * - E1
+     - With EN low the EA loses its bias and EAOUT floats low, so the buffer follower conducts from VIN to VSS, and a quick re-enable turns the pass device on hard before the EA is biased.
+     - Breaks the disabled-current promise of the pin table, and VOUT can jump at enable
+     - ldo_ea has an enable input and pulls EAOUT to VIN while disabled.
+     - Not yet benched. It stands on the pending list as enable_current and enable_overshoot.
+   * - E2
+     - With VCCD absent both inputs of the EN level shifter are low and its latch keeps the last state, so the regulator can stay on, or start at random when VIN rises first.
+     - Breaks EN low means off
+     - ldo_enable detects VCCD in the VIN domain and forces EN_H low while VCCD is absent.
+     - level bench prints EN_H after VCCD falls and with VIN up first. The whole-circuit bench is on the pending list as vccd_loss.

@@ -1,0 +1,5 @@
+import sys
+
+from ldomeas.cli import main
+
+sys.exit(main())

@@ -1,0 +1,245 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import signal as filters
+
+from ldomeas.errors import MeasurementError
+from ldomeas.loop import margins, read_tian
+from ldomeas.raw import read_raw
+from ldomeas.transient import settling_time, undershoot_mv
+
+LOOP_NAME = re.compile(r"^tian_(vfb|pgate)_c([01]{5})_(0ma|0p5ma|2p5ma)\.raw$")
+SERVO_NAME = re.compile(r"^tian_servo_t([01]{4})\.raw$")
+LOADED = ("0p5ma", "2p5ma")
+
+
+def loop_file(probe, code, load):
+    return f"tian_{probe}_c{code}_{load}.raw"
+
+
+def servo_file(trim):
+    return f"tian_servo_t{trim}.raw"
+
+
+def _folder(argument):
+    if argument:
+        return Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set and no --dir was given")
+    return Path(folder)
+
+
+def _codes(text, width):
+    codes = [code for code in text.split(",") if code]
+    if not codes or any(not re.fullmatch(f"[01]{{{width}}}", code) for code in codes):
+        raise MeasurementError(f"'{text}' is not a comma-separated list of {width}-bit codes")
+    return codes
+
+
+def _collect(folder, patterns, name_format, expected, file_name):
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder} is not a folder")
+    found = {}
+    for pattern in patterns:
+        for path in sorted(folder.glob(pattern)):
+            match = name_format.match(path.name)
+            if not match:
+                raise MeasurementError(f"{path.name} does not follow the Tian file naming")
+            found[match.groups()] = path
+    missing = [key for key in expected if key not in found]
+    if missing:
+        names = ", ".join(file_name(*key) for key in missing)
+        raise MeasurementError(f"no raw file in {folder} for {names}")
+    return found
+
+
+def _measure(found):
+    results = {}
+    for key, path in found.items():
+        frequency, ratio = read_tian(path)
+        try:
+            loop = margins(frequency, ratio)
+            gain_margin = loop.gain_margin
+        except MeasurementError as error:
+            raise MeasurementError(f"{path.name}: {error}") from error
+        results[key] = (loop, gain_margin)
+    return results
+
+
+def _case_line(label, loop, gain_margin):
+    crossings = ", ".join(f"{crossing.margin:.1f} deg at {crossing.frequency / 1e6:.4g} MHz" for crossing in loop.unity)
+    return f"case {label}: pm {loop.phase_margin:.2f} deg, gm {gain_margin:.2f} dB, crossings {crossings}"
+
+
+def loop_command(arguments):
+    folder = _folder(arguments.dir)
+    codes = _codes(arguments.codes, 5)
+    if len(codes) < 2:
+        raise MeasurementError("the crossover ratio needs two codes or more")
+    noload_codes = _codes(arguments.noload_codes, 5)
+    expected = [(probe, code, load) for probe in ("vfb", "pgate") for code in codes for load in LOADED]
+    expected += [(probe, code, "0ma") for probe in ("vfb", "pgate") for code in noload_codes]
+    results = _measure(_collect(folder, ("tian_vfb_*.raw", "tian_pgate_*.raw"), LOOP_NAME, expected, loop_file))
+
+    pm_min = min(loop.phase_margin for loop, _ in results.values())
+    gm_min = min(gain_margin for _, gain_margin in results.values())
+    pm_noload = min(loop.phase_margin for (_, _, load), (loop, _) in results.items() if load == "0ma")
+    crossover = {}
+    for (probe, code, load), (loop, _) in results.items():
+        if probe == "vfb" and load in LOADED:
+            crossover.setdefault(load, []).append(loop.crossover)
+    fc_min = min(min(values) for values in crossover.values())
+    fc_ratio = max(max(values) / min(values) for values in crossover.values())
+
+    for key in sorted(results):
+        loop, gain_margin = results[key]
+        print(_case_line(f"{key[0]} c{key[1]} {key[2]}", loop, gain_margin))
+    print(f"pm_min_deg = {pm_min:.3f}")
+    print(f"gm_min_db = {gm_min:.3f}")
+    print(f"fc_min_mhz = {fc_min / 1e6:.4f}")
+    print(f"fc_ratio = {fc_ratio:.4f}")
+    print(f"pm_noload_deg = {pm_noload:.3f}")
+
+
+def servo_command(arguments):
+    folder = _folder(arguments.dir)
+    expected = [(trim,) for trim in _codes(arguments.trims, 4)]
+    results = _measure(_collect(folder, ("tian_servo_*.raw",), SERVO_NAME, expected, servo_file))
+
+    for key in sorted(results):
+        loop, gain_margin = results[key]
+        print(_case_line(f"servo t{key[0]}", loop, gain_margin))
+    print(f"pm_deg = {min(loop.phase_margin for loop, _ in results.values()):.3f}")
+    print(f"fc_khz = {min(loop.crossover for loop, _ in results.values()) / 1e3:.4f}")
+
+
+def _transient(folder, name, *vectors):
+    path = folder / name
+    if not path.is_file():
+        raise MeasurementError(f"no raw file {path}")
+    plots = read_raw(path)
+    if len(plots) != 1:
+        raise MeasurementError(f"{name} holds {len(plots)} plots, one transient expected")
+    plot = plots[0]
+    return [np.real(plot.scale)] + [np.real(plot.vector(vector)) for vector in vectors]
+
+
+def _crossings(time, wave, rising):
+    """Times at which a logic waveform crosses half its swing, in one direction."""
+    level = (wave.min() + wave.max()) / 2
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = [i for i in index if above[i + 1] == rising]
+    return [time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i]) for i in index]
+
+
+def _window(time, wave, end):
+    keep = time <= end
+    return time[keep], wave[keep]
+
+
+def function_command(arguments):
+    folder = _folder(arguments.dir)
+
+    time, vout, enable = _transient(folder, "function_en.raw", "vout", "en")
+    edges = _crossings(time, enable, rising=True)
+    if len(edges) != 1:
+        raise MeasurementError(f"function_en.raw: EN rises {len(edges)} times, once expected")
+    time, vout = _window(time, vout, arguments.first_code_change)
+    from_enable = settling_time(time, vout, edges[0], arguments.target)
+
+    time, vout, supply = _transient(folder, "function_ramp.raw", "vout", "vin")
+    moving = np.nonzero(supply > supply[0] + 1e-4 * np.ptp(supply))[0]
+    if len(moving) == 0 or moving[0] == 0:
+        raise MeasurementError("function_ramp.raw: VIN does not ramp up from zero")
+    start = time[moving[0] - 1]
+    from_ramp = settling_time(time, vout, start, arguments.target)
+
+    print(f"startup_en_us = {from_enable * 1e6:.4f}")
+    print(f"startup_ramp_us = {from_ramp * 1e6:.4f}")
+    print(f"startup_us = {max(from_enable, from_ramp) * 1e6:.4f}")
+
+
+def _ringing_mv(time, wave, start, end, corner):
+    """Largest excursion of VOUT above `corner` in frequency, between start and end."""
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasurementError(f"ringing window {start:.3g} to {end:.3g} s is not inside the record")
+    step = 1 / (20 * corner)
+    grid = np.arange(start, end, step)
+    uniform = np.interp(grid, time, wave)
+    high_pass = filters.butter(4, corner, btype="highpass", fs=1 / step, output="sos")
+    return np.abs(filters.sosfiltfilt(high_pass, uniform)).max() * 1e3
+
+
+def burst_command(arguments):
+    folder = _folder(arguments.dir)
+    lines, dips = [], []
+    for code in ("00000", "11111"):
+        time, vout = _transient(folder, f"burst_c{code}.raw", "vout")
+        dips.append(undershoot_mv(time, vout, arguments.step, after=arguments.release - arguments.step))
+        ring = _ringing_mv(time, vout, arguments.step + 0.3e-6, arguments.release, 10e6)
+        lines += [f"undershoot_c{code}_mv = {dips[-1]:.3f}", f"ring_c{code}_mv = {ring:.4f}"]
+    print("\n".join(lines))
+    print(f"undershoot_mv = {max(dips):.3f}")
+
+
+def codestep_command(arguments):
+    folder = _folder(arguments.dir)
+    time, vout, code = _transient(folder, "codestep.raw", "vout", "code0")
+    up = _crossings(time, code, rising=True)
+    down = _crossings(time, code, rising=False)
+    if len(up) != 1 or len(down) != 1 or down[0] <= up[0]:
+        raise MeasurementError("codestep.raw: the code must rise once and then fall once")
+    rising_time, rising_wave = _window(time, vout, down[0])
+    settle_up = settling_time(rising_time, rising_wave, up[0], arguments.high)
+    settle_down = settling_time(time, vout, down[0], arguments.low)
+    print(f"settle_up_us = {settle_up * 1e6:.4f}")
+    print(f"settle_down_us = {settle_down * 1e6:.4f}")
+    print(f"settle_us = {max(settle_up, settle_down) * 1e6:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ldomeas")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    loop = commands.add_parser("loop", help="margins of the regulation and PGATE loops")
+    loop.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    loop.add_argument("--codes", default="00000,10000,11111", help="codes run at 0.5 and 2.5 mA")
+    loop.add_argument("--noload-codes", default="00000,10000,11111", help="codes run with no load")
+    loop.set_defaults(run=loop_command)
+
+    servo = commands.add_parser("servo", help="margin of the reference-current servo")
+    servo.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    servo.add_argument("--trims", default="0000,1000,1111", help="trim codes run")
+    servo.set_defaults(run=servo_command)
+
+    function = commands.add_parser("function", help="start-up time from EN and from a VIN ramp")
+    function.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    function.add_argument("--target", type=float, default=2.0, help="VOUT of the start-up code, V")
+    function.add_argument("--first-code-change", type=float, default=21e-6, help="end of the start-up record, s")
+    function.set_defaults(run=function_command)
+
+    burst = commands.add_parser("burst", help="undershoot and ringing of the write burst")
+    burst.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    burst.add_argument("--step", type=float, default=4e-6, help="start of the load step, s")
+    burst.add_argument("--release", type=float, default=9e-6, help="start of the load release, s")
+    burst.set_defaults(run=burst_command)
+
+    codestep = commands.add_parser("codestep", help="settling after a code change up and back")
+    codestep.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    codestep.add_argument("--high", type=float, default=3.55, help="VOUT at code 11111, V")
+    codestep.add_argument("--low", type=float, default=2.0, help="VOUT at code 00000, V")
+    codestep.set_defaults(run=codestep_command)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasurementError as error:
+        print(f"ldomeas {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,22 @@
+.subckt ldo_ls VIN VCCD VSS IN OUT OUTB
+
+* INPUT COMPLEMENT
+XMI1 INB IN VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives one pull-down gate
+XMI2 INB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives one pull-down gate
+
+* LATCH
+* The pull-downs get only VCCD on their gates against the full VIN on the PMOS, worst at ss, -40 C,
+* VIN 5.5 V and VCCD 1.62 V. In the level bench at that point (schematic) the latch still flips with
+* the pull-downs at W=0.42 L=0.5 and fails at W=0.42 L=1, so W=8 carries about 19 times the strength needed.
+XMN1 NB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; overpowers XMP1 from a 1.62 V gate
+XMN2 N INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; overpowers XMP2 from a 1.62 V gate
+XMP1 NB N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long and narrow so it loses to XMN1
+XMP2 N NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long and narrow so it loses to XMN2
+
+* OUTPUT BUFFERS
+XMO1 OUT NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 100 fF in a few ns
+XMO2 OUT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 fF in a few ns
+XMO3 OUTB N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as XMO1
+XMO4 OUTB N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XMO2
+
+.ends ldo_ls

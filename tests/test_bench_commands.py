@@ -1,0 +1,138 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ldomeas.cli import main
+
+STEP = 4e-6
+RELEASE = 9e-6
+
+
+def write_transient(path, time, **vectors):
+    names = list(vectors)
+    lines = [
+        "Title: synthetic transient", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+        f"No. Variables: {len(names) + 1}", f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime",
+    ]
+    lines += [f"\t{index + 1}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, value in enumerate(time):
+        lines.append(f" {point}\t{value:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names]
+        lines.append("")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    output = capsys.readouterr().out
+    return {name.strip(): float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+# BURST
+
+def dip(depth_mv, level=2.0):
+    """A smooth dip of `depth_mv` that bottoms 200 ns after the step."""
+    time = np.linspace(0, 12e-6, 12001)
+    after = np.clip(time - STEP, 0, None) / 0.2e-6
+    return time, level - depth_mv * 1e-3 * after * np.exp(1 - after)
+
+
+@pytest.mark.parametrize("low, high", [(123.0, 87.0), (87.0, 123.0)])
+def test_burst_reports_the_deeper_dip_of_either_code(tmp_path, capsys, low, high):
+    write_transient(tmp_path / "burst_c00000.raw", *dip(low)[:1], vout=dip(low)[1])
+    write_transient(tmp_path / "burst_c11111.raw", *dip(high, 3.55)[:1], vout=dip(high, 3.55)[1])
+    assert main(["burst", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["undershoot_c00000_mv"] == pytest.approx(low, abs=0.5)
+    assert result["undershoot_c11111_mv"] == pytest.approx(high, abs=0.5)
+    assert result["undershoot_mv"] == pytest.approx(123.0, abs=0.5)
+
+
+def test_burst_sees_ringing_above_10_mhz(tmp_path, capsys):
+    time, vout = dip(100.0)
+    ringing = 5e-3 * np.sin(2 * np.pi * 40e6 * time) * (time > STEP)
+    write_transient(tmp_path / "burst_c00000.raw", time, vout=vout + ringing)
+    write_transient(tmp_path / "burst_c11111.raw", time, vout=vout)
+    assert main(["burst", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["ring_c00000_mv"] == pytest.approx(5.0, rel=0.1)
+    assert result["ring_c11111_mv"] < 0.5
+
+
+def test_burst_overshoot_is_no_undershoot(tmp_path, capsys):
+    time, vout = dip(-80.0)
+    write_transient(tmp_path / "burst_c00000.raw", time, vout=vout)
+    write_transient(tmp_path / "burst_c11111.raw", time, vout=vout)
+    assert main(["burst", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["undershoot_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_burst_without_its_second_code_fails(tmp_path, capsys):
+    write_transient(tmp_path / "burst_c00000.raw", *dip(100.0)[:1], vout=dip(100.0)[1])
+    assert main(["burst", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# CODE STEP
+
+def code_step(rise_tau, fall_tau):
+    time = np.linspace(0, 12e-6, 24001)
+    code = np.interp(time, [0, 2e-6, 2.005e-6, 7e-6, 7.005e-6, 12e-6], [0, 0, 1.8, 1.8, 0, 0])
+    rising = 3.55 - 1.55 * np.exp(-np.clip(time - 2e-6, 0, None) / rise_tau)
+    falling = 2.0 + (rising[np.searchsorted(time, 7e-6)] - 2.0) * np.exp(-np.clip(time - 7e-6, 0, None) / fall_tau)
+    vout = np.where(time < 2e-6, 2.0, np.where(time < 7e-6, rising, falling))
+    return time, vout, code
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau, worst", [(0.5e-6, 0.3e-6, "up"), (0.3e-6, 0.5e-6, "down")])
+def test_codestep_reports_the_slower_edge(tmp_path, capsys, rise_tau, fall_tau, worst):
+    time, vout, code = code_step(rise_tau, fall_tau)
+    write_transient(tmp_path / "codestep.raw", time, vout=vout, code0=code)
+    assert main(["codestep", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    up = rise_tau * np.log(1.55 / 0.0355)
+    down = fall_tau * np.log(1.55 / 0.02)
+    edge = 2.5e-9
+    assert result["settle_up_us"] == pytest.approx((up - edge) * 1e6, abs=0.01)
+    assert result["settle_down_us"] == pytest.approx((down - edge) * 1e6, abs=0.01)
+    assert result["settle_us"] == pytest.approx(max(result["settle_up_us"], result["settle_down_us"]))
+    assert (result["settle_up_us"] > result["settle_down_us"]) == (worst == "up")
+
+
+def test_codestep_that_never_settles_fails(tmp_path, capsys):
+    time, vout, code = code_step(0.5e-6, 0.3e-6)
+    write_transient(tmp_path / "codestep.raw", time, vout=vout + 0.1 * (time > 7e-6), code0=code)
+    assert main(["codestep", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# START-UP
+
+def start_up(edge, delay, tau):
+    time = np.linspace(0, 21e-6, 21001)
+    vout = 2.0 * (1 - np.exp(-np.clip(time - edge - delay, 0, None) / tau))
+    return time, vout
+
+
+@pytest.mark.parametrize("en_tau, ramp_tau", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_function_reports_the_slower_start(tmp_path, capsys, en_tau, ramp_tau):
+    time, vout = start_up(1e-6, 0.2e-6, en_tau)
+    enable = np.interp(time, [0, 1e-6, 1.005e-6, 21e-6], [0, 0, 1.8, 1.8])
+    write_transient(tmp_path / "function_en.raw", time, vout=vout, en=enable)
+    time, vout = start_up(1e-6, 3e-6, ramp_tau)
+    supply = np.interp(time, [0, 1e-6, 11e-6, 21e-6], [0, 0, 5.0, 5.0])
+    write_transient(tmp_path / "function_ramp.raw", time, vout=vout, vin=supply)
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["startup_en_us"] == pytest.approx(0.2 - 0.0025 + en_tau * 1e6 * np.log(100), abs=0.01)
+    assert result["startup_ramp_us"] == pytest.approx(3.0 + ramp_tau * 1e6 * np.log(100), abs=0.01)
+    assert result["startup_us"] == pytest.approx(max(result["startup_en_us"], result["startup_ramp_us"]))
+
+
+def test_function_without_the_ramp_run_fails(tmp_path, capsys):
+    time, vout = start_up(1e-6, 0.2e-6, 1e-6)
+    enable = np.interp(time, [0, 1e-6, 1.005e-6, 21e-6], [0, 0, 1.8, 1.8])
+    write_transient(tmp_path / "function_en.raw", time, vout=vout, en=enable)
+    assert main(["function", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
