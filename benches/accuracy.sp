@@ -15,11 +15,13 @@ RVREF VREF_SRC VREF 1k
 * LOGIC PINS
 VEN EN_SRC 0 {vccd}
 REN EN_SRC EN 1k
-VC4 C4_SRC 0 0
-VC3 C3_SRC 0 0
-VC2 C2_SRC 0 0
-VC1 C1_SRC 0 0
-VC0 C0_SRC 0 0
+* The code is swept as one number, 0 to 31, and split into its bits here.
+VCODE CODE_NUMBER 0 0
+BC4 C4_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 16 + 0.01) - 2 * floor(v(CODE_NUMBER) / 32 + 0.01))
+BC3 C3_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 8 + 0.01) - 2 * floor(v(CODE_NUMBER) / 16 + 0.01))
+BC2 C2_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 4 + 0.01) - 2 * floor(v(CODE_NUMBER) / 8 + 0.01))
+BC1 C1_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 2 + 0.01) - 2 * floor(v(CODE_NUMBER) / 4 + 0.01))
+BC0 C0_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) + 0.01) - 2 * floor(v(CODE_NUMBER) / 2 + 0.01))
 RC4 C4_SRC CODE4 1k
 RC3 C3_SRC CODE3 1k
 RC2 C2_SRC CODE2 1k
@@ -55,10 +57,10 @@ XLS_T0 VIN VCCD 0 TRIM0 T0 TB0 ldo_ls
 
 * ENABLE AND BIAS
 XENABLE VIN VCCD 0 EN_LS EN_H EN_HB ldo_enable
-XBIAS VIN 0 PBIAS PCAS EN_H EN_HB IB_EA IB_BUF ldo_bias
+XBIAS VIN 0 PBIAS PCAS EN_H EN_HB IB_EA IB_BUF FGATE ldo_bias
 
 * REFERENCE CURRENT
-XSERVO VIN 0 VREF VTAP VTOP PBIAS EN_H ldo_servo
+XSERVO VIN 0 VREF VTAP VTOP PBIAS EN_H FGATE ldo_servo
 XCORE VIN 0 PBIAS PCAS VTOP_CORE VTAP FB VFB_CORE B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 + T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
 
@@ -75,6 +77,7 @@ CW_FB FB 0 30f
 CW_VOUT VOUT 0 150f
 CW_VTAP VTAP 0 20f
 CW_VTOP VTOP 0 20f
+CW_FGATE FGATE 0 20f
 CW_PBIAS PBIAS VIN 40f
 CW_PCAS PCAS VIN 30f
 CW_VREF VREF 0 40f
@@ -85,46 +88,32 @@ CW_EN_HB EN_HB 0 30f
 
 .control
 set num_threads=1
-let worst_pct = 0
-let worst_code = -1
-let latch_faults = 0
-let code = 0
-while code < 32
-  let bit4 = floor(code / 16) - 2 * floor(code / 32)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit0 = code - 2 * floor(code / 2)
-  alter vc4 dc = $&bit4 * {vccd}
-  alter vc3 dc = $&bit3 * {vccd}
-  alter vc2 dc = $&bit2 * {vccd}
-  alter vc1 dc = $&bit1 * {vccd}
-  alter vc0 dc = $&bit0 * {vccd}
-  op
+dc vcode 0 31 1
 
-  * Latch states after every operating point
-  let half = v(VIN) / 2
-  let latch_faults = latch_faults + ((v(B4) > half) ne (bit4 > 0.5)) + ((v(B3) > half) ne (bit3 > 0.5))
-  let latch_faults = latch_faults + ((v(B2) > half) ne (bit2 > 0.5)) + ((v(B1) > half) ne (bit1 > 0.5))
-  let latch_faults = latch_faults + ((v(B0) > half) ne (bit0 > 0.5)) + (v(EN_H) < half) + (v(T3) < half)
+let code = v(CODE_NUMBER)
+let target = 2.0 + 0.05 * code
+let error = 100 * abs(v(VOUT) / target - 1)
+let error_pct = vecmax(error)
+let ratio = i(VAM_R1) / i(VAM_R0)
+let ratio_11111 = ratio[31]
+let vout_00000 = v(VOUT)[0]
+let vout_11111 = v(VOUT)[31]
 
-  let target = 2.0 + 0.05 * code
-  let error = 100 * abs(v(VOUT) / target - 1)
-  if error > worst_pct
-    let worst_pct = error
-    let worst_code = code
-  end
-  if code = 31
-    let ratio_11111 = i(VAM_R1) / i(VAM_R0)
-  end
-  let code = code + 1
-end
-echo "worst_code = $&worst_code"
+* Latch states at every code
+let half = v(VIN) / 2
+let faults = (v(B4) gt half) ne (v(C4_SRC) gt 0.5)
+let faults = faults + ((v(B3) gt half) ne (v(C3_SRC) gt 0.5)) + ((v(B2) gt half) ne (v(C2_SRC) gt 0.5))
+let faults = faults + ((v(B1) gt half) ne (v(C1_SRC) gt 0.5)) + ((v(B0) gt half) ne (v(C0_SRC) gt 0.5))
+let faults = faults + (v(EN_H) lt half) + (v(T3) lt half)
+let latch_faults = vecmax(faults)
+
+echo "vout_00000_v = $&vout_00000"
+echo "vout_11111_v = $&vout_11111"
 echo "ratio_11111 = $&ratio_11111"
 if latch_faults = 0
-  echo "error_pct = $&worst_pct"
+  echo "error_pct = $&error_pct"
 else
-  echo "error: $&latch_faults level-shifter outputs were wrong after an operating point"
+  echo "error: level-shifter outputs were wrong at some code"
 end
 .endc
 

@@ -57,10 +57,10 @@ XLS_T0 VIN VCCD 0 TRIM0 T0 TB0 ldo_ls
 
 * ENABLE AND BIAS
 XENABLE VIN VCCD 0 EN_LS EN_H EN_HB ldo_enable
-XBIAS VIN 0 PBIAS PCAS EN_H EN_HB IB_EA IB_BUF ldo_bias
+XBIAS VIN 0 PBIAS PCAS EN_H EN_HB IB_EA IB_BUF FGATE ldo_bias
 
 * REFERENCE CURRENT
-XSERVO VIN 0 VREF VTAP VTOP PBIAS EN_H ldo_servo
+XSERVO VIN 0 VREF VTAP VTOP PBIAS EN_H FGATE ldo_servo
 XCORE VIN 0 PBIAS PCAS VTOP VTAP FB VFB B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 + T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
 
@@ -77,6 +77,7 @@ CW_FB FB 0 30f
 CW_VOUT VOUT 0 150f
 CW_VTAP VTAP 0 20f
 CW_VTOP VTOP 0 20f
+CW_FGATE FGATE 0 20f
 CW_PBIAS PBIAS VIN 40f
 CW_PCAS PCAS VIN 30f
 CW_VREF VREF 0 40f
@@ -84,6 +85,9 @@ CW_IB_EA IB_EA VIN 20f
 CW_IB_BUF IB_BUF VIN 20f
 CW_EN_H EN_H 0 30f
 CW_EN_HB EN_HB 0 30f
+
+* Logic level for the code pins set from .control
+.csparam vccd_level={vccd}
 
 .control
 set num_threads=1
@@ -105,11 +109,11 @@ foreach code 00000 10000 11111
     let bit4 = 1
     let bit3 = 1
   end
-  alter vc4 dc = $&bit4 * {vccd}
-  alter vc3 dc = $&bit3 * {vccd}
-  alter vc2 dc = $&bit3 * {vccd}
-  alter vc1 dc = $&bit3 * {vccd}
-  alter vc0 dc = $&bit3 * {vccd}
+  alter vc4 dc = $&bit4 * vccd_level
+  alter vc3 dc = $&bit3 * vccd_level
+  alter vc2 dc = $&bit3 * vccd_level
+  alter vc1 dc = $&bit3 * vccd_level
+  alter vc0 dc = $&bit3 * vccd_level
   foreach load 0ma 0p5ma 2p5ma
     if $load = 0ma
       alter iload dc = 0
@@ -122,18 +126,18 @@ foreach code 00000 10000 11111
     end
     op
     let target = 2.0 + 0.8 * bit4 + 0.75 * bit3
-    let regulating = abs(v(VOUT) / target - 1) < 0.03
+    let regulating = abs(v(VOUT) / target - 1) lt 0.03
     if regulating = 0
       echo "error: VOUT is $&v(VOUT) V at code $code and load $load, not in regulation"
     end
     foreach probe vfb pgate
       alter @vprb_{$probe}[acmag] = 1
       alter @iprb_{$probe}[acmag] = 0
-      ac dec 40 1k 1g
+      ac dec 20 10k 2g
       set voltage_plot = $curplot
       alter @vprb_{$probe}[acmag] = 0
       alter @iprb_{$probe}[acmag] = 1
-      ac dec 40 1k 1g
+      ac dec 20 10k 2g
       if $probe = vfb
         let tian_vx_v = {$voltage_plot}.v(VFB)
         let tian_vy_v = {$voltage_plot}.v(VOUT)

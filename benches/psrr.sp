@@ -48,12 +48,12 @@ op
 let vout_c11111_v = v(VOUT)
 echo "vout_c11111_v = $&vout_c11111_v"
 set regulating = 0
-if abs(vout_c11111_v / 3.55 - 1) < 0.03
+if abs(vout_c11111_v / 3.55 - 1) lt 0.03
   set regulating = 1
 end
 ac lin 1 100k 100k
-let psrr_db = -db(v(VOUT) / v(VIN))[0]
-let ir1_ripple_ua_per_v = 1e6 * abs((v(VOUT) - v(xdut.FB)) / v(VIN) / 50k)[0]
+let psrr_db = -db(v(VOUT) / v(VIN))
+let ir1_ripple_ua_per_v = 1e6 * abs((v(VOUT) - v(xdut.FB)) / v(VIN) / 50k)
 if $regulating
   echo "psrr_db = $&psrr_db"
   echo "ir1_ripple_ua_per_v = $&ir1_ripple_ua_per_v"
@@ -71,11 +71,11 @@ op
 let vout_c00000_v = v(VOUT)
 echo "vout_c00000_v = $&vout_c00000_v"
 set regulating = 0
-if abs(vout_c00000_v / 2.0 - 1) < 0.03
+if abs(vout_c00000_v / 2.0 - 1) lt 0.03
   set regulating = 1
 end
 ac lin 1 100k 100k
-let psrr_c00000_db = -db(v(VOUT) / v(VIN))[0]
+let psrr_c00000_db = -db(v(VOUT) / v(VIN))
 if $regulating
   echo "psrr_c00000_db = $&psrr_c00000_db"
 else

@@ -86,9 +86,13 @@ def loop_command(arguments):
     expected += [(probe, code, "0ma") for probe in ("vfb", "pgate") for code in noload_codes]
     results = _measure(_collect(folder, ("tian_vfb_*.raw", "tian_pgate_*.raw"), LOOP_NAME, expected, loop_file))
 
-    pm_min = min(loop.phase_margin for loop, _ in results.values())
-    gm_min = min(gain_margin for _, gain_margin in results.values())
-    pm_noload = min(loop.phase_margin for (_, _, load), (loop, _) in results.items() if load == "0ma")
+    # The stability row covers the loaded cases; the no-load margin is printed apart.
+    loaded = [result for (_, _, load), result in results.items() if load in LOADED]
+    unloaded = [result for (_, _, load), result in results.items() if load == "0ma"]
+    pm_min = min(loop.phase_margin for loop, _ in loaded)
+    gm_min = min(gain_margin for _, gain_margin in loaded)
+    pm_noload = min(loop.phase_margin for loop, _ in unloaded)
+    gm_noload = min(gain_margin for _, gain_margin in unloaded)
     crossover = {}
     for (probe, code, load), (loop, _) in results.items():
         if probe == "vfb" and load in LOADED:
@@ -104,6 +108,7 @@ def loop_command(arguments):
     print(f"fc_min_mhz = {fc_min / 1e6:.4f}")
     print(f"fc_ratio = {fc_ratio:.4f}")
     print(f"pm_noload_deg = {pm_noload:.3f}")
+    print(f"gm_noload_db = {gm_noload:.3f}")
 
 
 def servo_command(arguments):

@@ -14,10 +14,10 @@ XLS_T0 VIN VCCD VSS TRIM0 T0 TB0 ldo_ls
 
 * ENABLE AND BIAS
 XENABLE VIN VCCD VSS EN_LS EN_H EN_HB ldo_enable
-XBIAS VIN VSS PBIAS PCAS EN_H EN_HB IB_EA IB_BUF ldo_bias
+XBIAS VIN VSS PBIAS PCAS EN_H EN_HB IB_EA IB_BUF FGATE ldo_bias
 
 * REFERENCE CURRENT
-XSERVO VIN VSS VREF VTAP VTOP PBIAS EN_H ldo_servo
+XSERVO VIN VSS VREF VTAP VTOP PBIAS EN_H FGATE ldo_servo
 XCORE VIN VSS PBIAS PCAS VTOP VTAP FB VOUT B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 + T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
 
@@ -36,6 +36,7 @@ CW_FB FB VSS 30f
 CW_VOUT VOUT VSS 150f
 CW_VTAP VTAP VSS 20f
 CW_VTOP VTOP VSS 20f
+CW_FGATE FGATE VSS 20f
 CW_PBIAS PBIAS VIN 40f
 CW_PCAS PCAS VIN 30f
 CW_VREF VREF VSS 40f

@@ -87,7 +87,7 @@ def test_synthetic_writer_round_trip(tmp_path):
 def test_all_equal(tmp_path, capsys):
     status, figures, captured = run(["loop", "--dir", str(loop_folder(tmp_path))], capsys)
     assert status == 0, captured.err
-    assert figures == pytest.approx({"pm_min_deg": 60, "gm_min_db": 12, "fc_min_mhz": 8, "fc_ratio": 1, "pm_noload_deg": 60}, abs=1e-3)
+    assert figures == pytest.approx({"pm_min_deg": 60, "gm_min_db": 12, "fc_min_mhz": 8, "fc_ratio": 1, "pm_noload_deg": 60, "gm_noload_db": 12}, abs=1e-3)
     assert captured.out.count("case ") == 18
 
 
@@ -131,6 +131,16 @@ def test_crossover_is_the_highest_unity_crossing(tmp_path, capsys):
     assert status == 0, captured.err
     assert figures["fc_ratio"] == pytest.approx(10 / 8, abs=1e-4)
     assert figures["pm_min_deg"] == pytest.approx(50, abs=1e-3)
+
+
+def test_noload_margin_stays_out_of_the_loaded_figures(tmp_path, capsys):
+    changes = {("pgate", "11111", "0ma"): (8e6, 40.0, 5.0)}
+    status, figures, _ = run(["loop", "--dir", str(loop_folder(tmp_path, changes))], capsys)
+    assert status == 0
+    assert figures["pm_min_deg"] == pytest.approx(60, abs=1e-3)
+    assert figures["gm_min_db"] == pytest.approx(12, abs=1e-3)
+    assert figures["pm_noload_deg"] == pytest.approx(40, abs=1e-3)
+    assert figures["gm_noload_db"] == pytest.approx(5, abs=1e-3)
 
 
 def test_lowest_noload_margin(tmp_path, capsys):

@@ -1,0 +1,34 @@
+# Design failures
+
+Each entry is a failure met while the first circuit was brought up, with its cause and the fix. Figures are from the schematic.
+
+## Reference path
+
+- **Single-point current readings were off by up to 2.7%.** An `i(Vsource)` sample in a transient picks up timestep artefacts. We average over a window or read the operating point.
+- **The bias outputs gave 12.1 µA instead of 10 µA.** The reference PMOS was a single 20 µm device, stronger than a three-device unit, and 1 µm fingers against 2 µm NMOS fingers added a narrow-width error. The reference is now a full unit copy and every finger is 2 µm wide.
+- **Start-up took 18 to 21 µs from the start of a VIN ramp at tt and ss_cold.** I_R0 alone slews the 20 to 30 pF of unit gates at about 0.5 V/µs, which a 10 µs ramp cancels. The start-up circuit now pulls PBIAS down with about 40 µA while its node is high.
+- **The start-up released late.** It sensed a node loaded with about 1.5 pF of sink gates. It now has its own 1 µA sense mirror.
+- **Code 00000 read 0.10% low at ff_hot.** Steering switches of L = 0.5 µm leaked from the mirror input into units steered to VSS. The switches are now 2 µm long.
+- **The mirror output cascode entered triode at ss_hot and ff_hot.** The high-overdrive cascode-bias diode rose with temperature. The bias now comes from a triode device under a diode, and the cascodes are 40 µm wide.
+- **PCAS fell to 0.6 V at ss_cold.** The cascode of the PCAS current sink sat in triode. That cascode was removed.
+- **I_R1 ripple from VIN reached 0.076 µA/V.** It came through the cascode drain capacitance to VIN. The cascodes were narrowed to W = 1 µm, and the longer switches later brought it to 0.078 µA/V, inside the 0.1 µA/V budget.
+- **Two-device units spread 0.33% each.** That would have put the I_R1/I_R0 spread above 0.1%. The units are three 20 µm devices in series.
+
+## Regulation loop
+
+- **The EA PMOS loads sat in triode with 0.28 V across them.** VCP was too high. The VCP diode was weakened and the PMOS cascodes widened.
+- **The PGATE-probe margin stuck near 47°.** The 5 µA cascode-bias diodes are soft, so gate coupling roughly doubled the EAOUT capacitance above a few MHz. VCN and VCP are bypassed with 0.5 pF (VCN to VSS, VCP to VIN), which gave 55 to 57°.
+- **The no-load margin was 7 to 25°.** At 16 to 47 µA the pass device's gm puts the inner Cc loop's crossover below the regulation crossover. A minimum load of about 140 µA in ldo_ea raised it to 38 to 50°, still short of 45° at some corners (open, see signoff/pending).
+- **VOUT overshot 25 to 84% at enable (ff_hot, code 00000).** The tail was biased before the sinks and VCP settled slowly, so the NMOS side pulled EAOUT down alone. The tail gate is now filtered and VCP is held at VSS while disabled.
+- **Holding VCP low drew 35 µA from VIN while disabled.** The current ran through the VCP diode. A PMOS switch now sits in series with the diode.
+
+## Level shifters and enable
+
+- **EN_H rose to 3.5 V while VIN ramped with VCCD at 0 V.** The detector node lagged VIN because the weak pull-up is below threshold at low VIN. A 4 µm by 4 µm PMOS gate capacitor from that node to VIN lifts it with VIN, which holds EN_H at 6 mV.
+- **The first VCCD detector drew 1.8 µA at ff_cold and 5.5 V.** Three 20 µm PMOS in series were not weak enough. Eight in series bring it to 0.89 µA.
+
+## Benches and measurements
+
+- **A `foreach` loop wrote its raw file as `tian_`.** ngspice reads `$case.raw` as one variable name. The name is written `tian_{$case}.raw`.
+- **Comparisons in `let` were read as file redirection.** ngspice takes `<` and `>` in a `let` as redirection, so a regulation check silently compared nothing. The benches use `lt` and `gt`.
+- **`{vccd}` inside `.control` was not a number.** Control lines are not parameter-expanded. The benches take the level through `.csparam`.
