@@ -1,8 +1,8 @@
 CONFIG := signoff/ldo.toml
 PYTHON ?= python3
-TYPICAL_BENCHES := function burst loop servo codestep psrr power level
+TYPICAL_BENCHES := function burst loop servo codestep psrr power enable level
 
-.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) clean
+.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) dr4 clean
 
 # CI entry: known-answer tests of the measurements, then the whole sign-off
 test: pytest signoff
@@ -18,6 +18,10 @@ typical: $(addprefix typical-,$(TYPICAL_BENCHES))
 
 $(addprefix typical-,$(TYPICAL_BENCHES)): typical-%:
 	signoff sim $(CONFIG) $* --corner tt
+
+# Loop bench with C_ff doubled and with Cc halved
+dr4:
+	tools/dr4.sh
 
 clean:
 	rm -rf build

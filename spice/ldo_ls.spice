@@ -13,6 +13,17 @@ XMN2 N INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 p
 XMP1 NB N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long and narrow so it loses to XMN1
 XMP2 N NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long and narrow so it loses to XMN2
 
+* KEEPERS
+* Without VCCD neither pull-down conducts, so weak cross-coupled NMOS hold the low node at VSS.
+XMK1 NB N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, XMN2 overrides it through N
+XMK2 N NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, XMN1 overrides it through NB
+
+* POWER-UP STATE
+* With VCCD absent both pull-downs are off and a symmetric latch rises to its metastable point,
+* where the output inverters conduct. The two capacitors tip it to OUT low as VIN comes up.
+XMCU VIN NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lifts NB with VIN, twice the node load
+XCDN N VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 ; holds N at VSS while VIN rises
+
 * OUTPUT BUFFERS
 XMO1 OUT NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 100 fF in a few ns
 XMO2 OUT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 fF in a few ns

@@ -1,0 +1,94 @@
+"""Datasheet curves from the raw files of the typical-corner runs (make typical, then this script)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ldomeas.loop import read_tian  # noqa: E402
+from ldomeas.raw import read_raw  # noqa: E402
+
+RUNS = ROOT / "build/signoff"
+OUT = ROOT / "doc/img"
+
+
+def transient(bench, name, *vectors):
+    plot = read_raw(RUNS / f"ldo.sim.{bench}/spec/{bench}/tt/{name}")[0]
+    return [np.real(plot.scale)] + [np.real(plot.vector(vector)) for vector in vectors]
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=90)
+    plt.close(figure)
+
+
+def burst():
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for axis, code, target in zip(axes, ("00000", "11111"), (2.0, 3.55)):
+        time, vout = transient("burst", f"burst_c{code}.raw", "vout")
+        keep = (time > 3.5e-6) & (time < 10.5e-6)
+        axis.plot(time[keep] * 1e6, (vout[keep] - target) * 1e3)
+        axis.set_ylabel(f"VOUT - {target} V (mV)")
+        axis.set_title(f"code {code}, 0.5 to 2.5 mA at 4 us, back at 9 us", fontsize=9)
+        axis.grid(True, alpha=0.3)
+    axes[-1].set_xlabel("time (us)")
+    save(figure, "burst_tt.png")
+
+
+def loop():
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for code in ("00000", "10000", "11111"):
+        frequency, ratio = read_tian(RUNS / f"ldo.sim.loop/spec/loop/tt/tian_vfb_c{code}_2p5ma.raw")
+        gain.semilogx(frequency, 20 * np.log10(np.abs(ratio)), label=f"code {code}")
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(ratio))))
+    gain.axhline(0, color="k", linewidth=0.5)
+    phase.axhline(-180, color="k", linewidth=0.5)
+    gain.set_ylabel("|T| (dB)")
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("regulation loop at VFB, 2.5 mA", fontsize=9)
+    gain.legend(fontsize=8)
+    for axis in (gain, phase):
+        axis.grid(True, which="both", alpha=0.3)
+    save(figure, "loop_tt.png")
+
+
+def codestep():
+    time, vout, code = transient("codestep", "codestep.raw", "vout", "code0")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(time * 1e6, vout)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("code 00000 to 11111 at 2 us and back at 7 us, 0.5 mA", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    save(figure, "codestep_tt.png")
+
+
+def startup():
+    figure, axis = plt.subplots(figsize=(6, 3))
+    time, vout, enable = transient("function", "function_en.raw", "vout", "en")
+    axis.plot(time * 1e6, vout, label="EN rises at 1 us")
+    time, vout, supply = transient("function", "function_ramp.raw", "vout", "vin")
+    axis.plot(time * 1e6, vout, label="VIN ramps from 1 us to 11 us, EN high")
+    axis.plot(time * 1e6, supply, color="0.6", linewidth=0.8, label="VIN of the ramp")
+    axis.set_xlim(0, 21)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("start-up, code 00000, 1 mA", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+    save(figure, "startup_tt.png")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    for draw in (burst, loop, codestep, startup):
+        draw()

@@ -27,6 +27,9 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **EN_H rose to 3.5 V while VIN ramped with VCCD at 0 V.** The detector node lagged VIN because the weak pull-up is below threshold at low VIN. A 4 µm by 4 µm PMOS gate capacitor from that node to VIN lifts it with VIN, which holds EN_H at 6 mV.
 - **The first VCCD detector drew 1.8 µA at ff_cold and 5.5 V.** Three 20 µm PMOS in series were not weak enough. Eight in series bring it to 0.89 µA.
 
+- **With VIN up before VCCD the level shifters drew 3.8 mA.** With both pull-downs off, the symmetric latch rose to its metastable point and every output inverter conducted. A PMOS gate capacitor from NB to VIN and a MIM capacitor from N to VSS tip the latch to OUT low at power-up.
+- **The tipped latch still drew 0.32 mA.** Node N floated near 1 V, which left the OUTB inverter half on. Weak cross-coupled NMOS keepers now hold the low node at VSS, and the VIN current with VCCD absent is 14 nA.
+
 ## Benches and measurements
 
 - **A `foreach` loop wrote its raw file as `tian_`.** ngspice reads `$case.raw` as one variable name. The name is written `tian_{$case}.raw`.
