@@ -1,4 +1,4 @@
-falloff-ldo accuracy: operating point of every code at 1 mA, trim 1000, one mismatch sample a run
+falloff-ldo accuracy: every code at 1 mA, trim 1000, one mismatch sample a run
 
 * The leaf cells are placed here as in spice/ldo.spice, with two ammeters added:
 * VAM_R1 carries I_R1 into the top of R1 and VAM_R0 carries I_R0 into the top of the string.
@@ -15,13 +15,14 @@ RVREF VREF_SRC VREF 1k
 * LOGIC PINS
 VEN EN_SRC 0 {vccd}
 REN EN_SRC EN 1k
-* The code is swept as one number, 0 to 31, and split into its bits here.
-VCODE CODE_NUMBER 0 0
-BC4 C4_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 16 + 0.01) - 2 * floor(v(CODE_NUMBER) / 32 + 0.01))
-BC3 C3_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 8 + 0.01) - 2 * floor(v(CODE_NUMBER) / 16 + 0.01))
-BC2 C2_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 4 + 0.01) - 2 * floor(v(CODE_NUMBER) / 8 + 0.01))
-BC1 C1_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) / 2 + 0.01) - 2 * floor(v(CODE_NUMBER) / 4 + 0.01))
-BC0 C0_SRC 0 V = {vccd} * (floor(v(CODE_NUMBER) + 0.01) - 2 * floor(v(CODE_NUMBER) / 2 + 0.01))
+* The code counts up from 00000 at 1 us, one step every 2 us, and each code is read at the
+* end of its step. An operating point takes about a thousand Newton iterations on this netlist,
+* so walking the codes in one transient is several times faster than 32 operating points.
+BC4 C4_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 16) - 2 * floor(max(time - 1u, 0) * 5e5 / 32))
+BC3 C3_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 8) - 2 * floor(max(time - 1u, 0) * 5e5 / 16))
+BC2 C2_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 4) - 2 * floor(max(time - 1u, 0) * 5e5 / 8))
+BC1 C1_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 2) - 2 * floor(max(time - 1u, 0) * 5e5 / 4))
+BC0 C0_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5) - 2 * floor(max(time - 1u, 0) * 5e5 / 2))
 RC4 C4_SRC CODE4 1k
 RC3 C3_SRC CODE3 1k
 RC2 C2_SRC CODE2 1k
@@ -88,33 +89,9 @@ CW_EN_HB EN_HB 0 30f
 
 .control
 set num_threads=1
-dc vcode 0 31 1
-
-let code = v(CODE_NUMBER)
-let target = 2.0 + 0.05 * code
-let error = 100 * abs(v(VOUT) / target - 1)
-let error_pct = vecmax(error)
-let ratio = i(VAM_R1) / i(VAM_R0)
-let ratio_11111 = ratio[31]
-let vout_00000 = v(VOUT)[0]
-let vout_11111 = v(VOUT)[31]
-
-* Latch states at every code
-let half = v(VIN) / 2
-let faults = (v(B4) gt half) ne (v(C4_SRC) gt 0.5)
-let faults = faults + ((v(B3) gt half) ne (v(C3_SRC) gt 0.5)) + ((v(B2) gt half) ne (v(C2_SRC) gt 0.5))
-let faults = faults + ((v(B1) gt half) ne (v(C1_SRC) gt 0.5)) + ((v(B0) gt half) ne (v(C0_SRC) gt 0.5))
-let faults = faults + (v(EN_H) lt half) + (v(T3) lt half)
-let latch_faults = vecmax(faults)
-
-echo "vout_00000_v = $&vout_00000"
-echo "vout_11111_v = $&vout_11111"
-echo "ratio_11111 = $&ratio_11111"
-if latch_faults = 0
-  echo "error_pct = $&error_pct"
-else
-  echo "error: level-shifter outputs were wrong at some code"
-end
+save v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN)
+tran 5n 65u 0 50n
+write accuracy.raw v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN)
 .endc
 
 .end

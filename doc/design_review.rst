@@ -61,9 +61,9 @@ The plan was reviewed before any design work by reading alone, against the speci
      - With EN low the EA loses its bias and EAOUT floats low, so the buffer follower conducts from VIN to VSS, and a quick re-enable turns the pass device on hard before the EA is biased.
      - Breaks the disabled-current promise of the pin table, and VOUT can jump at enable
      - ldo_ea has an enable input and pulls EAOUT to VIN while disabled.
-     - Not yet benched. It stands on the pending list as enable_current and enable_overshoot.
+     - enable bench: rows disabled_current (VIN current after EN falls from 2.5 mA), disabled_output and reenable_overshoot (EN low for 0.5 µs, then high).
    * - E2
      - With VCCD absent both inputs of the EN level shifter are low and its latch keeps the last state, so the regulator can stay on, or start at random when VIN rises first.
      - Breaks EN low means off
-     - ldo_enable detects VCCD in the VIN domain and forces EN_H low while VCCD is absent.
-     - level bench prints EN_H after VCCD falls and with VIN up first. The whole-circuit bench is on the pending list as vccd_loss.
+     - ldo_enable detects VCCD in the VIN domain and forces EN_H low while VCCD is absent. Every ldo_ls latch powers up to OUT low and holds its low node with weak keepers.
+     - level bench: rows vccd_loss and vin_first on EN_H. enable bench: VCCD collapsing during regulation and VIN ramping with VCCD absent, held by disabled_current and disabled_output on the whole circuit. The second case also found the code level shifters drawing 3.8 mA from VIN, fixed in ldo_ls.

@@ -208,6 +208,49 @@ def codestep_command(arguments):
     print(f"settle_us = {max(settle_up, settle_down) * 1e6:.4f}")
 
 
+def _average(time, wave, start, end):
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    values = np.interp(grid, time, wave)
+    return np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (end - start)
+
+
+def accuracy_command(arguments):
+    folder = _folder(arguments.dir)
+    names = ("vout", "vam_r1", "vam_r0", "b4", "b3", "b2", "b1", "b0", "en_h", "t3", "vin")
+    time, vout, i_r1, i_r0, *bits, enable, trim, supply = _transient(folder, "accuracy.raw", *names)
+    if time[-1] < arguments.start + 32 * arguments.hold:
+        raise MeasurementError(f"accuracy.raw ends at {time[-1]:.3g} s, before the last code")
+
+    errors, drifts, faults = [], [], []
+    # Each reading stops 20 ns short of the next code's edge.
+    guard = 20e-9
+    for code in range(32):
+        end = arguments.start + (code + 1) * arguments.hold - guard
+        window = arguments.window
+        level = _average(time, vout, end - window, end)
+        earlier = _average(time, vout, end - 2 * window, end - window)
+        errors.append(100 * abs(level / (2.0 + 0.05 * code) - 1))
+        drifts.append(abs(level - earlier) * 1e3)
+
+        # Level-shifter outputs must carry the code at the end of its step
+        middle = end - window / 2
+        half = np.interp(middle, time, supply) / 2
+        wanted = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+        seen = [int(np.interp(middle, time, wave) > half) for wave in bits]
+        if seen != wanted or np.interp(middle, time, enable) < half or np.interp(middle, time, trim) < half:
+            faults.append(code)
+    if faults:
+        raise MeasurementError(f"level-shifter outputs are wrong at codes {faults}")
+
+    end = arguments.start + 32 * arguments.hold - guard
+    ratio = _average(time, i_r1, end - arguments.window, end) / _average(time, i_r0, end - arguments.window, end)
+    worst = int(np.argmax(errors))
+    print(f"worst_code = {worst}")
+    print(f"drift_max_mv = {max(drifts):.4f}")
+    print(f"ratio_11111 = {ratio:.6f}")
+    print(f"error_pct = {errors[worst]:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ldomeas")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -240,6 +283,13 @@ def main(argv=None):
     codestep.add_argument("--high", type=float, default=3.55, help="VOUT at code 11111, V")
     codestep.add_argument("--low", type=float, default=2.0, help="VOUT at code 00000, V")
     codestep.set_defaults(run=codestep_command)
+
+    accuracy = commands.add_parser("accuracy", help="error of every code from a transient that walks the codes")
+    accuracy.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    accuracy.add_argument("--start", type=float, default=1e-6, help="time at which code 00000 starts, s")
+    accuracy.add_argument("--hold", type=float, default=2e-6, help="time each code is held, s")
+    accuracy.add_argument("--window", type=float, default=100e-9, help="averaging window at the end of each step, s")
+    accuracy.set_defaults(run=accuracy_command)
 
     arguments = parser.parse_args(argv)
     try:

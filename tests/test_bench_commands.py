@@ -136,3 +136,46 @@ def test_function_without_the_ramp_run_fails(tmp_path, capsys):
     write_transient(tmp_path / "function_en.raw", time, vout=vout, en=enable)
     assert main(["function", "--dir", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+# ACCURACY
+
+def code_walk(errors, wrong_bit_at=None):
+    """VOUT steps through the 32 codes every 2 us from 1 us, with a relative error per code."""
+    time = np.linspace(0, 65e-6, 65001)
+    code = np.clip(np.floor((time - 1e-6) / 2e-6), 0, 31).astype(int)
+    vout = (2.0 + 0.05 * code) * (1 + np.array([errors.get(k, 0.0) for k in range(32)])[code])
+    vectors = {"vout": vout, "vam_r1": 4.7e-6 * np.ones_like(time), "vam_r0": 1e-6 * np.ones_like(time)}
+    for bit in (4, 3, 2, 1, 0):
+        level = ((code >> bit) & 1) * 5.0
+        if wrong_bit_at is not None and bit == 0:
+            level = np.where(code == wrong_bit_at, 5.0 - level, level)
+        vectors[f"b{bit}"] = level
+    vectors.update(en_h=5.0 * np.ones_like(time), t3=5.0 * np.ones_like(time), vin=5.0 * np.ones_like(time))
+    return time, vectors
+
+
+@pytest.mark.parametrize("first, second", [(0.005, -0.008), (-0.008, 0.005)])
+def test_accuracy_reports_the_worst_code_in_either_order(tmp_path, capsys, first, second):
+    time, vectors = code_walk({5: first, 27: second})
+    write_transient(tmp_path / "accuracy.raw", time, **vectors)
+    assert main(["accuracy", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["error_pct"] == pytest.approx(0.8, abs=1e-3)
+    assert result["worst_code"] == (27 if second == -0.008 else 5)
+    assert result["ratio_11111"] == pytest.approx(4.7, rel=1e-6)
+    assert result["drift_max_mv"] < 1e-6
+
+
+def test_accuracy_with_a_wrong_level_shifter_fails(tmp_path, capsys):
+    time, vectors = code_walk({}, wrong_bit_at=12)
+    write_transient(tmp_path / "accuracy.raw", time, **vectors)
+    assert main(["accuracy", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_accuracy_record_cut_short_fails(tmp_path, capsys):
+    time, vectors = code_walk({})
+    keep = time < 40e-6
+    write_transient(tmp_path / "accuracy.raw", time[keep], **{name: wave[keep] for name, wave in vectors.items()})
+    assert main(["accuracy", "--dir", str(tmp_path)]) == 1
