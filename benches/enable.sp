@@ -20,8 +20,9 @@ VREF_SRC VREF_SRC 0 1.2
 RVREF VREF_SRC VREF 1k
 
 * LOGIC PINS
-* Host logic runs from VCCD, so every pin follows it down.
-BEN EN_SRC 0 V = v(VCCD) * pwl(time, 0, 1, 3u, 1, 3.005u, {en_gap}, 3.5u, {en_gap}, 3.505u, 1, 14u, 1, 14.005u, {en_gap})
+* Host logic runs from VCCD, so every pin follows it down. The pwl() of a B source keeps the
+* slope of its last segment, so it ends on a flat point.
+BEN EN_SRC 0 V = v(VCCD) * pwl(time, 0, 1, 3u, 1, 3.005u, {en_gap}, 3.5u, {en_gap}, 3.505u, 1, 14u, 1, 14.005u, {en_gap}, 1, {en_gap})
 REN EN_SRC EN 1k
 BC4 C4_SRC 0 V = v(VCCD)
 BC3 C3_SRC 0 V = v(VCCD)

@@ -35,15 +35,21 @@ XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29
 * The PBIAS pull-down is needed because I_R0 alone slews the unit gates at
 * about 0.5 V/us, which a 10 us VIN ramp cancels.
 XSUP1 VIN EN_HB sup1 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1.4 uA
-XSUP2 sup1 EN_HB sup2 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSUP3 sup2 EN_HB su VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUP2 sup1 EN_HB sup2 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XSUP3 sup2 EN_HB su VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
 XSNA sna PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one DAC unit, 1 uA
 XSNB snb PBIAS sna VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
 XSNC sn PBIAS snb VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
 XSND sn sn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small node, so the release is quick
-XSENSE su sn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 6 uA, four times the pull-up
+* A large sense gate on SN delayed the release by about 0.2 us, and at ff_cold
+* the kick then left PBIAS 0.2 V below its operating point.
+XSENSE su sn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 6 uA, four times the pull-up, small gate on SN
 XSUOFF su EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
 XLIFT VIN su FGATE VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the string limits the lift to about 10 uA
 XKICK PBIAS su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 40 uA, slews the unit gates
+* PCAS comes down with PBIAS, so the DAC units turn on during the kick. Left to
+* XPCS, it fell only after PBIAS had settled, the units' channel charge pulled
+* PBIAS 0.1 to 0.2 V low, and VOUT overshot by 12 to 25% at enable.
+XKICKC PCAS su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls 0.3 pF of cascode gates down in tens of ns
 
 .ends ldo_bias

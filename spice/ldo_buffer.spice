@@ -10,6 +10,6 @@ XMS PGATE IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=220 L=1 nf=1 ad=63.8 as=63.8
 XMF VSS EAOUT PGATE PGATE sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1 mS at 110 uA, PGATE pole near 300 MHz
 
 * DISABLE
-XME1 PGATE EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XME2 IB EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME1 PGATE EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PGATE to VIN while disabled, pass device off
+XME2 IB EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shuts the source mirror off while disabled
 .ends

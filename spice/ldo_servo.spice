@@ -13,7 +13,7 @@ XLOAD FGATE PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=6 L=20 nf=1 ad=1.74 as=
 
 * MILLER COMPENSATION
 XCC1 FGATE cc sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF each
-XCC2 FGATE cc sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC2 FGATE cc sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second half of the Miller capacitor
 XRZ1 cc rz1 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; about 40 kOhm in all, puts the zero of Cc in the left half-plane
 XRZ2 rz1 rz2 VSS sky130_fd_pr__res_high_po w=1.41 l=20
 XRZ3 rz2 rz3 VSS sky130_fd_pr__res_high_po w=1.41 l=20

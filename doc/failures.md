@@ -14,6 +14,9 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **I_R1 ripple from VIN reached 0.076 µA/V.** It came through the cascode drain capacitance to VIN. The cascodes were narrowed to W = 1 µm, and the longer switches later brought it to 0.078 µA/V, inside the 0.1 µA/V budget.
 - **Two-device units spread 0.33% each.** That would have put the I_R1/I_R0 spread above 0.1%. The units are three 20 µm devices in series.
 
+- **VOUT overshot 12 to 25% when EN returned.** PCAS was held at VIN while disabled and came down only after the NB sinks, so the DAC units turned on after PBIAS had settled, and their channel charge pulled PBIAS 0.1 to 0.2 V low. XKICKC now takes PCAS down with the start-up kick.
+- **The kick still left 11.7% of overshoot at ff_cold.** A large sense gate on SN delayed the release of the kick by about 0.2 µs, which left PBIAS 0.2 V low. XSENSE keeps its 6:1 ratio with a small gate (W = 3 µm, L = 2 µm).
+
 ## Regulation loop
 
 - **The EA PMOS loads sat in triode with 0.28 V across them.** VCP was too high. The VCP diode was weakened and the PMOS cascodes widened.
@@ -34,4 +37,5 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 - **A `foreach` loop wrote its raw file as `tian_`.** ngspice reads `$case.raw` as one variable name. The name is written `tian_{$case}.raw`.
 - **Comparisons in `let` were read as file redirection.** ngspice takes `<` and `>` in a `let` as redirection, so a regulation check silently compared nothing. The benches use `lt` and `gt`.
+- **The enable bench read 1.8 µA of disabled current.** The pwl() of a B source extends its last segment, so EN ramped to -2 kV and leaked through the EN level shifter. Every pwl() now ends on a flat point, and the current reads 0.34 µA at tt.
 - **`{vccd}` inside `.control` was not a number.** Control lines are not parameter-expanded. The benches take the level through `.csparam`.
