@@ -2,7 +2,7 @@ CONFIG := signoff/ldo.toml
 PYTHON ?= python3
 TYPICAL_BENCHES := function burst loop servo codestep psrr power enable level
 
-.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) dr4 clean
+.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy dr4 clean
 
 # CI entry: known-answer tests of the measurements, then the whole sign-off
 test: pytest signoff
@@ -14,10 +14,14 @@ signoff:
 	signoff run $(CONFIG)
 
 # Whole circuit at the typical corner, one bench after another, figures printed
-typical: $(addprefix typical-,$(TYPICAL_BENCHES))
+typical: $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy
 
 $(addprefix typical-,$(TYPICAL_BENCHES)): typical-%:
 	signoff sim $(CONFIG) $* --corner tt
+
+# nominal devices only; the sign-off runs 30 mismatch samples a corner
+typical-accuracy:
+	signoff sim $(CONFIG) accuracy --corner tt --samples 0
 
 # Loop bench with C_ff doubled and with Cc halved
 dr4:

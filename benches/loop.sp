@@ -93,6 +93,7 @@ CW_EN_HB EN_HB 0 30f
 set num_threads=1
 let bit4 = 0
 let bit3 = 0
+let load_a = 0
 let target = 0
 let regulating = 0
 
@@ -114,15 +115,18 @@ foreach code 00000 10000 11111
   alter vc2 dc = $&bit3 * vccd_level
   alter vc1 dc = $&bit3 * vccd_level
   alter vc0 dc = $&bit3 * vccd_level
-  foreach load 0ma 0p5ma 2p5ma
-    if $load = 0ma
-      alter iload dc = 0
+  * Loads are looped as numbers: ngspice reads a word such as 0p5ma as the number 0.
+  foreach load_ua 0 500 2500
+    let load_a = $load_ua * 1e-6
+    alter iload dc = $&load_a
+    if $load_ua = 0
+      set load = 0ma
     end
-    if $load = 0p5ma
-      alter iload dc = 0.5m
+    if $load_ua = 500
+      set load = 0p5ma
     end
-    if $load = 2p5ma
-      alter iload dc = 2.5m
+    if $load_ua = 2500
+      set load = 2p5ma
     end
     op
     let target = 2.0 + 0.8 * bit4 + 0.75 * bit3

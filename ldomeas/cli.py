@@ -157,6 +157,7 @@ def function_command(arguments):
         raise MeasurementError(f"function_en.raw: EN rises {len(edges)} times, once expected")
     time, vout = _window(time, vout, arguments.first_code_change)
     from_enable = settling_time(time, vout, edges[0], arguments.target)
+    peak_enable = 100 * (vout.max() / arguments.target - 1)
 
     time, vout, supply = _transient(folder, "function_ramp.raw", "vout", "vin")
     moving = np.nonzero(supply > supply[0] + 1e-4 * np.ptp(supply))[0]
@@ -165,9 +166,13 @@ def function_command(arguments):
     start = time[moving[0] - 1]
     from_ramp = settling_time(time, vout, start, arguments.target)
 
+    peak_ramp = 100 * (vout.max() / arguments.target - 1)
     print(f"startup_en_us = {from_enable * 1e6:.4f}")
     print(f"startup_ramp_us = {from_ramp * 1e6:.4f}")
     print(f"startup_us = {max(from_enable, from_ramp) * 1e6:.4f}")
+    print(f"startup_peak_en_pct = {peak_enable:.4f}")
+    print(f"startup_peak_ramp_pct = {peak_ramp:.4f}")
+    print(f"startup_peak_pct = {max(peak_enable, peak_ramp):.4f}")
 
 
 def _ringing_mv(time, wave, start, end, corner):

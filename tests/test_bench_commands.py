@@ -128,6 +128,22 @@ def test_function_reports_the_slower_start(tmp_path, capsys, en_tau, ramp_tau):
     assert result["startup_en_us"] == pytest.approx(0.2 - 0.0025 + en_tau * 1e6 * np.log(100), abs=0.01)
     assert result["startup_ramp_us"] == pytest.approx(3.0 + ramp_tau * 1e6 * np.log(100), abs=0.01)
     assert result["startup_us"] == pytest.approx(max(result["startup_en_us"], result["startup_ramp_us"]))
+    assert result["startup_peak_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("en_bump, ramp_bump", [(0.4, 0.1), (0.1, 0.4)])
+def test_function_reports_the_higher_start_up_peak(tmp_path, capsys, en_bump, ramp_bump):
+    time, vout = start_up(1e-6, 0.2e-6, 1e-6)
+    bump = np.exp(-(((time - 10e-6) / 0.1e-6) ** 2))
+    enable = np.interp(time, [0, 1e-6, 1.005e-6, 21e-6], [0, 0, 1.8, 1.8])
+    write_transient(tmp_path / "function_en.raw", time, vout=vout + en_bump * bump, en=enable)
+    supply = np.interp(time, [0, 1e-6, 11e-6, 21e-6], [0, 0, 5.0, 5.0])
+    write_transient(tmp_path / "function_ramp.raw", time, vout=vout + ramp_bump * bump, vin=supply)
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["startup_peak_en_pct"] == pytest.approx(50 * en_bump, abs=0.5)
+    assert result["startup_peak_ramp_pct"] == pytest.approx(50 * ramp_bump, abs=0.5)
+    assert result["startup_peak_pct"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_function_without_the_ramp_run_fails(tmp_path, capsys):

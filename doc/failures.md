@@ -17,6 +17,8 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **VOUT overshot 12 to 25% when EN returned.** PCAS was held at VIN while disabled and came down only after the NB sinks, so the DAC units turned on after PBIAS had settled, and their channel charge pulled PBIAS 0.1 to 0.2 V low. XKICKC now takes PCAS down with the start-up kick.
 - **The kick still left 11.7% of overshoot at ff_cold.** A large sense gate on SN delayed the release of the kick by about 0.2 µs, which left PBIAS 0.2 V low. XSENSE keeps its 6:1 ratio with a small gate (W = 3 µm, L = 2 µm).
 
+- **VOUT follows VIN to 4.8 V during a VIN ramp with EN high (open).** The reference path starts near 3 V of VIN, before the error amplifier holds EAOUT, so the buffer pulls PGATE down and the pass device conducts fully for about 3 µs before regulation takes over at the end of the ramp (function bench, tt, 141% over target). A hold on EAOUT and PGATE released by the start-up node was tried and did not act, because that node falls as soon as I_R0 flows, which is before the amplifier is ready. The row startup_peak stays open.
+
 ## Regulation loop
 
 - **The EA PMOS loads sat in triode with 0.28 V across them.** VCP was too high. The VCP diode was weakened and the PMOS cascodes widened.
@@ -38,4 +40,5 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **A `foreach` loop wrote its raw file as `tian_`.** ngspice reads `$case.raw` as one variable name. The name is written `tian_{$case}.raw`.
 - **Comparisons in `let` were read as file redirection.** ngspice takes `<` and `>` in a `let` as redirection, so a regulation check silently compared nothing. The benches use `lt` and `gt`.
 - **The enable bench read 1.8 µA of disabled current.** The pwl() of a B source extends its last segment, so EN ramped to -2 kV and leaked through the EN level shifter. Every pwl() now ends on a flat point, and the current reads 0.34 µA at tt.
+- **The no-load loop cases ran at 0.5 mA.** ngspice compares `$load = 0ma` as numbers and reads both 0ma and 0p5ma as 0, so the no-load case took the 0.5 mA setting. The loads are now looped as numbers in µA.
 - **`{vccd}` inside `.control` was not a number.** Control lines are not parameter-expanded. The benches take the level through `.csparam`.
