@@ -115,18 +115,19 @@ foreach code 00000 10000 11111
   alter vc2 dc = $&bit3 * vccd_level
   alter vc1 dc = $&bit3 * vccd_level
   alter vc0 dc = $&bit3 * vccd_level
-  * Loads are looped as numbers: ngspice reads a word such as 0p5ma as the number 0.
+  * Loads are looped as numbers and labelled with quoted words: ngspice reads an
+  * unquoted 0p5ma as the number 0.
   foreach load_ua 0 500 2500
     let load_a = $load_ua * 1e-6
     alter iload dc = $&load_a
     if $load_ua = 0
-      set load = 0ma
+      set load = "0ma"
     end
     if $load_ua = 500
-      set load = 0p5ma
+      set load = "0p5ma"
     end
     if $load_ua = 2500
-      set load = 2p5ma
+      set load = "2p5ma"
     end
     op
     let target = 2.0 + 0.8 * bit4 + 0.75 * bit3
