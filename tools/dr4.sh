@@ -18,6 +18,9 @@ for variant in cff_double cc_half; do
       grep -q '^XCC .* L=10.5' "$work/spice/ldo_ea.spice" ;;
   esac
 
+  # The halved Cc is expected to miss the stability row, so the run's verdict is not the result here.
   echo "== $variant"
-  (cd "$work" && signoff sim signoff/ldo.toml loop --corner tt) | tee "$root/build/dr4/$variant.txt"
+  (cd "$work" && signoff sim signoff/ldo.toml loop --corner tt) | tee "$root/build/dr4/$variant.txt" || true
+  log=$work/build/signoff/ldo.sim.loop/spec/loop/tt/post.log
+  grep '^case vfb' "$log" | grep -v ' 0ma:' || { echo "no loop cases in $log" >&2; exit 1; }
 done
