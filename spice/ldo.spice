@@ -22,8 +22,8 @@ XCORE VIN VSS PBIAS PCAS VTOP VTAP FB VOUT B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 + T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
 
 * REGULATION LOOP
-XEA VIN VSS VREF FB VOUT VOUT EAOUT IB_EA EN_H ldo_ea
-XBUFFER VIN VSS EAOUT PGATE IB_BUF EN_H EN_HB ldo_buffer
+XEA VIN VSS VREF FB VOUT VOUT EAOUT IB_EA EN_H RDY ldo_ea
+XBUFFER VIN VSS EAOUT PGATE IB_BUF EN_H EN_HB RDY ldo_buffer
 XPASS VIN VSS VOUT PGATE EN_HB ldo_pass
 XCOUT VOUT VSS ldo_cout
 

@@ -1,4 +1,4 @@
-.subckt ldo_buffer VIN VSS EAOUT PGATE IB EN_H EN_HB
+.subckt ldo_buffer VIN VSS EAOUT PGATE IB EN_H EN_HB RDY
 
 * SOURCE BIAS
 * The source runs at about 0.15 V of overdrive because at no load and ff_hot
@@ -12,4 +12,7 @@ XMF VSS EAOUT PGATE PGATE sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=1 ad=11.6 a
 * DISABLE
 XME1 PGATE EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PGATE to VIN while disabled, pass device off
 XME2 IB EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shuts the source mirror off while disabled
+
+* START-UP HOLD
+XHOLD PGATE RDY VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PGATE to VIN until the EA bias is valid
 .ends

@@ -1,4 +1,4 @@
-.subckt ldo_ea VIN VSS VREF FB VFB VOUT EAOUT IB EN_H
+.subckt ldo_ea VIN VSS VREF FB VFB VOUT EAOUT IB EN_H RDY
 
 * BIAS FROM IB
 XMD IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=22 L=4 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 10 uA diode
@@ -27,7 +27,7 @@ XCBP VCP VIN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.5 pF to VIN, VCP is VIN-re
 
 * INPUT PAIR
 XM1 X1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=30 L=7 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm1 55 uS, 210 um2 for offset
-XM2 X2 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=30 L=7 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; matched to XM1
+XM2 X2 VRS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=30 L=7 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; matched to XM1
 
 * FOLDED CASCODE
 XMS1 X1 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=8 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; 50 uA, 400 um2 for offset
@@ -50,6 +50,46 @@ XCF2 VFB FB sky130_fd_pr__cap_mim_m3_1 W=30 L=25 ; second half of C_ff
 * the inner Cc loop crossover below the regulation loop crossover, and the
 * margin falls to 10 to 25 deg (schematic, loop probes, tt).
 XMB VOUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=34 L=2 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; 140 uA, small gate area on VBN
+
+* START-UP HOLD
+* RDY stays low, and holds EAOUT and PGATE at VIN, until the sinks carry about
+* half their current. During a VIN ramp the bias arrives late, after the
+* reference has started; unheld, EAOUT floated low and VOUT followed VIN.
+* The pull-up gates sit at VSS; switched with the enable, the inner nodes of
+* the stack kicked to -10 V and the transient stopped at ss_hot. XOKN is off
+* while disabled, so the stack draws nothing then.
+XOKU1 VIN VSS ok1 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, about 1.4 uA
+XOKU2 ok1 VSS ok2 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XOKU3 ok2 VSS OK VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XOKN OK VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA at full bias, trips near half
+XOKD OK EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; OK at VIN while disabled
+XRDP RDY OK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, few uA when on
+XRDN RDY OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter pull-down
+XRDR RDY ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; RDY low while disabled
+XRDC RDY VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF to VSS, keeps RDY low through a VIN ramp
+XHOLD EAOUT RDY VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; outruns the saturated EA sink
+
+* SOFT START
+* The reference of the EA rises from VSS once RDY is up, so that VOUT rises
+* from I_R1*R1 to its target with the loop in regulation. Released at once, the
+* saturated loop overshot its target at ff_hot. VREF carries no DC current:
+* the series switch opens while the bias is not valid.
+XSSS VREF RDY vrs1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; no VREF current during the hold
+XRS1 vrs1 vrs2 VSS sky130_fd_pr__res_high_po w=0.69 l=200 ; about 100 kOhm
+XRS2 vrs2 vrs3 VSS sky130_fd_pr__res_high_po w=0.69 l=200 ; about 100 kOhm
+XRS3 vrs3 vrs4 VSS sky130_fd_pr__res_high_po w=0.69 l=200 ; about 100 kOhm
+XRS4 vrs4 VRS VSS sky130_fd_pr__res_high_po w=0.69 l=200 ; 400 kOhm in all, 0.4 us with XCS
+XCS VRS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, VREF is ground-referred
+XSSD VRS OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties XCS during the hold, long for low leakage
+* The filter alone leaves VRS soft above 1 MHz: the gate of XM2 couples the
+* tail into it and cost 1.3 MHz of crossover. A bypass shorts it once it has settled.
+XBYP VREF RD2 VRS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kOhm, VRS a hard AC ground
+XRD2A RD2 OK rd2a VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1.4 uA, sets the bypass delay
+XRD2B rd2a OK rd2b VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XRD2P rd2b OK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XRD2N RD2 OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; RD2 low during the hold
+XRD2R RD2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; RD2 low while disabled
+XRD2C RD2 VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35 ; 2.5 pF, bypass 2 to 8 us after the release, once VRS has settled
 
 * DISABLE
 * VCP is held at VSS while disabled, with its diode cut off, so that the PMOS

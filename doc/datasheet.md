@@ -6,7 +6,7 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 
 ## Operation
 
-- EN high with VCCD present starts the regulator. The reference loop is self-biased and ldo_bias lifts the servo follower until the string conducts, then releases it.
+- EN high with VCCD present starts the regulator. The reference loop is self-biased and ldo_bias lifts the servo follower until the string conducts, then releases it. The error amplifier holds EAOUT and PGATE at VIN until its own bias is valid (RDY), then lets its VREF input rise through an RC of about 0.4 µs, so VOUT comes up without overshoot, also when VIN ramps with EN already high.
 - EN low, or VCCD absent, turns every current off, pulls PGATE and EAOUT to VIN and VOUT to VSS. ldo_enable detects VCCD in the VIN domain, so a lost logic supply cannot leave the regulator on.
 - A code change moves only the DAC steering switches. Every unit keeps running, steered either into the mirror or into VSS.
 - TRIM selects the tap of R_tap, 1.25 kΩ a step (about 1% of V_OUT − V_REF), 1000 at mid-code.
@@ -57,4 +57,4 @@ Not simulated:
 - loop and servo margins with mismatch, and noise;
 - DC load and line regulation as separate figures.
 
-Known weaknesses, open on the pending list: VOUT overshoots at start-up (worst during a VIN ramp with EN high), the no-load phase margin is below 45°, and the I_R1/I_R0 spread is just above 0.1% at ss_cold.
+Known weaknesses, open on the pending list: the no-load phase margin is below 45°, and the I_R1/I_R0 spread is just above 0.1% at ss_cold.

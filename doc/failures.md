@@ -17,7 +17,12 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **VOUT overshot 12 to 25% when EN returned.** PCAS was held at VIN while disabled and came down only after the NB sinks, so the DAC units turned on after PBIAS had settled, and their channel charge pulled PBIAS 0.1 to 0.2 V low. XKICKC now takes PCAS down with the start-up kick.
 - **The kick still left 11.7% of overshoot at ff_cold.** A large sense gate on SN delayed the release of the kick by about 0.2 µs, which left PBIAS 0.2 V low. XSENSE keeps its 6:1 ratio with a small gate (W = 3 µm, L = 2 µm).
 
-- **VOUT follows VIN to 4.8 V during a VIN ramp with EN high (open).** The reference path starts near 3 V of VIN, before the error amplifier holds EAOUT, so the buffer pulls PGATE down and the pass device conducts fully for about 3 µs before regulation takes over at the end of the ramp (function bench, tt, 141% over target). A hold on EAOUT and PGATE released by the start-up node was tried and did not act, because that node falls as soon as I_R0 flows, which is before the amplifier is ready. The row startup_peak stays open.
+- **VOUT followed VIN to 4.8 V during a VIN ramp with EN high.** The EA and buffer bias comes from the ldo_bias sinks, whose gate node is charged by one 1 µA unit copy, and that copy only reaches its current near 4 V of VIN. Unbiased, EAOUT drifted low and the follower pulled PGATE down, so the pass device conducted fully from about 3.2 V (function bench, tt, 141% over target). A hold released by the start-up node did not act, because that node falls as soon as I_R0 flows, about 3 µs before the EA bias is valid. ldo_ea now detects its own sink current and holds EAOUT and PGATE at VIN until the sinks carry about half their current (RDY).
+- **VOUT overshot 42% at ff_hot when EN rose.** The EA came out of saturation against a fixed VREF. Its VREF input now rises through 400 kΩ and 1 pF after RDY, so VOUT climbs from I_R1·R1 with the loop in regulation, and every start-up peak is at or below target.
+- **The soft-start filter alone cost crossover (8.28 to 7.01 MHz).** The input gate couples the tail into the 1 pF node above 1 MHz. A PMOS bypass shorts the filter 2 to 8 µs after release.
+- **The bypass closed too early at ff_hot.** With one weak PMOS and 1.25 pF it closed before VRS had settled, and the EN peak was 3.2%. The delay is now a three-device stack into 2.5 pF.
+- **The enable bench stopped with a timestep too small at ss_hot.** The gates of the RDY pull-up stack were switched by the enable, and its inner node kicked to -10 V. The stack gates are tied to VSS, and the detector NMOS is off while disabled, so the stack draws nothing then.
+- **Releasing the hold without a soft start still overshot 4.6% at tt.** The output charged in about 150 ns. This is what the VREF soft start above is for.
 
 ## Regulation loop
 
