@@ -16,12 +16,13 @@ signoff:
 # Whole circuit at the typical corner, one bench after another, figures printed
 typical: $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy
 
+# A missed row is reported and the next bench still runs; the gate is make test.
 $(addprefix typical-,$(TYPICAL_BENCHES)): typical-%:
-	signoff sim $(CONFIG) $* --corner tt
+	signoff sim $(CONFIG) $* --corner tt || echo "typical-$*: a row was missed or the run failed, see above"
 
 # nominal devices only; the sign-off runs 30 mismatch samples a corner
 typical-accuracy:
-	signoff sim $(CONFIG) accuracy --corner tt --samples 0
+	signoff sim $(CONFIG) accuracy --corner tt --samples 0 || echo "typical-accuracy: a row was missed or the run failed, see above"
 
 # Loop bench with C_ff doubled and with Cc halved
 dr4:
