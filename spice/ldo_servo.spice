@@ -15,13 +15,13 @@ XLOAD FGATE PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=6 L=20 nf=1 ad=1.74 as=
 XCC1 FGATE cc sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF each
 XCC2 FGATE cc sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; second half of the Miller capacitor
 XRZ1 cc rz1 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; about 40 kOhm in all, puts the zero of Cc in the left half-plane
-XRZ2 rz1 rz2 VSS sky130_fd_pr__res_high_po w=1.41 l=20
-XRZ3 rz2 rz3 VSS sky130_fd_pr__res_high_po w=1.41 l=20
-XRZ4 rz3 rz4 VSS sky130_fd_pr__res_high_po w=1.41 l=20
-XRZ5 rz4 rz5 VSS sky130_fd_pr__res_high_po w=1.41 l=20
-XRZ6 rz5 rz6 VSS sky130_fd_pr__res_high_po w=1.41 l=20
-XRZ7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=1.41 l=20
-XRZ8 rz7 d2 VSS sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ2 rz1 rz2 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; part of the zero resistor
+XRZ3 rz2 rz3 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; part of the zero resistor
+XRZ4 rz3 rz4 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; part of the zero resistor
+XRZ5 rz4 rz5 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; part of the zero resistor
+XRZ6 rz5 rz6 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; part of the zero resistor
+XRZ7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; part of the zero resistor
+XRZ8 rz7 d2 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; part of the zero resistor
 
 * FOLLOWER INTO THE STRING
 XFOL PBIAS FGATE VTOP VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.1 mS at 10 uA
