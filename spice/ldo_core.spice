@@ -79,6 +79,9 @@ XU0_1 VIN VSS PBIAS PCAS B0 BB0 nin ndump ldo_core_unit
 * of nin. While both switches of a pair conduct at a code edge, nin then only shares charge
 * with it. A dump to VSS pulled nin from 1.27 to 0.64 V at every edge and VOUT fell by up to 1 V.
 XND ndump ndump VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; W/L 3, near the V_GS of nin at half the DAC current
+* A small standing current keeps the diode conducting at code 11111, where no unit is dumped.
+* Left at zero current the node floated, and the operating point needed source stepping.
+XNDK ndump PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.4 uA
 
 * MIRROR CASCODE BIAS
 XUC VIN PBIAS ucs ldo_core_stack
