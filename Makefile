@@ -1,8 +1,8 @@
 CONFIG := signoff/ldo.toml
 PYTHON ?= python3
-TYPICAL_BENCHES := function burst loop servo codestep psrr power enable level
+TYPICAL_BENCHES := function burst loop servo codestep staircase psrr power enable level
 
-.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy dr4 clean
+.PHONY: test pytest signoff typical dr4 clean
 
 # CI entry: known-answer tests of the measurements, then the whole sign-off
 test: pytest signoff
@@ -13,16 +13,18 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-# Whole circuit at the typical corner, one bench after another, figures printed
-typical: $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy
-
-# A missed row is reported and the next bench still runs; the gate is make test.
-$(addprefix typical-,$(TYPICAL_BENCHES)): typical-%:
-	signoff sim $(CONFIG) $* --corner tt || echo "typical-$*: a row was missed or the run failed, see above"
-
-# nominal devices only; the sign-off runs 30 mismatch samples a corner
-typical-accuracy:
-	signoff sim $(CONFIG) accuracy --corner tt --samples 0 || echo "typical-accuracy: a row was missed or the run failed, see above"
+# Whole circuit at the typical corner, one bench after another, figures printed.
+# A missed row is reported and the next bench still runs; a bench that crashed or
+# gave no value fails the target at its end. Accuracy runs nominal devices only.
+typical:
+	@mkdir -p build/typical; broken=""; \
+	for bench in $(TYPICAL_BENCHES) accuracy; do \
+	  samples=""; [ $$bench = accuracy ] && samples="--samples 0"; \
+	  signoff sim $(CONFIG) $$bench --corner tt $$samples > build/typical/$$bench.log 2>&1; status=$$?; \
+	  cat build/typical/$$bench.log; \
+	  if [ $$status -gt 1 ] || grep -q "not measured" build/typical/$$bench.log; then broken="$$broken $$bench"; fi; \
+	done; \
+	if [ -n "$$broken" ]; then echo "typical: no value from$$broken"; exit 1; fi
 
 # Loop bench with C_ff doubled and with Cc halved
 dr4:

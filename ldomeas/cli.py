@@ -10,7 +10,7 @@ from scipy import signal as filters
 from ldomeas.errors import MeasurementError
 from ldomeas.loop import margins, read_tian
 from ldomeas.raw import read_raw
-from ldomeas.transient import settling_time, undershoot_mv
+from ldomeas.transient import settling_time, step_excursion_mv, undershoot_mv
 
 LOOP_NAME = re.compile(r"^tian_(vfb|pgate)_c([01]{5})_(0ma|0p5ma|2p5ma)\.raw$")
 SERVO_NAME = re.compile(r"^tian_servo_t([01]{4})\.raw$")
@@ -188,13 +188,18 @@ def _ringing_mv(time, wave, start, end, corner):
 
 def burst_command(arguments):
     folder = _folder(arguments.dir)
-    lines, dips = [], []
+    lines, dips, peaks = [], [], []
     for code in ("00000", "11111"):
         time, vout = _transient(folder, f"burst_c{code}.raw", "vout")
         dips.append(undershoot_mv(time, vout, arguments.step, after=arguments.release - arguments.step))
         ring = _ringing_mv(time, vout, arguments.step + 0.3e-6, arguments.release, 10e6)
-        lines += [f"undershoot_c{code}_mv = {dips[-1]:.3f}", f"ring_c{code}_mv = {ring:.4f}"]
+
+        # The release is read as an undershoot of the inverted output.
+        peaks.append(undershoot_mv(time, -vout, arguments.release))
+        lines += [f"undershoot_c{code}_mv = {dips[-1]:.3f}", f"ring_c{code}_mv = {ring:.4f}",
+                  f"overshoot_c{code}_mv = {peaks[-1]:.3f}"]
     print("\n".join(lines))
+    print(f"overshoot_mv = {max(peaks):.3f}")
     print(f"undershoot_mv = {max(dips):.3f}")
 
 
@@ -208,9 +213,44 @@ def codestep_command(arguments):
     rising_time, rising_wave = _window(time, vout, down[0])
     settle_up = settling_time(rising_time, rising_wave, up[0], arguments.high)
     settle_down = settling_time(time, vout, down[0], arguments.low)
+    excursion_up, _, _ = step_excursion_mv(time, vout, up[0], down[0])
+    excursion_down, _, _ = step_excursion_mv(time, vout, down[0], time[-1])
+    print(f"excursion_up_mv = {excursion_up:.3f}")
+    print(f"excursion_down_mv = {excursion_down:.3f}")
     print(f"settle_up_us = {settle_up * 1e6:.4f}")
     print(f"settle_down_us = {settle_down * 1e6:.4f}")
     print(f"settle_us = {max(settle_up, settle_down) * 1e6:.4f}")
+
+
+def staircase_code(step):
+    """Code held during step `step` of the staircase: 0 up to 31, then back down to 0."""
+    return step if step <= 31 else 62 - step
+
+
+def staircase_command(arguments):
+    folder = _folder(arguments.dir)
+    time, vout = _transient(folder, "staircase.raw", "vout")
+    end = arguments.start + 63 * arguments.hold
+    if time[-1] < end:
+        raise MeasurementError(f"staircase.raw ends at {time[-1]:.4g} s, before the last step ends at {end:.4g} s")
+
+    worst = {"up": (0.0, 0), "down": (0.0, 0)}
+    for step in range(1, 63):
+        edge = arguments.start + step * arguments.hold
+        excursion, before, after = step_excursion_mv(time, vout, edge, edge + arguments.hold)
+        for level, code in ((before, staircase_code(step - 1)), (after, staircase_code(step))):
+            target = 2.0 + 0.05 * code
+            if abs(level / target - 1) > 0.03:
+                raise MeasurementError(f"VOUT settles at {level:.4f} V at code {code:05b}, not near {target:.2f} V")
+        direction = "up" if step <= 31 else "down"
+        if excursion >= worst[direction][0]:
+            worst[direction] = (excursion, step)
+
+    for direction in ("up", "down"):
+        excursion, step = worst[direction]
+        print(f"worst_{direction}_from = {staircase_code(step - 1)}")
+        print(f"excursion_{direction}_mv = {excursion:.3f}")
+    print(f"excursion_mv = {max(worst['up'][0], worst['down'][0]):.3f}")
 
 
 def _average(time, wave, start, end):
@@ -288,6 +328,12 @@ def main(argv=None):
     codestep.add_argument("--high", type=float, default=3.55, help="VOUT at code 11111, V")
     codestep.add_argument("--low", type=float, default=2.0, help="VOUT at code 00000, V")
     codestep.set_defaults(run=codestep_command)
+
+    staircase = commands.add_parser("staircase", help="largest excursion outside each one-step code change")
+    staircase.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    staircase.add_argument("--start", type=float, default=10e-6, help="time at which code 00000 starts, s")
+    staircase.add_argument("--hold", type=float, default=2e-6, help="time each code is held, s")
+    staircase.set_defaults(run=staircase_command)
 
     accuracy = commands.add_parser("accuracy", help="error of every code from a transient that walks the codes")
     accuracy.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")

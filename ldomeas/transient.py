@@ -70,3 +70,31 @@ def settling_time(time, signal, edge_time, target, tolerance=0.01):
     bound = np.copysign(half_band, error[last])
     fraction = (bound - error[last]) / (error[last + 1] - error[last])
     return grid[last] + fraction * (grid[last + 1] - grid[last]) - edge_time
+
+
+def step_excursion_mv(time, signal, edge_time, end_time, window=100e-9):
+    """Largest excursion outside the span of the settled levels on either side of a step, in mV.
+
+    The level before the step is the average over `window` up to `edge_time`, the level after
+    it the average over `window` up to `end_time`. A signal that stays between the two reads 0.
+    """
+    time, signal = _waveform(time, signal)
+    if window <= 0 or edge_time - window < time[0] or end_time > time[-1] or end_time - window <= edge_time:
+        raise MeasurementError(
+            f"step from {edge_time:.4g} to {end_time:.4g} s with a {window:.3g} s window "
+            f"does not fit the record ({time[0]:.4g} to {time[-1]:.4g} s)"
+        )
+    before = _mean(time, signal, edge_time - window, edge_time)
+    after = _mean(time, signal, end_time - window, end_time)
+    # The end point is left out, because the next step may start exactly there.
+    inside = (time > edge_time) & (time < end_time)
+    values = np.concatenate([signal[inside], np.interp([edge_time], time, signal)])
+    above = values.max() - max(before, after)
+    below = min(before, after) - values.min()
+    return max(above, below, 0.0) * 1e3, before, after
+
+
+def _mean(time, signal, start, end):
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    level = np.interp(grid, time, signal)
+    return np.sum(np.diff(grid) * (level[1:] + level[:-1]) / 2) / (end - start)

@@ -10,7 +10,8 @@ XOFFS sn EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.
 * NMOS REFERENCE
 XREFA refa PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one DAC unit, 1 uA
 XREFB refb PBIAS refa VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
-XREFC nbc PBIAS refb VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
+XREFC refc PBIAS refb VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
+XREFD nbc PBIAS refc VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
 XNDC nbc nbc nb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode diode
 XNDB nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink diode
 
@@ -26,7 +27,8 @@ XBUC IB_BUF nbc bub VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=10 ad=5.8 as=5.
 XPCS PCAS nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, no cascode because PCAS falls to 0.6 V at ss_cold
 XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; DAC unit replica
 XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
-XPRC prc prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack, diode
+XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
+XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack, diode
 XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode replica
 
 * START-UP
@@ -39,7 +41,8 @@ XSUP2 sup1 EN_HB sup2 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.121
 XSUP3 sup2 EN_HB su VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
 XSNA sna PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one DAC unit, 1 uA
 XSNB snb PBIAS sna VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
-XSNC sn PBIAS snb VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
+XSNC snc PBIAS snb VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
+XSNE sn PBIAS snc VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; unit stack
 XSND sn sn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small node, so the release is quick
 * A large sense gate on SN delayed the release by about 0.2 us, and at ff_cold
 * the kick then left PBIAS 0.2 V below its operating point.

@@ -246,12 +246,13 @@ XS3_0H s2_1 T3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0
 .ends ldo_core
 
 * UNIT STACK
-* 1 uA. Three 20 um devices in series, because current mismatch at a fixed current falls as 1/L
-* and the models stop at L = 20 um.
+* 1 uA. Four 20 um devices in series, because current mismatch at a fixed current falls as 1/L
+* and the models stop at L = 20 um. With three, I_R1/I_R0 spread 0.117% at ss_cold.
 .subckt ldo_core_stack VIN PBIAS D
 XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; V_ov about 1 V at 1 uA
 XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC D PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends ldo_core_stack
 
 * DAC UNIT
@@ -264,6 +265,7 @@ XQ d OFF NDUMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 nf=1 ad=0.145 as=0.145
 
 * MIRROR FINGER
 .subckt ldo_core_finger D G VSS
-XA m G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2 x 20 um long for matching
-XB D G m VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XA a G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3 x 20 um long, mismatch falls as 1/L
+XB b G a VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XC D G b VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends ldo_core_finger

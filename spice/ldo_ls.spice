@@ -25,9 +25,17 @@ XMCU VIN NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd
 XCDN N VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 ; holds N at VSS while VIN rises
 
 * OUTPUT BUFFERS
-XMO1 OUT NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 100 fF in a few ns
-XMO2 OUT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 fF in a few ns
-XMO3 OUTB N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as XMO1
-XMO4 OUTB N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XMO2
+* Each output follows the latch node on its own side through two inverters, so it falls with the
+* fast pull-down and rises with the slow pull-up. Both outputs are then low for a moment at every
+* edge, and a DAC steering pair opens before it closes. Driven from the opposite nodes, both
+* outputs were high for a few ns, and the pair shorted the mirror input to the dump side.
+XMF1 NF N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the latch
+XMF2 NF N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; light load on the latch
+XMF3 NBF NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XMF1
+XMF4 NBF NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same as XMF2
+XMO1 OUT NF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 100 fF in a few ns
+XMO2 OUT NF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 fF in a few ns
+XMO3 OUTB NBF VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as XMO1
+XMO4 OUTB NBF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XMO2
 
 .ends ldo_ls

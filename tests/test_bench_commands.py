@@ -195,3 +195,71 @@ def test_accuracy_record_cut_short_fails(tmp_path, capsys):
     keep = time < 40e-6
     write_transient(tmp_path / "accuracy.raw", time[keep], **{name: wave[keep] for name, wave in vectors.items()})
     assert main(["accuracy", "--dir", str(tmp_path)]) == 1
+
+
+# STAIRCASE
+
+def staircase(dips=None, peaks=None, end=136e-6, error=0.0):
+    """VOUT walks 00000 up to 11111 and back every 2 us from 10 us, 20 ns behind the code, with dips
+    (or peaks) in mV 0.3 us after chosen steps."""
+    time = np.linspace(0, end, int(end / 5e-9) + 1)
+    step = np.clip(np.floor((time - 10.02e-6) / 2e-6), 0, 62).astype(int)
+    code = np.where(step <= 31, step, 62 - step)
+    vout = (2.0 + 0.05 * code) * (1 + error)
+    for chosen, size in list((dips or {}).items()) + [(k, -v) for k, v in (peaks or {}).items()]:
+        centre = 10e-6 + chosen * 2e-6 + 0.3e-6
+        vout = vout - size * 1e-3 * np.exp(-(((time - centre) / 50e-9) ** 2))
+    return time, vout
+
+
+@pytest.mark.parametrize("up, down", [(80.0, 12.0), (62.0, 30.0)])
+def test_staircase_reports_the_larger_excursion_in_either_order(tmp_path, capsys, up, down):
+    time, vout = staircase(dips={16: up, 47: down})
+    write_transient(tmp_path / "staircase.raw", time, vout=vout)
+    assert main(["staircase", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    # A dip after an up step is read from the lower level, 50 mV under the new one.
+    assert result["excursion_up_mv"] == pytest.approx(up - 50, abs=0.1)
+    assert result["excursion_down_mv"] == pytest.approx(down, abs=0.1)
+    assert result["worst_up_from"] == 15
+    assert result["worst_down_from"] == 16
+    assert result["excursion_mv"] == pytest.approx(max(up - 50, down), abs=0.1)
+
+
+def test_staircase_dip_through_a_carry(tmp_path, capsys):
+    # 01111 to 10000 is step 16: a 70 mV dip lies 20 mV under 2.75 V.
+    time, vout = staircase(dips={16: 70.0})
+    write_transient(tmp_path / "staircase.raw", time, vout=vout)
+    assert main(["staircase", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["excursion_up_mv"] == pytest.approx(20.0, abs=0.1)
+    assert result["worst_up_from"] == 15
+    assert result["excursion_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_staircase_peak_on_the_way_down(tmp_path, capsys):
+    # Step 40 goes from 3.15 to 3.10 V, so a 85 mV peak stands 35 mV above the upper level.
+    time, vout = staircase(peaks={40: 85.0})
+    write_transient(tmp_path / "staircase.raw", time, vout=vout)
+    assert main(["staircase", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["excursion_down_mv"] == pytest.approx(35.0, abs=0.1)
+    assert result["worst_down_from"] == 23
+    assert result["excursion_up_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_staircase_cut_short_fails(tmp_path, capsys):
+    time, vout = staircase(end=100e-6)
+    write_transient(tmp_path / "staircase.raw", time, vout=vout)
+    assert main(["staircase", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_staircase_off_target_fails(tmp_path, capsys):
+    time, vout = staircase(error=-0.1)
+    write_transient(tmp_path / "staircase.raw", time, vout=vout)
+    assert main(["staircase", "--dir", str(tmp_path)]) == 1
+
+
+def test_staircase_without_its_file_fails(tmp_path, capsys):
+    assert main(["staircase", "--dir", str(tmp_path)]) == 1

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from ldomeas import MeasurementError, settling_time, undershoot_mv
+from ldomeas.transient import step_excursion_mv
 
 STEP = 2e-6
 
@@ -130,3 +131,43 @@ def test_garbled_waveform(damage):
     if damage != "edge":
         with pytest.raises(MeasurementError):
             undershoot_mv(time, output, 5e-6)
+
+
+# STEP EXCURSION
+
+def code_edge(start, end, edge=2e-6, tau=200e-9, bump=0.0, bump_at=2.3e-6):
+    time = np.linspace(0, 4e-6, 8001)
+    after = np.clip(time - edge, 0, None)
+    wave = end + (start - end) * np.exp(-after / tau)
+    return time, wave + bump * np.exp(-(((time - bump_at) / 30e-9) ** 2))
+
+
+@pytest.mark.parametrize("start, end", [(2.75, 2.80), (2.80, 2.75)])
+def test_clean_step_has_no_excursion(start, end):
+    time, wave = code_edge(start, end)
+    excursion, before, after = step_excursion_mv(time, wave, 2e-6, 4e-6)
+    assert excursion == pytest.approx(0.0, abs=1e-3)
+    assert before == pytest.approx(start, abs=1e-9)
+    assert after == pytest.approx(end, abs=1e-5)
+
+
+@pytest.mark.parametrize("start, end", [(2.75, 2.80), (2.80, 2.75)])
+def test_dip_below_both_levels(start, end):
+    # The bump sits where the exponential has settled to within 1 uV, so the dip is read from 2.75 V.
+    time, wave = code_edge(start, end, tau=20e-9, bump=-0.3, bump_at=3e-6)
+    excursion, _, _ = step_excursion_mv(time, wave, 2e-6, 3.8e-6)
+    assert excursion == pytest.approx(300 - 50 * (start < end), abs=0.1)
+
+
+@pytest.mark.parametrize("start, end", [(2.75, 2.80), (2.80, 2.75)])
+def test_peak_above_both_levels(start, end):
+    time, wave = code_edge(start, end, tau=20e-9, bump=0.2, bump_at=3e-6)
+    excursion, _, _ = step_excursion_mv(time, wave, 2e-6, 3.8e-6)
+    assert excursion == pytest.approx(200 - 50 * (start > end), abs=0.1)
+
+
+@pytest.mark.parametrize("edge, end", [(0.05e-6, 2e-6), (2e-6, 5e-6), (2e-6, 2.05e-6)])
+def test_step_window_outside_record(edge, end):
+    time, wave = code_edge(2.0, 2.05)
+    with pytest.raises(MeasurementError):
+        step_excursion_mv(time, wave, edge, end)
