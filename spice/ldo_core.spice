@@ -247,12 +247,13 @@ XS3_0H s2_1 T3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0
 
 * UNIT STACK
 * 1 uA. Four 20 um devices in series, because current mismatch at a fixed current falls as 1/L
-* and the models stop at L = 20 um. With three, I_R1/I_R0 spread 0.117% at ss_cold.
+* and the models stop at L = 20 um. The narrow width keeps the PBIAS time constant C/gm, which
+* grows as sqrt(W) L^1.5, near that of the three-device 3 um unit, so start-up stays in time.
 .subckt ldo_core_stack VIN PBIAS D
-XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; V_ov about 1 V at 1 uA
-XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; V_ov about 1.5 V at 1 uA
+XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends ldo_core_stack
 
 * DAC UNIT
