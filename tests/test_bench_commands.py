@@ -100,6 +100,33 @@ def test_codestep_reports_the_slower_edge(tmp_path, capsys, rise_tau, fall_tau, 
     assert (result["settle_up_us"] > result["settle_down_us"]) == (worst == "up")
 
 
+@pytest.mark.parametrize("up_dip, down_peak", [(0.6, 0.3), (0.3, 0.6)])
+def test_codestep_excursion_of_each_edge(tmp_path, capsys, up_dip, down_peak):
+    # Narrow bumps 20 ns after each edge, read against 2.0 V going up and 3.55 V going down.
+    time, vout, code = code_step(0.3e-6, 0.3e-6)
+    base_up = np.interp(2.02e-6, time, vout)
+    base_down = np.interp(7.02e-6, time, vout)
+    vout = vout - up_dip * np.exp(-(((time - 2.02e-6) / 2e-9) ** 2))
+    vout = vout + down_peak * np.exp(-(((time - 7.02e-6) / 2e-9) ** 2))
+    write_transient(tmp_path / "codestep.raw", time, vout=vout, code0=code)
+    assert main(["codestep", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["excursion_up_mv"] == pytest.approx((2.0 - base_up + up_dip) * 1e3, abs=1)
+    assert result["excursion_down_mv"] == pytest.approx((base_down + down_peak - 3.55) * 1e3, abs=1)
+
+
+def test_burst_reports_the_overshoot_at_release(tmp_path, capsys):
+    time, vout = dip(50.0)
+    bump = 0.07 * np.exp(-(((time - RELEASE - 0.2e-6) / 50e-9) ** 2))
+    write_transient(tmp_path / "burst_c00000.raw", time, vout=vout + bump)
+    write_transient(tmp_path / "burst_c11111.raw", time, vout=vout + 0.5 * bump)
+    assert main(["burst", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["overshoot_c00000_mv"] == pytest.approx(70.0, abs=0.5)
+    assert result["overshoot_c11111_mv"] == pytest.approx(35.0, abs=0.5)
+    assert result["overshoot_mv"] == pytest.approx(70.0, abs=0.5)
+
+
 def test_codestep_that_never_settles_fails(tmp_path, capsys):
     time, vout, code = code_step(0.5e-6, 0.3e-6)
     write_transient(tmp_path / "codestep.raw", time, vout=vout + 0.1 * (time > 7e-6), code0=code)

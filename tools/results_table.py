@@ -1,32 +1,39 @@
 """Markdown table of the worst figure of each row, from the values.csv of a sign-off run."""
 
+import argparse
 import csv
-import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def rows():
+def rows(config):
     found = []
-    for name in ("signoff/ldo.limits.toml", "signoff/ldo.toml"):
+    for name in (f"signoff/{config}.limits.toml", f"signoff/{config}.toml"):
         found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return found
 
 
-def main(values_path):
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("config", help="configuration name, ldo or ldo_core")
+    parser.add_argument("values", help="values.csv of the run")
+    parser.add_argument("--run", required=True, help="how the run is named in the table, e.g. 'signoff run, 2026-12-20'")
+    arguments = parser.parse_args()
+
     values = {}
-    with open(values_path) as handle:
+    with open(arguments.values) as handle:
         for record in csv.DictReader(handle):
             try:
-                values.setdefault(record["row"], []).append((float(record["value"]), record["where"]))
+                value = float(record["value"])
             except ValueError:
                 continue
+            values.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
 
-    print("| Row | Limit | Worst | Where | Status |")
-    print("|---|---|---|---|---|")
-    for row in rows():
+    print("| Row | Limit | Worst | Where | Netlist | Run | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows(arguments.config):
         unit = row.get("unit", "")
         if "max" in row:
             limit, pick = f"at most {row['max']:g} {unit}", max
@@ -38,12 +45,13 @@ def main(values_path):
             limit += f" ({row['statistic']})"
         measured = values.get(row["name"])
         if not measured:
-            print(f"| {row['name']} | {limit.strip()} | not measured | | open |")
+            print(f"| {row['name']} | {limit.strip()} | not measured | | | | open |")
             continue
-        worst, where = pick(measured)
+        worst, where, netlist = pick(measured, key=lambda item: item[0])
         met = worst <= row["max"] if "max" in row else worst >= row["min"]
-        print(f"| {row['name']} | {limit.strip()} | {worst:.4g} {unit} | {where} | {'met' if met else 'missed'} |")
+        status = "met" if met else "missed"
+        print(f"| {row['name']} | {limit.strip()} | {worst:.4g} {unit} | {where} | {netlist} | {arguments.run} | {status} |")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main()

@@ -24,6 +24,18 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The enable bench stopped with a timestep too small at ss_hot.** The gates of the RDY pull-up stack were switched by the enable, and its inner node kicked to -10 V. The stack gates are tied to VSS, and the detector NMOS is off while disabled, so the stack draws nothing then.
 - **Releasing the hold without a soft start still overshot 4.6% at tt.** The output charged in about 150 ns. This is what the VREF soft start above is for.
 
+## Code change
+
+- **VOUT fell by up to 1 V at every code edge.** On 00000 to 11111 it dipped to 1.64 V before rising, and on 01111 to 10000 at 0.5 mA it fell from 2.75 V to 1.70 V for about 0.5 µs (codestep bench, tt). Both outputs of a code level shifter were high for a few ns at each edge, so both switches of a steering pair conducted and shorted the mirror input nin to VSS through the dump switch. nin fell from 1.27 to 0.64 V and recharged its 28 pF at the unit current. Units steered away from the mirror now run into a diode (ndump) instead of VSS, and the level-shifter outputs follow the latch node on their own side, so both are low for a few ns and a pair opens before it closes. A 1 µA unit only charges its own drain during that gap.
+- **The dump diode alone still let VOUT dip 30 mV at 10111 to 11000.** ndump sits up to 0.35 V below nin, because it carries the dumped current and not the mirror current, and the overlap of the pair still drained nin into it (staircase bench, tt). The break-before-make outputs brought the largest excursion of the staircase to 2.3 mV at tt.
+- **The operating point of the core failed plain Newton at codes above 24.** At code 11111 no unit is dumped and ndump floated with only leakage. A PMOS from PBIAS keeps about 0.4 µA in the dump diode.
+
+## Matching
+
+- **I_R1/I_R0 spread 0.1027% at ss_cold (first attempt).** Three-device units of 3 µm by 20 µm and two-device mirror fingers (accuracy bench, 30 samples). The core bench, with the servo and the error amplifier ideal, read 0.117% for the same core at ss_cold. Longer mirror fingers alone gave 0.104% (three devices) and 0.106% (four devices, 9 samples), so the units dominate.
+- **Four-device units of 3 µm missed the start-up time (second attempt).** The spread fell to 0.069% (core bench, ss_cold, 22 samples), but the PBIAS time constant C/gm grows as sqrt(W)·L^1.5 and rose by half. The start-up kick released with PBIAS 0.5 V above its operating point, and VOUT was still 1.97 V at 21 µs at ss_hot (function bench).
+- **Third attempt, met.** Four-device units of 1.5 µm by 20 µm keep the time constant within 10% of the first cut, and current mismatch at fixed current does not depend on W. The spread is 0.065% (core bench, ss_cold, 30 samples) and start-up 18.2 µs at ss_hot (function bench, schematic). The start-up sense now releases the kick near half of the unit current instead of a quarter.
+
 ## Regulation loop
 
 - **The EA PMOS loads sat in triode with 0.28 V across them.** VCP was too high. The VCP diode was weakened and the PMOS cascodes widened.
