@@ -1,8 +1,10 @@
 CONFIG := signoff/ldo.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 TYPICAL_BENCHES := function burst loop servo codestep psrr power enable level
 
-.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy dr4 clean
+.PHONY: test pytest signoff gds typical $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy dr4 clean
 
 # CI entry: known-answer tests of the measurements, then the whole sign-off
 test: pytest signoff
@@ -12,6 +14,15 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Drawn core and its picture; sign-off reads build/gds/ldo_core.gds
+gds: build/gds/ldo_core.gds doc/img/core_layout.png
+
+build/gds/ldo_core.gds: layout/ldo_core.py
+	$(PYTHON_EXE) layout/ldo_core.py $@
+
+doc/img/core_layout.png: build/gds/ldo_core.gds layout/core_png.py
+	$(PYTHON_EXE) layout/core_png.py $< $@ $(LAYER_PROPERTIES)
 
 # Whole circuit at the typical corner, one bench after another, figures printed
 typical: $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy

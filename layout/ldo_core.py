@@ -713,6 +713,8 @@ def draw_tree(top, tap_line, track_y, y0, y1):
         side = "top" if net == "VTOP" or int(net[3:]) % 2 else "bottom"
         yt = track_y[side](channel_track(net, side))
         via(top, xl, yt, MET2, MET3)
+        if net != "VTOP":
+            text(top, MET2, net, xl, yt)
         sources[net] = (xl, yt)
     pitch = round((y1 - y0 - 6.0) / 8, 1)
     rows = [round(y0 + 3.0 + k * pitch, 1) for k in range(8)]   # middle contact y of the first level

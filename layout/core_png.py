@@ -1,0 +1,11 @@
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(sys.argv[3])
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1000, 740)
