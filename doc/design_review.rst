@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading alone, against the specification and its limits. Every fault below was shown with a concrete case and the plan was changed before the circuits were drawn. A second reading of the plan added the cases E1 and E2. No limit of the specification was eased for any of them.
+The plan was reviewed before any design work by reading alone, against the specification and its limits. Every fault below was shown with a concrete case and the plan was changed before the circuits were drawn. A second reading of the plan added the cases E1 and E2, and the review of the drawn core added L2 and L3. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,13 @@ The plan was reviewed before any design work by reading alone, against the speci
      - Breaks EN low means off
      - ldo_enable detects VCCD in the VIN domain and forces EN_H low while VCCD is absent. Every ldo_ls latch powers up to OUT low and holds its low node with weak keepers.
      - level bench: rows vccd_loss and vin_first on EN_H. enable bench: VCCD collapsing during regulation and VIN ramping with VCCD absent, held by disabled_current and disabled_output on the whole circuit. The second case also found the code level shifters drawing 3.8 mA from VIN, fixed in ldo_ls.
+   * - L2
+     - A dummy stack with only its gate on VIN leaves its inner diffusions floating, so LVS keeps some 140 dummy devices, and an even array of 58 units has no centre cell for bit 0.
+     - Blocks LVS and the centroid of bit 0
+     - Every node of a PMOS dummy (gate, strip ends, cascode) is on VIN, and every node of a mirror or resistor dummy on VSS. The array is 3 x 21 inner cells in a ring of dummies, with bit 0 at the centre and every other group in mirrored pairs.
+     - LVS of ldo_core in signoff/ldo_core.toml. layout/ldo_core.py asserts that every group's centroid is the centre cell.
+   * - L3
+     - One substrate tap leaves most of the 250 µm mirror rows and 64 µm PMOS stacks beyond the 15 µm latch-up reach of Magic's full rules.
+     - Blocks zero DRC
+     - VSS tap strips along every NMOS row and beside every tree column, and a VIN n-tap strip between every two PMOS columns. VSS is the only net on the substrate.
+     - DRC of ldo_core in the kit's KLayout deck and in Magic's full rules, signoff/ldo_core.toml.

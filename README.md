@@ -75,6 +75,8 @@ The tests are the known-answer cases of the measurement package, then the whole 
 
     make test
 
+The drawn core is built with `make gds` (build/gds/ldo_core.gds and doc/img/core_layout.png), which needs $PYTHON_EXE with the klayout module, and is judged by `signoff run signoff/ldo_core.toml`.
+
 A single bench at a single corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 ## Files
@@ -85,6 +87,7 @@ A single bench at a single corner runs with `signoff sim signoff/ldo.toml BENCH 
 | benches/ | plain ngspice decks, one a bench |
 | ldomeas/ | the measurements ngspice cannot make: raw-file reader, Tian loop gain and margins, undershoot, settling |
 | signoff/ | the sign-off configuration, the locked rows and the open items |
+| layout/ | the klayout.db script that draws ldo_core (`make gds`), and the script of its picture |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | tools/ | the generator of ldo_core's unit rows, the datasheet curves (plots.py, needs matplotlib), the results table and the DR4 loop variants |
-| doc/ | datasheet, design review, failure notes |
+| doc/ | datasheet, design review, failure notes, the ldo_core layout |
