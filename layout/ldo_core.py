@@ -348,6 +348,8 @@ def track_x(row):
 SPINE = {"VIN": -1.6, "PBIAS": -2.4, "PCAS": -3.2, "nin": -4.0, "VSS": -5.6, "FB": -6.4}
 ARRAY_COLUMNS, ARRAY_ROWS = COLUMNS + 2, ROWS + 2
 ARRAY_RIGHT = ARRAY_COLUMNS * CELL_W + TAP_X2 + 0.6
+KEEP_X = ARRAY_COLUMNS * CELL_W + TAP_X2 + 0.8    # standing-current source of the dump diode
+WELL_RIGHT = KEEP_X + 1.7
 ON_BUSES = ["B4", "B3", "B2", "B1", "B0", "VIN"]
 OFF_BUSES = ["BB4", "BB3", "BB2", "BB1", "BB0", "VSS"]
 
@@ -372,7 +374,7 @@ def draw_pmos(top, plan, spine):
     tap_strip(top, x + TAP_X1, 0, x + TAP_X2, ARRAY_ROWS * CELL_H, "n", metal=True)
     for r in range(ARRAY_ROWS):
         via(top, x + (TAP_X1 + TAP_X2) / 2, r * CELL_H + VIN_Y, MET1, MET2)
-    box(top, NWELL, -0.6, -0.6, ARRAY_RIGHT, ARRAY_ROWS * CELL_H + 0.6)
+    box(top, NWELL, -0.6, -0.6, WELL_RIGHT, ARRAY_ROWS * CELL_H + 0.6)
     for r in range(ARRAY_ROWS):
         buses = [("VIN", VIN_Y)]
         if 1 <= r <= ROWS:
@@ -432,6 +434,21 @@ def p_tap(top, y, right, spine, left=-0.8):
     tap_strip(top, left, y - 0.265, right, y + 0.265, "p")
     stub(top, [(left + 0.3, y), (SPINE["VSS"], y)], LI, MET3, MET1)
     spine["VSS"].append(y)
+
+
+def draw_dump_source(top, ndump_y):
+    # XNDK, in the array well beside the edge tap, gate on the PBIAS bus of the first inner row
+    y = CELL_H + STRIP_Y
+    rows = mos_column(top, KEEP_X, y, 0.42, [20.0], "p")
+    box(top, POLY, KEEP_X - 0.25, y + SD, KEEP_X + 0.42 + 0.95, y + SD + 20.0)
+    pad = (KEEP_X + 0.42 + 0.7, CELL_H + PBIAS_Y)
+    poly_contact(top, *pad)
+    via(top, *pad, LI, MET2)
+    wire(top, MET2, [(ARRAY_RIGHT, pad[1]), pad])
+    li_row(top, ARRAY_COLUMNS * CELL_W + (TAP_X1 + TAP_X2) / 2, KEEP_X + 0.42, (rows[1][0] + rows[1][1]) / 2)
+    drain = (KEEP_X + 0.21, (rows[0][0] + rows[0][1]) / 2)
+    stub(top, [drain, (drain[0], ndump_y)], LI, MET2, MET1)
+    wire(top, MET2, [(ARRAY_RIGHT, ndump_y), (drain[0], ndump_y)])
 
 
 # MIRROR
@@ -779,7 +796,8 @@ def draw_core():
     ndump_y, tap_y = draw_steering(top, plan, drains, spine, -0.6)
     xuc = [point for cell, point in drains.items() if plan[cell] == "xuc"][0]
     last_tap = draw_mirror(top, spine, tap_y, xuc, ndump_y)[0]
-    box(top, HVI, -1.2, last_tap - 1.2, ARRAY_RIGHT + 0.6, ARRAY_ROWS * CELL_H + 1.0)
+    draw_dump_source(top, ndump_y)
+    box(top, HVI, -1.2, last_tap - 1.2, WELL_RIGHT + 0.5, ARRAY_ROWS * CELL_H + 1.0)
     draw_resistors(top, spine, last_tap - 1.2)
     for net, ys in spine.items():
         wire(top, MET3, [(SPINE[net], min(ys)), (SPINE[net], max(ys))])
