@@ -16,10 +16,10 @@ The script draws a few cells once and places them. The stack count, the unit W a
 | pmos_m0 | the same stack with its drain tied to its gate (PBIAS), and the cascode drawn as a VIN dummy | 13.0 x 24.6 |
 | pmos_dummy | the same geometry with every node, gate and cascode on VIN | 13.0 x 24.6 |
 | steer_pair | the two steering NMOS W = 0.5, L = 2 on one diffusion, nin on top, the unit drain in the middle, ndump below | 2.4 x 5.35 |
-| tree_pair | the same pair at W = 1, L = 0.5, one node of the trim tree | 2.4 x 2.35 |
+| tree_pair | the same pair at W = 1, L = 0.5, one node of the trim tree | 2.9 x 2.35 |
 | res_unit | one res_high_po, w = 2.85, l = 42.6, with the kit's own head and contact pattern | 2.85 x 46.76 |
 
-The mirror fingers, the mirror cascodes, the cascode bias (XNCA, XNCB) and the dump diode XND are drawn in place, because each appears in one row only.
+The mirror fingers, the mirror cascodes, the cascode bias (XNCA, XNCB), the dump diode XND and its standing-current source XNDK are drawn in place, because each appears once or in one row only. XNDK is a PMOS, so it sits in the array well beside the edge tap, with its gate on the PBIAS bus of the first inner row and its drain on a met1 riser down to the ndump bus.
 
 ## PMOS array
 
@@ -36,7 +36,7 @@ D D D D D D D D D D D D D D D D D D D D D D D
 M is M0, F the fixed 16, 4 to 0 the code bits, C the cascode bias and D a dummy.
 
 - The cascode stays in the unit cell, and the cascode drain leaves on its own met3 track down the column to its steering pair under the array. XUC's track runs on to the mirror cascode gates (ncas).
-- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between every two columns and at the right edge, so no p-diffusion is more than 14 µm from a tap.
+- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between every two columns and at the right edge, so every p-diffusion lies within 12 µm of a tap.
 - A dummy has its gate, both cascode nodes and every strip node on VIN, so LVS drops it as a shorted device.
 
 ## Steering band
@@ -66,3 +66,21 @@ Every port is labelled on metal in the top cell: VIN, VSS, PBIAS, PCAS, nin and 
 | tap0 to tap14 | the trim taps, on their tracks at the tree |
 
 The extraction also keeps the schematic names nca, ucs and s0_0 to s2_1, which carry no label.
+
+## Checks and results
+
+`signoff run signoff/ldo_core.toml --only drc,lvs,pex,faults` passes: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, and the extraction (capacitance only, 2,407 wire capacitors beside 719 devices). The planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) is caught by LVS.
+
+The row accuracy_core runs benches/core.sp on the extracted netlist, with the servo and the error amplifier ideal. Without mismatch (`signoff sim signoff/ldo_core.toml core --samples 0` at every corner) the worst code is 11111 at every corner:
+
+| Corner | error_pct (%) | I_R1/I_R0 at 11111 |
+|---|---|---|
+| tt | 0.0042 | 4.6998 |
+| ss_cold | 0.0042 | 4.6998 |
+| ss_hot | 0.0014 | 4.6997 |
+| ff_cold | 0.0041 | 4.6998 |
+| ff_hot | 0.0043 | 4.6996 |
+
+## Simulation time
+
+One run of the core bench takes about 110 s on the extracted netlist against 20 s on the schematic, on a loaded machine. The DC sweep over the codes falls back on gmin stepping at 28 of its 32 points on the extracted netlist and at 5 on the schematic. Two causes were seen by running the same deck by hand: the 246 shorted dummy devices, which LVS drops but the extracted netlist keeps (a run without them took 32 s) and the extracted resistor model sky130_fd_pr__res_high_po_2p85 (51 s with the generic model). Raising itl1 and itl2 did not help under signoff's compatibility mode. The 150 runs of accuracy_core thus cost about 4.6 CPU hours, about 35 minutes of an 8-core CI run.
