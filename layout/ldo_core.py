@@ -12,6 +12,10 @@ STEER_W, STEER_L = 0.5, 2.0    # steering pair
 TREE_W, TREE_L = 1.0, 0.5      # trim tree switch
 FINGER_W, FINGER_L = 20.0, 20.0
 MCAS_W, MCAS_L = 10.0, 1.0     # mirror cascode finger
+NCB_W, NCB_L = 0.84, 1.0       # XNCB, diode of the cascode bias
+NCA_W, NCA_L = 0.42, 17.0      # XNCA, triode under it
+DUMP_W, DUMP_L = 12.0, 4.0     # XND
+KEEP_W, KEEP_L = 0.42, 20.0    # XNDK, standing current of XND
 RES_W, RES_L = 2.85, 42.6      # res_high_po unit, 5 kOhm
 ROWS, COLUMNS = 3, 21          # inner PMOS array, a ring of dummies around it
 
@@ -264,7 +268,7 @@ def resistor_cell():
     box(cell, NPC, -0.095, -0.095, RES_W + 0.095, RES_LENGTH + 0.095)
     for y in (0.0, RES_HEAD + RES_L):
         for x in (0.265, 0.975, 1.685, 2.395):
-            box(cell, LICON, x, y + 0.08, x + 0.19, y + 2.08 - 0.0)
+            box(cell, LICON, x, y + 0.08, x + 0.19, y + 2.08)
         box(cell, LI, 0, y, RES_W, y + 2.16)
         cuts(cell, MCON, 0.1, y + 0.12, RES_W - 0.1, y + 2.04, 0.17, 0.19)
         box(cell, MET1, 0.02, y + 0.06, RES_W - 0.02, y + 2.105)
@@ -349,7 +353,7 @@ SPINE = {"VIN": -1.6, "PBIAS": -2.4, "PCAS": -3.2, "nin": -4.0, "VSS": -5.6, "FB
 ARRAY_COLUMNS, ARRAY_ROWS = COLUMNS + 2, ROWS + 2
 ARRAY_RIGHT = ARRAY_COLUMNS * CELL_W + TAP_X2 + 0.6
 KEEP_X = ARRAY_COLUMNS * CELL_W + TAP_X2 + 0.8    # standing-current source of the dump diode
-WELL_RIGHT = KEEP_X + 1.7
+WELL_RIGHT = KEEP_X + KEEP_W + 1.28
 ON_BUSES = ["B4", "B3", "B2", "B1", "B0", "VIN"]
 OFF_BUSES = ["BB4", "BB3", "BB2", "BB1", "BB0", "VSS"]
 
@@ -439,14 +443,14 @@ def p_tap(top, y, right, spine, left=-0.8):
 def draw_dump_source(top, ndump_y):
     # XNDK, in the array well beside the edge tap, gate on the PBIAS bus of the first inner row
     y = CELL_H + STRIP_Y
-    rows = mos_column(top, KEEP_X, y, 0.42, [20.0], "p")
-    box(top, POLY, KEEP_X - 0.25, y + SD, KEEP_X + 0.42 + 0.95, y + SD + 20.0)
-    pad = (KEEP_X + 0.42 + 0.7, CELL_H + PBIAS_Y)
+    rows = mos_column(top, KEEP_X, y, KEEP_W, [KEEP_L], "p")
+    box(top, POLY, KEEP_X - 0.25, y + SD, KEEP_X + KEEP_W + 0.95, y + SD + KEEP_L)
+    pad = (KEEP_X + KEEP_W + 0.7, CELL_H + PBIAS_Y)
     poly_contact(top, *pad)
     via(top, *pad, LI, MET2)
     wire(top, MET2, [(ARRAY_RIGHT, pad[1]), pad])
-    li_row(top, ARRAY_COLUMNS * CELL_W + (TAP_X1 + TAP_X2) / 2, KEEP_X + 0.42, (rows[1][0] + rows[1][1]) / 2)
-    drain = (KEEP_X + 0.21, (rows[0][0] + rows[0][1]) / 2)
+    li_row(top, ARRAY_COLUMNS * CELL_W + (TAP_X1 + TAP_X2) / 2, KEEP_X + KEEP_W, (rows[1][0] + rows[1][1]) / 2)
+    drain = (KEEP_X + KEEP_W / 2, (rows[0][0] + rows[0][1]) / 2)
     stub(top, [drain, (drain[0], ndump_y)], LI, MET2, MET1)
     wire(top, MET2, [(ARRAY_RIGHT, ndump_y), (drain[0], ndump_y)])
 
@@ -504,29 +508,29 @@ def draw_mirror(top, spine, tap_above, ncas, ndump_y):
 
     # bias branch and dump diode
     xb = xs[-1] + MCAS_W + 3.0                    # XNCB, diode on ncas
-    mos_column(top, xb, cas_y, 0.84, [1.0], "n")
-    box(top, POLY, xb - 0.25, cas_y + SD, xb + 0.84 + 0.95, cas_y + SD + 1.0)
-    poly_contact(top, xb + 0.84 + 0.7, gate_mid)
-    li_strap(top, xb + 0.84 + 0.7, gate_mid, cas_top - SD / 2)
-    box(top, LI, xb, cas_top - SD / 2 - 0.165, xb + 0.84 + 0.865, cas_top - SD / 2 + 0.165)
-    xa = xb + 0.84 + 2.5                          # XNCA, triode, current along x
-    ya = gate_mid - 1.5 - 0.42
-    source, drain, gate = horizontal_mos(top, xa, ya, 0.42, 17.0)
-    box(top, POLY, gate[0] - 0.25, ya + 0.42, gate[0] + 0.25, gate_mid)
+    mos_column(top, xb, cas_y, NCB_W, [NCB_L], "n")
+    box(top, POLY, xb - 0.25, cas_y + SD, xb + NCB_W + 0.95, cas_y + SD + NCB_L)
+    poly_contact(top, xb + NCB_W + 0.7, gate_mid)
+    li_strap(top, xb + NCB_W + 0.7, gate_mid, cas_top - SD / 2)
+    box(top, LI, xb, cas_top - SD / 2 - 0.165, xb + NCB_W + 0.865, cas_top - SD / 2 + 0.165)
+    xa = xb + NCB_W + 2.5                         # XNCA, triode, current along x
+    ya = gate_mid - 1.5 - NCA_W
+    source, drain, gate = horizontal_mos(top, xa, ya, NCA_W, NCA_L)
+    box(top, POLY, gate[0] - 0.25, ya + NCA_W, gate[0] + 0.25, gate_mid)
     poly_contact(top, gate[0], gate_mid)
     via(top, gate[0], gate_mid, LI, MET1)
-    stub(top, [(xb + 0.42, cas_y + SD / 2), (xb + 0.42, drain[1]), drain], LI, LI, MET1)
-    xd = xa + 2 * SD + 17.0 + 2.0                 # XND, dump diode
-    dump_y = cas_top - (2 * SD + 4.0)
-    mos_column(top, xd, dump_y, 12.0, [4.0], "n")
-    box(top, POLY, xd - 0.3, dump_y + SD, xd + 12.0 + 0.95, dump_y + SD + 4.0)
-    poly_contact(top, xd + 12.7, dump_y + SD + 2.0)
-    li_strap(top, xd + 12.7, dump_y + SD + 2.0, cas_top - SD / 2)
-    box(top, LI, xd, cas_top - SD / 2 - 0.165, xd + 12.865, cas_top - SD / 2 + 0.165)
+    stub(top, [(xb + NCB_W / 2, cas_y + SD / 2), (xb + NCB_W / 2, drain[1]), drain], LI, LI, MET1)
+    xd = xa + 2 * SD + NCA_L + 2.0                # XND, dump diode
+    dump_y = cas_top - (2 * SD + DUMP_L)
+    mos_column(top, xd, dump_y, DUMP_W, [DUMP_L], "n")
+    box(top, POLY, xd - 0.3, dump_y + SD, xd + DUMP_W + 0.95, dump_y + SD + DUMP_L)
+    poly_contact(top, xd + DUMP_W + 0.7, dump_y + SD + DUMP_L / 2)
+    li_strap(top, xd + DUMP_W + 0.7, dump_y + SD + DUMP_L / 2, cas_top - SD / 2)
+    box(top, LI, xd, cas_top - SD / 2 - 0.165, xd + DUMP_W + 0.865, cas_top - SD / 2 + 0.165)
     xr = xd + 1.0                                # riser clear of the steering pairs
     while not 8.0 <= xr % CELL_W <= 12.0:
         xr += 0.5
-    assert xd + 0.5 < xr < xd + 11.5, "the dump riser must land on the diode"
+    assert xd + 0.5 < xr < xd + DUMP_W - 0.5, "the dump riser must land on the diode"
     stub(top, [(xr, cas_top - SD / 2), (xr, ndump_y)], LI, MET2, MET1)
 
     # x buses and the tap below the row
@@ -541,7 +545,7 @@ def draw_mirror(top, spine, tap_above, ncas, ndump_y):
 
     # cascode connections
     wire(top, MET1, [(0.5, gate_mid), (gate[0], gate_mid)])
-    via(top, xb + 0.84 + 0.7, gate_mid, LI, MET1)
+    via(top, xb + NCB_W + 0.7, gate_mid, LI, MET1)
     for x in gaps:
         via(top, x, gate_mid, LI, MET1)
     wire(top, MET3, [ncas, (ncas[0], gate_mid)])
@@ -559,13 +563,13 @@ def draw_mirror(top, spine, tap_above, ncas, ndump_y):
     for x, y in pads:
         li_strap(top, x, y, tap1)
     li_strap(top, source[0], source[1], tap2)
-    for k in (1.0, 6.0, 11.0):
+    for k in (1.0, DUMP_W / 2, DUMP_W - 1.0):
         li_strap(top, xd + k, dump_y + SD / 2, tap2)
     for net, y in (("nin", nin_y), ("FB", fb_y)):
         wire(top, MET2, [(SPINE[net], y), (xs[-1] + MCAS_W, y)])
         via(top, SPINE[net], y, MET2, MET3)
         spine[net].append(y)
-    box(top, HVNTM, 0.5, low + 0.5, xd + 12.5, cas_top + 0.5)
+    box(top, HVNTM, 0.5, low + 0.5, xd + DUMP_W + 0.5, cas_top + 0.5)
 
     # two series levels, ABBA in each
     xs = [1.0 + k * FINGER_PITCH for k in range(len(FINGER_ORDER))]
