@@ -47,3 +47,11 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The enable bench read 1.8 µA of disabled current.** The pwl() of a B source extends its last segment, so EN ramped to -2 kV and leaked through the EN level shifter. Every pwl() now ends on a flat point, and the current reads 0.34 µA at tt.
 - **The no-load loop cases ran at 0.5 mA.** ngspice compares `$load = 0ma` as numbers and reads both 0ma and 0p5ma as 0, so the no-load case took the 0.5 mA setting. The loads are now looped as numbers in µA, and the file labels are quoted, because `set load = 0p5ma` stores the number 0 as well.
 - **`{vccd}` inside `.control` was not a number.** Control lines are not parameter-expanded. The benches take the level through `.csparam`.
+
+## Drawn core
+
+- **psdm spacing of 0.35 µm inside the PMOS unit.** The implants of the last strip and of the cascode above it were drawn apart, under the 0.38 µm rule. One psdm now covers the whole stack and cascode.
+- **Off-grid vertices in the trim tree.** The tree rows were spaced by dividing the strip height by eight. Every coordinate is now rounded to the 5 nm grid, and the rows to 0.1 µm.
+- **met3 pads under the minimum area.** A 0.4 µm via pad with no wire on it has 0.16 µm², under 0.24 µm². The met3 and met4 pads are 0.5 µm.
+- **Seven mirror drains open in LVS.** The x1 and x2 buses stopped at the end of the cascode row, short of the level-2 fingers beyond it. They now run the full width of the mirror.
+- **Overlapping tap strips under the tree.** Column taps drawn over the bottom strip doubled their contacts. They now abut it and are joined by li.

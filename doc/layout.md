@@ -4,7 +4,7 @@ ldo_core (M0, the DAC, the NMOS mirror, R0, the trim string, R1 and the trim tre
 
 ![ldo_core](img/core_layout.png)
 
-The cell is 366 x 267 µm (97,800 µm²). From top to bottom it holds the PMOS unit array, the steering pairs, the mirror and the resistor array, with the trim tree at the right end of the resistors. A column of met3 lines on the left (VIN, PBIAS, PCAS, nin, VSS, FB) joins the blocks.
+The cell is 366 x 267 µm (97,800 µm²). From top to bottom it holds the PMOS unit array, the steering pairs, the mirror and the resistor array, with the trim tree at the right end of the resistors. A column of met3 lines on the left (VIN, PBIAS, PCAS, nin, VSS, FB) joins the blocks. The plan estimated about 50,000 µm². Most of the difference is the dummy ring (52 of the 115 PMOS cells), the two routing channels of the resistor array and the tree beside it, all kept plain so that the first floor plan was clean.
 
 ## Unit cells
 
@@ -36,7 +36,7 @@ D D D D D D D D D D D D D D D D D D D D D D D
 M is M0, F the fixed 16, 4 to 0 the code bits, C the cascode bias and D a dummy.
 
 - The cascode stays in the unit cell, and the cascode drain leaves on its own met3 track down the column to its steering pair under the array. XUC's track runs on to the mirror cascode gates (ncas).
-- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between every two columns and at the right edge, so every p-diffusion lies within 12 µm of a tap.
+- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between adjacent columns and at the right edge, so every p-diffusion lies within 12 µm of a tap.
 - A dummy has its gate, both cascode nodes and every strip node on VIN, so LVS drops it as a shorted device.
 
 ## Steering band
