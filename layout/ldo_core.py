@@ -4,13 +4,14 @@ import sys
 import klayout.db as db
 
 # UNIT AND ARRAY
-STACK = 3                      # PMOS devices in series in one 1 uA unit
+STACK = 4                      # PMOS devices in series in one 1 uA unit
 UNIT_W = 3.0
 UNIT_L = 20.0
 CAS_W, CAS_L = 1.0, 1.0        # unit cascode
 STEER_W, STEER_L = 0.5, 2.0    # steering pair
 TREE_W, TREE_L = 1.0, 0.5      # trim tree switch
 FINGER_W, FINGER_L = 20.0, 20.0
+FINGER_SERIES = 3              # NMOS devices in series in one mirror finger
 MCAS_W, MCAS_L = 10.0, 1.0     # mirror cascode finger
 NCB_W, NCB_L = 0.84, 1.0       # XNCB, diode of the cascode bias
 NCA_W, NCA_L = 0.42, 17.0      # XNCA, triode under it
@@ -488,7 +489,7 @@ def gate_band(top, xs, width, y, length, order, contact_y):
 
 
 def draw_mirror(top, spine, tap_above, ncas, ndump_y):
-    """Cascode row with the bias and dump devices, then the two series levels of the mirror.
+    """Cascode row with the bias and dump devices, then the series levels of the mirror.
 
     Returns the y of the last tap strip and the y of the FB bus."""
     right = ARRAY_RIGHT
@@ -571,16 +572,19 @@ def draw_mirror(top, spine, tap_above, ncas, ndump_y):
         spine[net].append(y)
     box(top, HVNTM, 0.5, low + 0.5, xd + DUMP_W + 0.5, cas_top + 0.5)
 
-    # two series levels, ABBA in each
+    # series levels from the drains down to VSS, ABBA in each
     xs = [1.0 + k * FINGER_PITCH for k in range(len(FINGER_ORDER))]
-    level2 = tap2 - TAP_GAP - LEVEL_H
-    tap3 = level2 - TAP_GAP
-    level1 = tap3 - TAP_GAP - LEVEL_H
-    tap4 = level1 - TAP_GAP
-    p_tap(top, tap3, right, spine)
-    p_tap(top, tap4, right, spine)
-    for y, above, below in ((level2, tap2, tap3), (level1, tap3, tap4)):
+    levels = []
+    above = tap2
+    for k in range(FINGER_SERIES):
+        y = above - TAP_GAP - LEVEL_H
+        below = y - TAP_GAP
+        p_tap(top, below, right, spine)
+        levels.append((y, above, below))
+        above = below
+    for k, (y, above, below) in enumerate(levels):
         bottom_row, top_row = y + SD / 2, y + LEVEL_H - SD / 2
+        lowest = k == FINGER_SERIES - 1
         for x in xs:
             mos_column(top, x, y, FINGER_W, [FINGER_L], "n")
         middle = y + SD + FINGER_L / 2
@@ -594,19 +598,20 @@ def draw_mirror(top, spine, tap_above, ncas, ndump_y):
             li_strap(top, x, ypad, below)
         for x, kind in zip(xs, FINGER_ORDER):
             centre = x + FINGER_W / 2
-            if kind == "D" or y == level1:
-                for k in (1.0, FINGER_W / 2 - 3.0, FINGER_W - 1.0):
-                    li_strap(top, x + k, bottom_row, below)
+            if kind == "D" or lowest:
+                for offset in (1.0, FINGER_W / 2 - 3.0, FINGER_W - 1.0):
+                    li_strap(top, x + offset, bottom_row, below)
             if kind == "D":
-                for k in (1.0, FINGER_W / 2 - 3.0, FINGER_W - 1.0):
-                    li_strap(top, x + k, top_row, above)
-            elif y == level1:
-                stub(top, [(centre, top_row), (centre, level2 + SD / 2)], LI, LI, MET1)
-            else:
+                for offset in (1.0, FINGER_W / 2 - 3.0, FINGER_W - 1.0):
+                    li_strap(top, x + offset, top_row, above)
+                continue
+            if k == 0:
                 stub(top, [(centre, top_row), (centre, x1_y if kind == "A" else x2_y)], LI, MET2, MET1)
-    for y in (level1, level2):
+            if not lowest:
+                next_top = levels[k + 1][0] + LEVEL_H - SD / 2
+                stub(top, [(centre, bottom_row), (centre, next_top)], LI, LI, MET1)
         box(top, HVNTM, 0.5, y - 0.5, right - 0.5, y + LEVEL_H + 0.5)
-    return tap4, fb_y, (ya, xa, source)
+    return levels[-1][2], fb_y
 
 
 # RESISTOR ARRAY
