@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading alone, against the specification and its limits. Every fault below was shown with a concrete case and the plan was changed before the circuits were drawn. A second reading of the plan added the cases E1 and E2, and the review of the drawn core added L2 and L3. No limit of the specification was eased for any of them.
+The plan was reviewed before any design work by reading alone, against the specification and its limits. Every fault below was shown with a concrete case and the plan was changed before the circuits were drawn. A second reading of the plan added the cases E1 and E2, the review of the first circuits added E3, and the review of the drawn core and the model added L1 to L5. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,16 @@ The plan was reviewed before any design work by reading alone, against the speci
      - Breaks EN low means off
      - ldo_enable detects VCCD in the VIN domain and forces EN_H low while VCCD is absent. Every ldo_ls latch powers up to OUT low and holds its low node with weak keepers.
      - level bench: rows vccd_loss and vin_first on EN_H. enable bench: VCCD collapsing during regulation and VIN ramping with VCCD absent, held by disabled_current and disabled_output on the whole circuit. The second case also found the code level shifters drawing 3.8 mA from VIN, fixed in ldo_ls.
+   * - E3
+     - At every code edge both outputs of a code level shifter were high for a few ns, both switches of a steering pair conducted, and the dump switch pulled the mirror input from 1.27 to 0.64 V. VOUT fell to 1.64 V on 00000 to 11111 and from 2.75 to 1.70 V on 01111 to 10000 before it settled. code_change read only the settling time and was met.
+     - Breaks the program staircase, which moves the code by one at each pulse
+     - Units steered away from the mirror run into a diode near the mirror input (ndump) and not into VSS. The level-shifter outputs follow the latch node on their own side, so both are low for a few ns and each pair opens before it closes.
+     - staircase bench: the code walks 00000 up to 11111 and back one step at a time at 0.5 mA, and the project row code_staircase holds the largest excursion outside each step's two settled levels to 25 mV at every corner. The codestep bench prints the same excursion for its two steps.
+   * - L1
+     - If signoff/ldo.toml listed the parent cell ldo, the listing would hide the layout of ldo_core and every bench would run the schematic core under an extracted label.
+     - Does not hold for this project, a hazard for later changes to the cell list
+     - ldo.toml lists the leaf cells only and gives ldo_core its layout key. The benches include spice/ldo.spice, so the extracted ldo_core is placed wherever it is instanced.
+     - The netlist column of the sign-off run's values.csv, copied into the README table, reads extracted for every row of ldo.toml once the core has its layout key.
    * - L2
      - A dummy stack with only its gate on VIN leaves its inner diffusions floating, so LVS keeps some 140 dummy devices, and an even array of 58 units has no centre cell for bit 0.
      - Blocks LVS and the centroid of bit 0
@@ -77,3 +87,13 @@ The plan was reviewed before any design work by reading alone, against the speci
      - Blocks zero DRC
      - VSS tap strips along every NMOS row and beside every tree column, and a VIN n-tap strip between every two PMOS columns. VSS is the only net on the substrate.
      - DRC of ldo_core in the kit's KLayout deck and in Magic's full rules, signoff/ldo_core.toml.
+   * - L4
+     - A model without an FB node and a lag on I_R1 settles a code change in 0.1 to 0.2 µs against about 1 µs on transistors, and a model with a feedback factor of one reads the burst 7 to 15% low.
+     - Costs the model_agreement margin and the code-transition map
+     - The model carries R1, C_ff and C_FB at FB and a first-order lag on I_R1 fitted from the core.
+     - Not built yet. The Verilog-A model and its bench stand in signoff/pending.
+   * - L5
+     - The core row (150 runs), the model bench, DRC, LVS, extraction and some 150 dummy devices in every extracted netlist add 6 to 9 minutes to a CI of 28 minutes on 8 cores.
+     - Costs margin on the 30-minute aim
+     - The core bench walks every code of a sample in one DC sweep, dummies are drawn as shorted devices that LVS drops, and the slow operating point of the regulator is mended at its cause.
+     - The README records the bench times and the CI time of the run that made its table.
