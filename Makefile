@@ -6,13 +6,15 @@ TYPICAL_BENCHES := function burst loop servo codestep staircase psrr power enabl
 
 .PHONY: test pytest signoff gds typical dr4 clean
 
-# CI entry: known-answer tests of the measurements, then the whole sign-off
+# CI entry: known-answer tests of the measurements, the drawn core, then the whole sign-off
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The core alone first (DRC, LVS, extraction, accuracy_core), then the regulator with the extracted core
+signoff: gds
+	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
 # Drawn core and its picture; sign-off reads build/gds/ldo_core.gds

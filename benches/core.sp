@@ -21,11 +21,11 @@ VR1 ea_out VFB 0
 
 * CASCODE BIAS
 * The replica of ldo_bias: a unit and a cascode in series at one unit current.
-XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 FPCAS PCAS 0 VR0 0.1
 
 * CODE

@@ -65,14 +65,15 @@ XCORE VIN 0 PBIAS PCAS VTOP VTAP FB VFB B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 + T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
 
 * REGULATION LOOP
-XEA VIN 0 VREF FB VFB VOUT EAOUT IB_EA EN_H RDY ldo_ea
+XEA VIN 0 VREF FB VFB VOUT EAOUT IB_EA EN_H RDY ISENSE ldo_ea
 XBUFFER VIN 0 EAOUT PGATE IB_BUF EN_H EN_HB RDY ldo_buffer
-XPASS VIN 0 VOUT PGATE_PASS EN_HB ldo_pass
+XPASS VIN 0 VOUT PGATE_PASS EN_HB ISENSE ldo_pass
 XCOUT VOUT 0 ldo_cout
 
 * WIRE LOADS
 CW_PGATE PGATE 0 60f
 CW_EAOUT EAOUT 0 25f
+CW_ISENSE ISENSE 0 30f
 CW_FB FB 0 30f
 CW_VOUT VOUT 0 150f
 CW_VTAP VTAP 0 20f

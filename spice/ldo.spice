@@ -22,9 +22,9 @@ XCORE VIN VSS PBIAS PCAS VTOP VTAP FB VOUT B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 + T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
 
 * REGULATION LOOP
-XEA VIN VSS VREF FB VOUT VOUT EAOUT IB_EA EN_H RDY ldo_ea
+XEA VIN VSS VREF FB VOUT VOUT EAOUT IB_EA EN_H RDY ISENSE ldo_ea
 XBUFFER VIN VSS EAOUT PGATE IB_BUF EN_H EN_HB RDY ldo_buffer
-XPASS VIN VSS VOUT PGATE EN_HB ldo_pass
+XPASS VIN VSS VOUT PGATE EN_HB ISENSE ldo_pass
 XCOUT VOUT VSS ldo_cout
 
 * WIRE LOADS
@@ -32,6 +32,7 @@ XCOUT VOUT VSS ldo_cout
 * pass device and the capacitor array on the far side of the core from the amplifier.
 CW_PGATE PGATE VSS 60f
 CW_EAOUT EAOUT VSS 25f
+CW_ISENSE ISENSE VSS 30f
 CW_FB FB VSS 30f
 CW_VOUT VOUT VSS 150f
 CW_VTAP VTAP VSS 20f

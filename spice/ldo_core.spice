@@ -247,13 +247,14 @@ XS3_0H s2_1 T3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0
 
 * UNIT STACK
 * 1 uA. Four 20 um devices in series, because current mismatch at a fixed current falls as 1/L
-* and the models stop at L = 20 um. The narrow width keeps the PBIAS time constant C/gm, which
-* grows as sqrt(W) L^1.5, near that of the three-device 3 um unit, so start-up stays in time.
+* and the models stop at L = 20 um. The PBIAS time constant C/gm grows as sqrt(W) L^1.5 and the
+* overdrive as sqrt(L/W), so W = 2 um is the width that keeps both start-up and the unit cascode
+* headroom at 4.5 V.
 .subckt ldo_core_stack VIN PBIAS D
-XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; V_ov about 1.5 V at 1 uA
-XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; V_ov about 1.3 V at 1 uA
+XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ldo_core_stack
 
 * DAC UNIT
@@ -266,7 +267,6 @@ XQ d OFF NDUMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 nf=1 ad=0.145 as=0.145
 
 * MIRROR FINGER
 .subckt ldo_core_finger D G VSS
-XA a G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3 x 20 um long, mismatch falls as 1/L
-XB b G a VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XC D G b VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XA a G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2 x 20 um long, the units dominate the spread
+XC D G a VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends ldo_core_finger

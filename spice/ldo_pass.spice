@@ -1,4 +1,5 @@
-.subckt ldo_pass VIN VSS VOUT PGATE EN_HB
+.subckt ldo_pass VIN VSS VOUT PGATE EN_HB ISENSE
 XMP VOUT PGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=25 L=0.5 nf=1 m=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 250 um, 2.5 mA with 0.95 V at ss_cold
 XMD VOUT EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; discharge, 100 pF in well under 1 us
+XMS ISENSE PGATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1/167 of XMP into the EA tail, 16 uA at 2.5 mA
 .ends
