@@ -90,13 +90,16 @@ CW_EN_HB EN_HB 0 30f
 * Logic level for the code pins set from .control
 .csparam vccd_level={vccd}
 
+* Each AC run solves its own operating point. It is kept as a plot and read there for the
+* regulation check, so that no separate op is solved for it.
+.option keepopinfo
+
 .control
 set num_threads=1
 let bit4 = 0
 let bit3 = 0
 let load_a = 0
 let target = 0
-let regulating = 0
 
 foreach code 00000 10000 11111
   if $code = 00000
@@ -130,17 +133,21 @@ foreach code 00000 10000 11111
     if $load_ua = 2500
       set load = "2p5ma"
     end
-    op
-    let target = 2.0 + 0.8 * bit4 + 0.75 * bit3
-    let regulating = abs(v(VOUT) / target - 1) lt 0.03
-    if regulating = 0
-      echo "error: VOUT is $&v(VOUT) V at code $code and load $load, not in regulation"
-    end
     foreach probe vfb pgate
       alter @vprb_{$probe}[acmag] = 1
       alter @iprb_{$probe}[acmag] = 0
       ac dec 20 10k 2g
       set voltage_plot = $curplot
+      if $probe = vfb
+        setplot previous
+        let target = 2.0 + 0.8 * bit4 + 0.75 * bit3
+        let in_regulation = abs(v(VOUT) / target - 1) lt 0.03
+        set regulating = $&in_regulation
+        if $regulating = 0
+          echo "error: VOUT is $&v(VOUT) V at code $code and load $load, not in regulation"
+        end
+        setplot $voltage_plot
+      end
       alter @vprb_{$probe}[acmag] = 0
       alter @iprb_{$probe}[acmag] = 1
       ac dec 20 10k 2g
@@ -157,7 +164,7 @@ foreach code 00000 10000 11111
       end
       let tian_ip_v = {$voltage_plot}.i(vprb_{$probe})
       let tian_ip_i = i(vprb_{$probe})
-      if regulating
+      if $regulating
         write tian_{$probe}_c{$code}_{$load}.raw tian_vx_v tian_vy_v tian_ip_v tian_vx_i tian_vy_i tian_ip_i
       end
       alter @iprb_{$probe}[acmag] = 0
