@@ -5,7 +5,7 @@ import klayout.db as db
 
 # UNIT AND ARRAY
 STACK = 4                      # PMOS devices in series in one 1 uA unit
-UNIT_W = 3.0
+UNIT_W = 1.5
 UNIT_L = 20.0
 CAS_W, CAS_L = 1.0, 1.0        # unit cascode
 STEER_W, STEER_L = 0.5, 2.0    # steering pair
@@ -462,6 +462,7 @@ FINGER_ORDER = "D" + "ABBA" * 3 + "D"             # A input (x1), B output (x2)
 MCAS_PITCH = MCAS_W + 1.0
 MCAS_ORDER = "D" + "ABBA" * 2 + "D"
 LEVEL_H = 2 * SD + FINGER_L
+BAND_RIGHT = max(ARRAY_RIGHT, 1.0 + len(FINGER_ORDER) * FINGER_PITCH + 0.5)
 TAP_GAP = 0.6 + 0.265                             # tap centre to the nearest diffusion
 
 
@@ -492,7 +493,7 @@ def draw_mirror(top, spine, tap_above, ncas, ndump_y):
     """Cascode row with the bias and dump devices, then the series levels of the mirror.
 
     Returns the y of the last tap strip and the y of the FB bus."""
-    right = ARRAY_RIGHT
+    right = BAND_RIGHT
     nin_y = tap_above - 1.2
     fb_y = nin_y - TRACK
     tap1 = fb_y - 1.2
@@ -806,7 +807,7 @@ def draw_core():
     xuc = [point for cell, point in drains.items() if plan[cell] == "xuc"][0]
     last_tap = draw_mirror(top, spine, tap_y, xuc, ndump_y)[0]
     draw_dump_source(top, ndump_y)
-    box(top, HVI, -1.2, last_tap - 1.2, WELL_RIGHT + 0.5, ARRAY_ROWS * CELL_H + 1.0)
+    box(top, HVI, -1.2, last_tap - 1.2, max(WELL_RIGHT, BAND_RIGHT) + 0.5, ARRAY_ROWS * CELL_H + 1.0)
     draw_resistors(top, spine, last_tap - 1.2)
     for net, ys in spine.items():
         wire(top, MET3, [(SPINE[net], min(ys)), (SPINE[net], max(ys))])
