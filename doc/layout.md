@@ -4,17 +4,17 @@ ldo_core (M0, the DAC, the NMOS mirror, R0, the trim string, R1 and the trim tre
 
 ![ldo_core](img/core_layout.png)
 
-The cell is 395 x 290 µm (114,400 µm²). From top to bottom it holds the PMOS unit array, the steering pairs, the mirror and the resistor array, with the trim tree at the right end of the resistors. A column of met3 lines on the left (VIN, PBIAS, PCAS, nin, VSS, FB) joins the blocks. The plan estimated about 50,000 µm². Most of the difference is the dummy ring (52 of the 115 PMOS cells), the two routing channels of the resistor array and the tree beside it, all kept plain so that the first floor plan was clean. Since the units grew to four devices, the PMOS array is 90 µm wider than the mirror rows, and that strip beside the mirror is empty. The tree and the cascode bias would fit there in a later floor plan.
+The cell is 366 x 290 µm (106,100 µm²). From top to bottom it holds the PMOS unit array, the steering pairs, the mirror and the resistor array, with the trim tree at the right end of the resistors. A column of met3 lines on the left (VIN, PBIAS, PCAS, nin, VSS, FB) joins the blocks. The plan estimated about 50,000 µm². Most of the difference is the dummy ring (52 of the 115 PMOS cells), the two routing channels of the resistor array and the tree beside it, all kept plain so that the first floor plan was clean. The PMOS array (248 µm) is narrower than the mirror rows (296 µm) and the resistor row, which leaves an empty strip beside the array and the steering band. The tree and the cascode bias would fit there in a later floor plan.
 
 ## Unit cells
 
-The script draws a few cells once and places them. The number of devices in series in a unit (STACK) and in a mirror finger (FINGER_SERIES), the unit W and L and the other device sizes are constants at its top. The move from three to four devices a unit and from two to three a finger changed only those two lines.
+The script draws a few cells once and places them. The number of devices in series in a unit (STACK) and in a mirror finger (FINGER_SERIES), the unit W and L and the other device sizes are constants at its top. The move from three devices of 3 µm to four of 1.5 µm a unit, and from two to three devices a finger, changed only those lines.
 
 | Cell | Contents | Size (µm) |
 |---|---|---|
-| pmos_unit | four PMOS W = 3, L = 20 as parallel strips under one gate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; an n-tap strip on its left | 16.7 x 24.6 |
-| pmos_m0 | the same stack with its drain tied to its gate (PBIAS), and the cascode drawn as a VIN dummy | 16.7 x 24.6 |
-| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 16.7 x 24.6 |
+| pmos_unit | four PMOS W = 1.5, L = 20 as parallel strips under one gate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; an n-tap strip on its left | 10.7 x 24.6 |
+| pmos_m0 | the same stack with its drain tied to its gate (PBIAS), and the cascode drawn as a VIN dummy | 10.7 x 24.6 |
+| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 10.7 x 24.6 |
 | steer_pair | the two steering NMOS W = 0.5, L = 2 on one diffusion, nin on top, the unit drain in the middle, ndump below | 2.4 x 5.35 |
 | tree_pair | the same pair at W = 1, L = 0.5, one node of the trim tree | 2.9 x 2.35 |
 | res_unit | one res_high_po, w = 2.85, l = 42.6, with the kit's own head and contact pattern | 2.85 x 46.76 |
@@ -27,16 +27,16 @@ The 58 units sit in 3 x 21 inner cells with a ring of dummies, 5 x 23 cells in a
 
 ```
 D D D D D D D D D D D D D D D D D D D D D D D
-D D 4 3 2 F F F 4 2 3 4 M 4 F 1 M 3 M 4 F D D
-D C M F 4 4 4 3 M F F 0 F F M 3 4 4 4 F M D D
-D D F 4 M 3 M 1 F 4 M 4 3 2 4 F F F 2 3 4 D D
+D D 4 3 2 F F F 4 M F M 3 2 F 1 M 3 M 4 F D D
+D C M F 4 4 4 3 4 4 F 0 F 4 4 3 4 4 4 F M D D
+D D F 4 M 3 M 1 F 2 3 M F M 4 F F F 2 3 4 D D
 D D D D D D D D D D D D D D D D D D D D D D D
 ```
 
 M is M0, F the fixed 16, 4 to 0 the code bits, C the cascode bias and D a dummy.
 
 - The cascode stays in the unit cell, and the cascode drain leaves on its own met3 track down the column to its steering pair under the array. XUC's track runs on to the mirror cascode gates (ncas).
-- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between adjacent columns and at the right edge, so no p-diffusion lies more than about 8 µm from a tap.
+- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between adjacent columns and at the right edge, so no p-diffusion lies more than about 5 µm from a tap.
 - A dummy has its gate, both cascode nodes and every strip node on VIN, so LVS drops it as a shorted device.
 
 ## Steering band
