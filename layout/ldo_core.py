@@ -5,13 +5,13 @@ import klayout.db as db
 
 # UNIT AND ARRAY
 STACK = 4                      # PMOS devices in series in one 1 uA unit
-UNIT_W = 1.5
+UNIT_W = 2.0
 UNIT_L = 20.0
 CAS_W, CAS_L = 1.0, 1.0        # unit cascode
 STEER_W, STEER_L = 0.5, 2.0    # steering pair
 TREE_W, TREE_L = 1.0, 0.5      # trim tree switch
 FINGER_W, FINGER_L = 20.0, 20.0
-FINGER_SERIES = 3              # NMOS devices in series in one mirror finger
+FINGER_SERIES = 2              # NMOS devices in series in one mirror finger
 MCAS_W, MCAS_L = 10.0, 1.0     # mirror cascode finger
 NCB_W, NCB_L = 0.84, 1.0       # XNCB, diode of the cascode bias
 NCA_W, NCA_L = 0.42, 17.0      # XNCA, triode under it
