@@ -4,17 +4,17 @@ ldo_core (M0, the DAC, the NMOS mirror, R0, the trim string, R1 and the trim tre
 
 ![ldo_core](img/core_layout.png)
 
-The cell is 366 x 290 µm (106,100 µm²). From top to bottom it holds the PMOS unit array, the steering pairs, the mirror and the resistor array, with the trim tree at the right end of the resistors. A column of met3 lines on the left (VIN, PBIAS, PCAS, nin, VSS, FB) joins the blocks. The plan estimated about 50,000 µm². Most of the difference is the dummy ring (52 of the 115 PMOS cells), the two routing channels of the resistor array and the tree beside it, all kept plain so that the first floor plan was clean. The PMOS array (248 µm) is narrower than the mirror rows (296 µm) and the resistor row, which leaves an empty strip beside the array and the steering band. The tree and the cascode bias would fit there in a later floor plan.
+The cell is 366 x 267 µm (97,800 µm²). From top to bottom it holds the PMOS unit array, the steering pairs, the mirror and the resistor array, with the trim tree at the right end of the resistors. A column of met3 lines on the left (VIN, PBIAS, PCAS, nin, VSS, FB) joins the blocks. The plan estimated about 50,000 µm². Most of the difference is the dummy ring (52 of the 115 PMOS cells), the two routing channels of the resistor array and the tree beside it, all kept plain so that the first floor plan was clean. The resistor row with the tree beside it sets the width, 70 µm more than the PMOS array and the mirror rows, so a later floor plan could move the tree up beside the mirror.
 
 ## Unit cells
 
-The script draws a few cells once and places them. The number of devices in series in a unit (STACK) and in a mirror finger (FINGER_SERIES), the unit W and L and the other device sizes are constants at its top. The move from three devices of 3 µm to four of 1.5 µm a unit, and from two to three devices a finger, changed only those lines.
+The script draws a few cells once and places them. The number of devices in series in a unit (STACK) and in a mirror finger (FINGER_SERIES), the unit W and L and the other device sizes are constants at its top. The moves of the schematic between three and four devices a unit, between unit widths of 3, 1.5 and 2 µm, and between two and three devices a finger each changed only those lines.
 
 | Cell | Contents | Size (µm) |
 |---|---|---|
-| pmos_unit | four PMOS W = 1.5, L = 20 as parallel strips under one gate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; an n-tap strip on its left | 10.7 x 24.6 |
-| pmos_m0 | the same stack with its drain tied to its gate (PBIAS), and the cascode drawn as a VIN dummy | 10.7 x 24.6 |
-| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 10.7 x 24.6 |
+| pmos_unit | four PMOS W = 2, L = 20 as parallel strips under one gate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; an n-tap strip on its left | 12.7 x 24.6 |
+| pmos_m0 | the same stack with its drain tied to its gate (PBIAS), and the cascode drawn as a VIN dummy | 12.7 x 24.6 |
+| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 12.7 x 24.6 |
 | steer_pair | the two steering NMOS W = 0.5, L = 2 on one diffusion, nin on top, the unit drain in the middle, ndump below | 2.4 x 5.35 |
 | tree_pair | the same pair at W = 1, L = 0.5, one node of the trim tree | 2.9 x 2.35 |
 | res_unit | one res_high_po, w = 2.85, l = 42.6, with the kit's own head and contact pattern | 2.85 x 46.76 |
@@ -27,16 +27,16 @@ The 58 units sit in 3 x 21 inner cells with a ring of dummies, 5 x 23 cells in a
 
 ```
 D D D D D D D D D D D D D D D D D D D D D D D
-D D 4 3 2 F F F 4 M F M 3 2 F 1 M 3 M 4 F D D
-D C M F 4 4 4 3 4 4 F 0 F 4 4 3 4 4 4 F M D D
-D D F 4 M 3 M 1 F 2 3 M F M 4 F F F 2 3 4 D D
+D D 4 3 2 F F F 4 2 F 4 3 4 F 1 M 3 M 4 F D D
+D C M F 4 4 4 3 M M F 0 F M M 3 4 4 4 F M D D
+D D F 4 M 3 M 1 F 4 3 4 F 2 4 F F F 2 3 4 D D
 D D D D D D D D D D D D D D D D D D D D D D D
 ```
 
 M is M0, F the fixed 16, 4 to 0 the code bits, C the cascode bias and D a dummy.
 
 - The cascode stays in the unit cell, and the cascode drain leaves on its own met3 track down the column to its steering pair under the array. XUC's track runs on to the mirror cascode gates (ncas).
-- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between adjacent columns and at the right edge, so no p-diffusion lies more than about 5 µm from a tap.
+- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between adjacent columns and at the right edge, so no p-diffusion lies more than about 6 µm from a tap.
 - A dummy has its gate, both cascode nodes and every strip node on VIN, so LVS drops it as a shorted device.
 
 ## Steering band
@@ -45,7 +45,7 @@ The 47 steering pairs stand under their columns, one under each drain track. The
 
 ## Mirror
 
-The three series levels of the unity mirror are separate rows, each with its twelve fingers in the order ABBA ABBA ABBA (A input, B output) and a dummy finger at each end. Every finger is linked by met1 to the same finger one level down, over the tap strip between the levels. The cascode row above holds the eight cascodes (W = 10, L = 1) in the order ABBA ABBA with a dummy at each end, and beside it XNCB, XNCA and the dump diode XND. A VSS tap strip runs along every row, and the mirror dummies have every terminal on VSS.
+The two series levels of the unity mirror are separate rows, each with its twelve fingers in the order ABBA ABBA ABBA (A input, B output) and a dummy finger at each end. Every finger is linked by met1 to the same finger one level down, over the tap strip between the levels. The cascode row above holds the eight cascodes (W = 10, L = 1) in the order ABBA ABBA with a dummy at each end, and beside it XNCB, XNCA and the dump diode XND. A VSS tap strip runs along every row, and the mirror dummies have every terminal on VSS.
 
 ## Resistor array
 
@@ -69,7 +69,7 @@ The extraction also keeps the schematic names nca, ucs and s0_0 to s2_1, which c
 
 ## Checks and results
 
-`signoff run signoff/ldo_core.toml --only drc,lvs,pex,faults` passes: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, and the extraction (capacitance only, 2,846 wire capacitors beside 849 devices). The planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) is caught by LVS.
+`signoff run signoff/ldo_core.toml --only drc,lvs,pex,faults` passes: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, and the extraction (capacitance only, 2,837 wire capacitors beside 835 devices). The planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) is caught by LVS.
 
 The row accuracy_core runs benches/core.sp on the extracted netlist, with the servo and the error amplifier ideal. Without mismatch (`signoff sim signoff/ldo_core.toml core --samples 0` at every corner) the worst code is 11111 at every corner:
 
@@ -83,4 +83,4 @@ The row accuracy_core runs benches/core.sp on the extracted netlist, with the se
 
 ## Simulation time
 
-One run of the core bench takes about 110 s on the extracted netlist against 20 s on the schematic, on a loaded machine. The DC sweep over the codes falls back on gmin stepping at 28 of its 32 points on the extracted netlist and at 5 on the schematic. Two causes were seen by running the same deck by hand: the 246 shorted dummy devices, which LVS drops but the extracted netlist keeps (a run without them took 32 s) and the extracted resistor model sky130_fd_pr__res_high_po_2p85 (51 s with the generic model). Raising itl1 and itl2 did not help under signoff's compatibility mode. The 150 runs of accuracy_core thus cost about 4.6 CPU hours, about 35 minutes of an 8-core CI run.
+One run of the core bench takes about 110 s on the extracted netlist against 20 s on the schematic, on a loaded machine. The DC sweep over the codes falls back on gmin stepping at 28 of its 32 points on the extracted netlist and at 5 on the schematic. Two causes were seen by running the same deck by hand: the shorted dummy devices (303 in the present netlist), which LVS drops but the extracted netlist keeps (a run without them took 32 s) and the extracted resistor model sky130_fd_pr__res_high_po_2p85 (51 s with the generic model). Raising itl1 and itl2 did not help under signoff's compatibility mode. The 150 runs of accuracy_core thus cost about 4.6 CPU hours, about 35 minutes of an 8-core CI run.
