@@ -81,8 +81,7 @@ XU0_1 VIN VSS PBIAS PCAS B0 BB0 nin ndump ldo_core_unit
 XND ndump ndump VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; W/L 3, near the V_GS of nin at half the DAC current
 * A small standing current keeps the diode conducting at code 11111, where no unit is dumped.
 * Left at zero current the node floated, and the operating point needed source stepping.
-XNDK1 ndk PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two in series, about 0.6 uA
-XNDK2 ndump PBIAS ndk VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNDK ndump PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1 uA
 
 * MIRROR CASCODE BIAS
 XUC VIN PBIAS ucs ldo_core_stack

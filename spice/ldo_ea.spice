@@ -56,7 +56,7 @@ XCF2 VFB FB sky130_fd_pr__cap_mim_m3_1 W=30 L=25 ; second half of C_ff
 * The pass device needs well over 100 uA at no load. With only I_R1 its gm puts
 * the inner Cc loop crossover below the regulation loop crossover, and the
 * margin falls to 10 to 25 deg (schematic, loop probes, tt).
-XMB VOUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=34 L=2 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; 140 uA, small gate area on VBN
+XMB VOUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 ; 140 uA, small gate area on VBN
 
 * START-UP HOLD
 * RDY stays low, and holds EAOUT and PGATE at VIN, until the sinks carry about
