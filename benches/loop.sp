@@ -67,7 +67,7 @@ XCORE VIN 0 PBIAS PCAS VTOP VTAP FB VFB B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 * REGULATION LOOP
 XEA VIN 0 VREF FB VFB VOUT EAOUT IB_EA EN_H RDY ISENSE ldo_ea
 XBUFFER VIN 0 EAOUT PGATE IB_BUF EN_H EN_HB RDY ldo_buffer
-XPASS VIN 0 VOUT PGATE_PASS EN_HB ISENSE ldo_pass
+XPASS VIN 0 VOUT PGATE_PASS EN_HB IB_BUF ISENSE ldo_pass
 XCOUT VOUT 0 ldo_cout
 
 * WIRE LOADS

@@ -24,7 +24,7 @@ XCORE VIN VSS PBIAS PCAS VTOP VTAP FB VOUT B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 * REGULATION LOOP
 XEA VIN VSS VREF FB VOUT VOUT EAOUT IB_EA EN_H RDY ISENSE ldo_ea
 XBUFFER VIN VSS EAOUT PGATE IB_BUF EN_H EN_HB RDY ldo_buffer
-XPASS VIN VSS VOUT PGATE EN_HB ISENSE ldo_pass
+XPASS VIN VSS VOUT PGATE EN_HB IB_BUF ISENSE ldo_pass
 XCOUT VOUT VSS ldo_cout
 
 * WIRE LOADS

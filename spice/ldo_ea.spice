@@ -1,7 +1,9 @@
-.subckt ldo_ea VIN VSS VREF FB VFB VOUT EAOUT IB EN_H RDY SENSE
+.subckt ldo_ea VIN VSS VREF FB VFB VOUT EAOUT IB EN_H RDY TAIL
 
 * BIAS FROM IB
 XMD IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=22 L=4 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 10 uA diode
+* The TAIL port also takes a copy of the pass current from ldo_pass, so gm1 and the regulation
+* crossover follow the load. At no load the inner Cc loop is slow, and a fixed 20 uA tail left 37 deg.
 XMT TAIL PT VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=26.4 L=4 nf=1 ad=7.656 as=7.656 pd=53.38 ps=53.38 ; 12 uA fixed part
 XMBN VBN IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=22 L=4 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 10 uA into the sink diode
 XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sink diode, 1:5 to XMS1 and XMS2
@@ -9,13 +11,6 @@ XMCN VCN IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=11 L=4 nf=1 ad=3.19 as=3.19 p
 XMNC VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak diode, keeps X1 and X2 near 0.7 V
 XMCP VCP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA out of the load-cascode diode
 XMPC VCP VCP VCPS VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak diode, 0.9 V across the loads
-
-* LOAD-FOLLOWING TAIL
-* SENSE carries a copy of the pass current, so gm1 and the regulation crossover follow the load.
-* At no load the inner Cc loop is slow, and a fixed 20 uA tail left 37 deg there. The limiter caps
-* the copy near 20 uA. Unlimited, it drew mA into the tail whenever PGATE fell far, and the
-* operating point at 2.5 mA took five times the Newton iterations.
-XLIM TAIL PT SENSE VIN sky130_fd_pr__pfet_g5v0d10v5 W=44 L=4 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; 20 uA at most, 5/3 of XMT
 
 * TAIL GATE FILTER
 * The tail gate is filtered so that the sinks are biased before the tail at
