@@ -2,7 +2,11 @@ CONFIG := signoff/ldo.toml
 PYTHON ?= python3
 TYPICAL_BENCHES := function burst loop servo codestep psrr power enable level
 
-.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy dr4 clean
+CROSSINGS := corners/crossings.toml
+CROSSINGS_RUN := build/signoff/crossings
+CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j 2 --out $(CROSSINGS_RUN)
+
+.PHONY: test pytest signoff typical $(addprefix typical-,$(TYPICAL_BENCHES)) typical-accuracy corners dr4 clean
 
 # CI entry: known-answer tests of the measurements, then the whole sign-off
 test: pytest signoff
@@ -23,6 +27,14 @@ $(addprefix typical-,$(TYPICAL_BENCHES)): typical-%:
 # nominal devices only; the sign-off runs 30 mismatch samples a corner
 typical-accuracy:
 	signoff sim $(CONFIG) accuracy --corner tt --samples 0 || echo "typical-accuracy: a row was missed or the run failed, see above"
+
+# Crossed corners, outside CI, into doc/corners.md
+# A missed row is tabulated and the target goes on; a bench with no value, or a run that signoff
+# could not finish, fails the target. Two runs at a time, to share the machine.
+corners:
+	rm -rf $(CROSSINGS_RUN)
+	status=0; $(CROSSINGS_COMMAND) || status=$$?; \
+	$(PYTHON) tools/corners_table.py $(CROSSINGS) $(CROSSINGS_RUN) doc/corners.md --command "$(CROSSINGS_COMMAND)" --status $$status
 
 # Loop bench with C_ff doubled and with Cc halved
 dr4:
