@@ -32,8 +32,10 @@ corners/crossings.toml, and `make corners` runs it outside CI and rewrites this 
 - psrr runs at VIN 4.5 V at every crossing, where the specification states it.
 - The specification gives the quiescent current (power) at the typical corner and 5 V alone, so at a
   crossing its 600 uA limit is a reference, and a figure above it is not a miss of the specification.
-- Not run here: accuracy, accuracy_stretch and ratio_spread (mismatch samples), the enable bench,
-  function_tt (typical corner alone), and the bench of the drawn core alone.
+- The core bench (accuracy_core) runs on nominal devices. Its mismatch samples, and those of accuracy,
+  accuracy_stretch and ratio_spread, are not run here.
+- Not run here either: the enable bench, the staircase bench (code_staircase, for which codestep stands),
+  and function_tt (typical corner alone).
 """
 
 
