@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import itertools
 import json
 import math
 import subprocess
@@ -51,6 +52,14 @@ def limit_text(row):
     unit = row.get("unit", "")
     text = f"at most {row['max']:g} {unit}" if "max" in row else f"at least {row['min']:g} {unit}"
     return text.strip() + (" (stretch)" if row.get("stretch") else "")
+
+
+def conditions(row):
+    """Every combination of the row's at settings, as text, the way values.csv writes them."""
+    settings = {name: value if isinstance(value, list) else [value] for name, value in row.get("at", {}).items()}
+    names = sorted(settings)
+    return [" ".join(f"{name}={value:g}" for name, value in zip(names, combination))
+            for combination in itertools.product(*(settings[name] for name in names))]
 
 
 def read_values(path):
@@ -114,11 +123,15 @@ def main():
     for row in config["spec"]:
         bench = row["figure"].split(".")[0]
         for corner in row.get("corners", corners):
-            found = values.get((row["name"], corner))
-            if not found:
+            found = values.get((row["name"], corner), [])
+            wanted = [f"{corner} {condition}".strip() for condition in conditions(row)]
+            absent = [where for where in wanted if where not in {entry[1] for entry in found}]
+            for where in absent:
+                folder = where.replace(" ", "_").replace("=", "_")
+                faults.append(f"{row['name']} (bench {bench}) at {crossing_text(where)}: no value, "
+                              f"see {run}/spec/{bench}/{folder}/run.log and post.log")
+            if absent:
                 lines.append(f"| {row['name']} | {corner} | no value | {limit_text(row)} | failed |")
-                faults.append(f"{row['name']} (bench {bench}) at {corner}: no value, "
-                              f"see {run}/spec/{bench}/{corner}*/run.log and post.log")
                 continue
             pick = max if "max" in row else min
             figure, where, netlist = pick(found)
@@ -159,6 +172,7 @@ def main():
     text += ["", run_line(arguments, run, netlists), ""]
     Path(arguments.output).write_text("\n".join(text))
 
+    print(f"corners: wrote {arguments.output}")
     for miss in misses:
         print(f"corners: missed {miss}")
     for fault in faults:
