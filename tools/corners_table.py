@@ -12,18 +12,18 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONDITIONS = {"vdd": "VIN {} V", "vccd": "VCCD {} V", "temp": "{} C"}
+CONDITIONS = {"vdd": "VIN {} V", "vccd": "VCCD {} V", "temp": "{} °C"}
 
 INTRODUCTION = """\
 # Crossed corners
 
 The locked corners pair slow transistors with slow passives and the low supply, and fast with fast and the
-high supply. The ranges of the specification (VIN 4.5 to 5.5 V, VCCD 1.62 to 1.98 V, -40 to 125 C) also
+high supply. The ranges of the specification (VIN 4.5 to 5.5 V, VCCD 1.62 to 1.98 V, -40 to 125 °C) also
 allow the crossings below. We run the shortest bench of every block at each of them and hold it to the
 limits of the locked rows and of the project's own rows, under the same row names. The configuration is
 corners/crossings.toml, and `make corners` runs it outside CI and rewrites this file.
 
-- VCCD is 1.62 V at -40 C and 1.98 V at 125 C for sf and fs, 1.62 V with ss and 1.98 V with ff, as in the
+- VCCD is 1.62 V at -40 °C and 1.98 V at 125 °C for sf and fs, 1.62 V with ss and 1.98 V with ff, as in the
   locked corners.
 - R and C are typical at sf and fs. ss_cold_4v5 equals the locked ss_cold and ff_hot_5v5 the locked ff_hot.
 - The row level is taken at every pair of VIN (4.5, 5.5 V) and VCCD (1.62, 1.98 V) at each crossing. VIN
@@ -157,7 +157,7 @@ def main():
         passives = corner.get("res", "typical") if corner.get("res") == corner.get("cap") else \
             f"R {corner.get('res', 'typical')}, C {corner.get('cap', 'typical')}"
         table.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | "
-                     f"{corner.get('params', {}).get('vccd', 'n/a')} V | {corner['temp']} C | {passives} |")
+                     f"{corner.get('params', {}).get('vccd', 'n/a')} V | {corner['temp']} °C | {passives} |")
 
     text = [INTRODUCTION, "## Crossings", "", *table, "", "## Results", "",
             "Each figure is the worst of its bench at that crossing.", "",
