@@ -77,6 +77,10 @@ The tests are the known-answer cases of the measurement package, then the whole 
 
 A single bench at a single corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
+The shortest bench of every block also runs outside CI at crossings of process, supply, temperature and passives that the locked corners leave out (sf, fs, and ss or ff against the other supply end or the other passives). It takes about 80 minutes with two ngspice runs at a time, and rewrites doc/corners.md:
+
+    make corners
+
 ## Files
 
 | Path | Contents |
@@ -85,6 +89,7 @@ A single bench at a single corner runs with `signoff sim signoff/ldo.toml BENCH 
 | benches/ | plain ngspice decks, one a bench |
 | ldomeas/ | the measurements ngspice cannot make: raw-file reader, Tian loop gain and margins, undershoot, settling |
 | signoff/ | the sign-off configuration, the locked rows and the open items |
+| corners/ | the configuration of the crossed corners, run by make corners |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the generator of ldo_core's unit rows, the datasheet curves (plots.py, needs matplotlib), the results table and the DR4 loop variants |
-| doc/ | datasheet, design review, failure notes |
+| tools/ | the generator of ldo_core's unit rows, the datasheet curves (plots.py, needs matplotlib), the results tables and the DR4 loop variants |
+| doc/ | datasheet, design review, failure notes, crossed-corner results |
