@@ -4,7 +4,11 @@ PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 TYPICAL_BENCHES := function burst loop servo codestep staircase psrr power enable level
 
-.PHONY: test pytest signoff gds typical dr4 clean
+CROSSINGS := corners/crossings.toml
+CROSSINGS_RUN := build/signoff/crossings
+CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j 2 --out $(CROSSINGS_RUN)
+
+.PHONY: test pytest signoff gds typical corners dr4 clean
 
 # CI entry: known-answer tests of the measurements, the drawn core, then the whole sign-off
 test: pytest signoff
@@ -38,6 +42,14 @@ typical:
 	  if [ $$status -gt 1 ] || grep -q "not measured" build/typical/$$bench.log; then broken="$$broken $$bench"; fi; \
 	done; \
 	if [ -n "$$broken" ]; then echo "typical: no value from$$broken"; exit 1; fi
+
+# Crossed corners, outside CI, into doc/corners.md
+# A missed row is tabulated and the target goes on; a bench with no value, or a run that signoff
+# could not finish, fails the target. Two runs at a time, to share the machine.
+corners:
+	rm -rf $(CROSSINGS_RUN)
+	status=0; $(CROSSINGS_COMMAND) || status=$$?; \
+	$(PYTHON) tools/corners_table.py $(CROSSINGS) $(CROSSINGS_RUN) doc/corners.md --command "$(CROSSINGS_COMMAND)" --status $$status
 
 # Loop bench with C_ff doubled and with Cc halved
 dr4:

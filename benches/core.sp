@@ -9,14 +9,20 @@ VREF VREF 0 1.2
 
 * SERVO
 * An ideal op amp in place of the servo's own, driving the NMOS follower into the string as
-* ldo_servo does, so that the follower draws I_R0 out of M0.
-ESERVO fgate 0 VREF VTAP 1e5
+* ldo_servo does, so that the follower draws I_R0 out of M0. Both ideal amplifiers have a
+* gain of 1e5 and one pole at 10 Hz, so that each loop crosses near 1 MHz, well below the
+* poles of the string and of R1, and the transient steps through the codes without ringing.
+ESERVO servo_int 0 VREF VTAP 1e5
+RSERVO servo_int fgate 1meg
+CSERVO fgate 0 16n
 XFOL follower fgate VTOP 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 VR0 PBIAS follower 0
 
 * ERROR AMPLIFIER
 * Holds FB at V_REF by driving the top of R1.
-EEA ea_out 0 VREF FB 1e5
+EEA ea_int 0 VREF FB 1e5
+REA ea_int ea_out 1meg
+CEA ea_out 0 16n
 VR1 ea_out VFB 0
 
 * CASCODE BIAS
@@ -29,13 +35,19 @@ XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16
 FPCAS PCAS 0 VR0 0.1
 
 * CODE
-* One DC sweep walks the codes, each bit decoded from the sweep voltage at VIN levels.
-VCODE code 0 0
-BB4 B4 0 V = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-BB3 B3 0 V = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-BB2 B2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-BB1 B1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-BB0 B0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+* A transient walks the codes, one every 2 us from 1 us, each bit ramping in 20 ns. The mirror
+* input settles with C/gm of about 0.3 us at code 00001, so a 1 us hold read it 0.09% short. A DC
+* sweep put every code of the extracted netlist on gmin stepping and took twice as long.
+.param start=1u hold=2u edge=20n
+.func step_at(t) {min(floor(max(t - start, 0) / hold), 31)}
+.func bit_of(n, w) {floor(n / w + 0.01) - 2 * floor(n / (2 * w) + 0.01)}
+.func ramp_at(t) {min((max(t - start, 0) - step_at(t) * hold) / edge, 1)}
+.func level(t, w) {bit_of(max(step_at(t) - 1, 0), w) + (bit_of(step_at(t), w) - bit_of(max(step_at(t) - 1, 0), w)) * ramp_at(t)}
+BB4 B4 0 V = {vdd} * level(time, 16)
+BB3 B3 0 V = {vdd} * level(time, 8)
+BB2 B2 0 V = {vdd} * level(time, 4)
+BB1 B1 0 V = {vdd} * level(time, 2)
+BB0 B0 0 V = {vdd} * level(time, 1)
 BBB4 BB4 0 V = {vdd} - v(B4)
 BBB3 BB3 0 V = {vdd} - v(B3)
 BBB2 BB2 0 V = {vdd} - v(B2)
@@ -57,11 +69,25 @@ XCORE VIN 0 PBIAS PCAS VTOP VTAP FB VFB B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 
 .control
 set num_threads=1
-dc vcode 0 31 1
-let target = 2.0 + 0.05 * v(code)
-let error = 100 * abs(v(VFB) / target - 1)
+save v(VFB) i(VR1) i(VR0)
+tran 10n 65u 0 100n
+
+* Each code is read 20 ns before the next edge.
+let vout = vector(32)
+let ratio = vector(32)
+let index = 0
+while index lt 32
+  let at = 1u + (index + 1) * 2u - 20n
+  meas tran level find v(VFB) at=$&at
+  meas tran out find i(VR1) at=$&at
+  meas tran string find i(VR0) at=$&at
+  let vout[index] = level
+  let ratio[index] = out / string
+  let index = index + 1
+end
+let target = 2.0 + 0.05 * vector(32)
+let error = 100 * abs(vout / target - 1)
 let error_pct = vecmax(error)
-let ratio = i(VR1) / i(VR0)
 let ratio_11111 = ratio[31]
 let worst = 0
 let index = 0
@@ -71,8 +97,8 @@ while index lt 32
   end
   let index = index + 1
 end
-let vout_00000 = v(VFB)[0]
-let vout_11111 = v(VFB)[31]
+let vout_00000 = vout[0]
+let vout_11111 = vout[31]
 echo "vout_00000_v = $&vout_00000"
 echo "vout_11111_v = $&vout_11111"
 echo "worst_code = $&worst"
