@@ -41,9 +41,17 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 - **The EA PMOS loads sat in triode with 0.28 V across them.** VCP was too high. The VCP diode was weakened and the PMOS cascodes widened.
 - **The PGATE-probe margin stuck near 47°.** The 5 µA cascode-bias diodes are soft, so gate coupling roughly doubled the EAOUT capacitance above a few MHz. VCN and VCP are bypassed with 0.5 pF (VCN to VSS, VCP to VIN), which gave 55 to 57°.
-- **The no-load margin was 7 to 25°.** At 16 to 47 µA the pass device's gm puts the inner Cc loop's crossover below the regulation crossover. A minimum load of about 140 µA in ldo_ea raised it to 38 to 50°, still short of 45° at some corners (open, see signoff/pending).
+- **The no-load margin was 7 to 25°.** At 16 to 47 µA the pass device's gm puts the inner Cc loop's crossover below the regulation crossover. A minimum load of about 140 µA in ldo_ea raised it to 38 to 50°, with 37.25° at ff_hot the lowest (first attempt).
+- **A load-following tail cost the 2.5 mA margin (second attempt).** A copy of 1/62 of the pass current into the EA tail, over a fixed 10 µA, gave 52 to 55° at no load at ff_hot, but 29 to 30° at the PGATE probe at 2.5 mA. The 52 µA tail left only 24 µA in the folded branches, and the cascode-node pole that Cc works into fell with them. A smaller copy (12 µA fixed and 1/167 of the pass current) gave 49° at no load and 47° at 2.5 mA, but an uncapped copy drew milliamperes into the tail during Newton iterations, so the operating point at 2.5 mA took 6,544 iterations instead of 1,053.
+- **Third attempt.** The same copy capped near 20 µA by a limiter on the buffer bias beside it. No-load margin 45.5° at ff_hot, 47.1° at ss_hot and 48.1° at ff_cold, loaded margins 53.6° or more, and the lowest crossover 5.18 MHz at ss_hot (loop bench, schematic). A limiter at the EA end of the long sense wire put a pole near 110 MHz on its 1 µA node and cost 3°, and one in series with the copy's source kept the margin but brought back the slow operating point.
 - **VOUT overshot 25 to 84% at enable (ff_hot, code 00000).** The tail was biased before the sinks and VCP settled slowly, so the NMOS side pulled EAOUT down alone. The tail gate is now filtered and VCP is held at VSS while disabled.
 - **Holding VCP low drew 35 µA from VIN while disabled.** The current ran through the VCP diode. A PMOS switch now sits in series with the diode.
+
+## Core bench
+
+- **The core bench took about 110 s a run on the extracted core.** Its DC sweep of the codes fell back on gmin stepping at 28 of 32 points, with the 303 shorted dummies and the extracted resistor model. Abrupt bits were not the cause, since smooth ones changed nothing. The codes are now walked in a transient, with one 10 Hz pole in each ideal amplifier so that both loops cross near 1 MHz, and a run takes about 25 s.
+- **The transient core bench first read code 00001 0.09% short.** The mirror input settles with C/gm of about 0.3 µs at 17 µA, and each code was held 1 µs. It is held 2 µs.
+- **With ideal sources at full gain and no pole, the transient stopped with a timestep too small** at the first carry, on a drain node of the extracted core.
 
 ## Level shifters and enable
 
