@@ -47,3 +47,8 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The enable bench read 1.8 µA of disabled current.** The pwl() of a B source extends its last segment, so EN ramped to -2 kV and leaked through the EN level shifter. Every pwl() now ends on a flat point, and the current reads 0.34 µA at tt.
 - **The no-load loop cases ran at 0.5 mA.** ngspice compares `$load = 0ma` as numbers and reads both 0ma and 0p5ma as 0, so the no-load case took the 0.5 mA setting. The loads are now looped as numbers in µA, and the file labels are quoted, because `set load = 0p5ma` stores the number 0 as well.
 - **`{vccd}` inside `.control` was not a number.** Control lines are not parameter-expanded. The benches take the level through `.csparam`.
+
+## Operating point
+
+- **Every operating point of the enabled regulator took about 1,300 Newton iterations.** At tt, code 11111 and 1 mA this is 1,279 iterations and about 6 s of analysis (1,321 at ss_hot, 1,570 at ff_cold). Plain Newton from 0 V fails inside ldo_ea and ldo_core, so ngspice falls back on dynamic gmin stepping. That takes about 50 steps and fails nine of them between 2.4e-7 and 5.5e-8 S, where gmin matches the 1 µA unit currents and the hold of ldo_ea releases. With every port held at its operating point, ldo_ea alone never converges (it still cycles after 2,000 iterations) and ldo_core alone needs 97 iterations, against 3 to 15 for every other block. The smallest case is the left folded branch of ldo_ea (XMS1, XMC1, XMK1 and XML1 on ideal bias), which cycles at its own bias and converges at only 29 of 81 bias points around it. It converges at all 81 in about 10 iterations with an ideal sink in place of XMS1, or with the load diode taken at Y1 instead of D1. When the internal nodes of ldo_ea and ldo_core both start at their operating point, the whole circuit converges in 26 iterations without stepping, and starting either block alone does not help. Both structures are correct as drawn, so no circuit change was made and the item stays open.
+- **The usual causes were ruled out.** Every node has a DC element, and only the dump node of ldo_core at code 11111 has all its switches off (about 35 pS to VSS at 17 mV), which does not change the count. The level shifters and the enable have one state with VCCD present. The reference has no zero-current solution with EN high, because the start-up node is pulled up whenever the sense copy carries no current. Ideal sources in place of the weak pull-up stacks (VCCD detector, start-up, OK and RD2), and an ideal or a stronger RDY pull-up, move the count between 1,077 and 1,460 with no trend. A resistor, a faded sink or no load on VOUT in place of the current sink gives 1,466 to 1,683. Disabled, the operating point takes 37 iterations.
