@@ -76,3 +76,9 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **met3 pads under the minimum area.** A 0.4 µm via pad with no wire on it has 0.16 µm², under 0.24 µm². The met3 and met4 pads are 0.5 µm.
 - **Seven mirror drains open in LVS.** The x1 and x2 buses stopped at the end of the cascode row, short of the level-2 fingers beyond it. They now run the full width of the mirror.
 - **Overlapping tap strips under the tree.** Column taps drawn over the bottom strip doubled their contacts. They now abut it and are joined by li.
+
+## Operating point
+
+- **Every operating point of the enabled regulator took about 1,300 Newton iterations.** At tt, code 11111 and 1 mA this is 1,279 iterations and about 6 s of analysis (1,321 at ss_hot, 1,570 at ff_cold). Plain Newton from 0 V fails inside ldo_ea and ldo_core, so ngspice falls back on dynamic gmin stepping. That takes about 50 steps and fails nine of them between 2.4e-7 and 5.5e-8 S, where gmin matches the 1 µA unit currents and the hold of ldo_ea releases. With every port held at its operating point, ldo_ea alone never converges (it still cycles after 2,000 iterations) and ldo_core alone needs 97 iterations, against 3 to 15 for every other block. The smallest case is the left folded branch of ldo_ea (XMS1, XMC1, XMK1 and XML1 on ideal bias), which cycles at its own bias and converges at only 29 of 81 bias points around it. It converges at all 81 in about 10 iterations with an ideal sink in place of XMS1, or with the load diode taken at Y1 instead of D1. When the internal nodes of ldo_ea and ldo_core both start at their operating point, the whole circuit converges in 26 iterations without stepping, and starting either block alone does not help. Both structures are correct as drawn, so no circuit change was made and the item stays open.
+- **The usual causes were ruled out.** Every node has a DC element. The dump node of ldo_core at code 11111 then had only leakage (about 35 pS to VSS at 17 mV), and the standing current added to it later did not change the count either. The level shifters and the enable have one state with VCCD present. The reference has no zero-current solution with EN high, because the start-up node is pulled up whenever the sense copy carries no current. Ideal sources in place of the weak pull-up stacks (VCCD detector, start-up, OK and RD2), and an ideal or a stronger RDY pull-up, move the count between 1,077 and 1,460 with no trend. A resistor, a faded sink or no load on VOUT in place of the current sink gives 1,466 to 1,683. Disabled, the operating point takes 37 iterations.
+- **The loop bench solved 54 operating points for 18 cases.** Each AC run solves its own, and a separate op came first for the regulation check. The bench now keeps the operating point of each AC run (keepopinfo) and reads the check there, 36 in all.
