@@ -6,7 +6,8 @@ TYPICAL_BENCHES := function burst loop servo codestep staircase psrr power enabl
 
 CROSSINGS := corners/crossings.toml
 CROSSINGS_RUN := build/signoff/crossings
-CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j 2 --out $(CROSSINGS_RUN)
+CORNERS_JOBS ?= 2
+CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j $(CORNERS_JOBS) --out $(CROSSINGS_RUN)
 
 .PHONY: test pytest signoff gds typical corners dr4 clean
 
