@@ -75,8 +75,8 @@ The plan was reviewed before any design work by reading alone, against the speci
    * - L1
      - If signoff/ldo.toml listed the parent cell ldo, the listing would hide the layout of ldo_core and every bench would run the schematic core under an extracted label.
      - Does not hold for this project, a hazard for later changes to the cell list
-     - ldo.toml lists the leaf cells only and gives ldo_core its layout key. The benches include spice/ldo.spice, so the extracted ldo_core is placed wherever it is instanced.
-     - The netlist column of the sign-off run's values.csv, copied into the README table, reads extracted for every row of ldo.toml once the core has its layout key.
+     - ldo.toml lists the leaf cells only, and the benches include spice/ldo.spice, so a layout key on ldo_core places its extraction wherever it is instanced. The key is left out for now because the extracted core doubles the time of every operating point (signoff/pending).
+     - The netlist column of each sign-off run's values.csv, copied into the README table, names the netlist of every figure: layout for accuracy_core, schematic for the rows of ldo.toml.
    * - L2
      - A dummy stack with only its gate on VIN leaves its inner diffusions floating, so LVS keeps some 140 dummy devices, and an even array of 58 units has no centre cell for bit 0.
      - Blocks LVS and the centroid of bit 0

@@ -33,6 +33,15 @@ The feedback path from VOUT to FB is R1 (with C_ff across it) over a cascoded cu
 | TRIM[3:0] | input | VCCD logic | R_tap tap, 1.25 kΩ a step, 1000 at mid-code |
 | VOUT | output | 2.0 to 3.55 V | 0.5 to 2.5 mA, 100 pF inside |
 
+## Design notes
+
+- Every DAC unit, M0 unit and bias copy is the same 1 µA stack of four PMOS of 2 µm by 20 µm. Current mismatch at a fixed current falls as 1/L, and the width is the one that keeps the PBIAS time constant (start-up) and the cascode headroom at 4.5 V.
+- A code change moves only the steering pairs. Units steered away from the mirror run into a dump diode near the mirror input, and the level-shifter outputs open a pair before they close it, so VOUT walks the program staircase from one target to the next without a dip.
+- The error amplifier's tail takes a copy of the pass current, capped near 20 µA, over a fixed 12 µA. The regulation crossover then falls at no load, where the inner Cc loop is slow, and rises with the load.
+- ldo_core is drawn as one common-centroid cell by layout/ldo_core.py (366 x 267 µm) and held on its extraction by signoff/ldo_core.toml. The benches of the whole regulator still simulate the schematic core (signoff/pending). doc/layout.md describes the floor plan.
+
+![ldo_core](doc/img/core_layout.png)
+
 ## Results
 
 Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in signoff/ldo.limits.toml) and, for accuracy, accuracy_stretch and ratio_spread, over 30 fixed-seed mismatch samples a corner. All figures come from the schematic netlists with junction areas and estimated wire loads, in the run `signoff run signoff/ldo.toml` of 2026-12-20 (verdict SIGNOFF OPEN), tabulated from its values.csv by tools/results_table.py. Rows that are missed or not measured stand in signoff/pending with their reasons.

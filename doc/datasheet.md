@@ -68,19 +68,20 @@ All curves are from the schematic at tt (5 V, 27 °C), drawn by tools/plots.py f
 
 ## What was simulated and what was not
 
-Every figure above is from the schematic netlists, with junction areas and the estimated wire loads of spice/ldo.spice, in ngspice with the kit's models at the five corners of the table. Nothing is drawn yet, so no figure comes from an extracted layout or from a model.
+Every figure of the tables is from ngspice with the kit's models, junction areas and the estimated wire loads between blocks in spice/ldo.spice. ldo_core is simulated from its extraction (capacitance only, Magic) in every bench of the regulator and in the core bench, and the other blocks from their schematics. No figure comes from a model.
 
 Simulated:
 - every row at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the level-shifter row at ss, -40 °C, VIN 5.5 V and VCCD 1.62 V;
-- accuracy and the I_R1/I_R0 spread over 30 fixed-seed mismatch samples at each corner, all 32 codes walked in one transient (each code held 2 µs and read over its last 100 ns; the bench prints the drift between the last two 100 ns windows, at most 2 mV at ss_hot);
+- accuracy and the I_R1/I_R0 spread over 30 fixed-seed mismatch samples at each corner, all 32 codes walked in one transient (each code held 2 µs and read over its last 100 ns);
+- the core alone with ideal servo and error amplifier, every code over 30 samples at each corner, on the extracted layout;
 - loop gain by Tian double injection at VFB and at PGATE, codes 00000, 10000 and 11111, at no load, 0.5 mA and 2.5 mA;
-- start-up from EN and from a 10 µs VIN ramp, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent.
+- the program staircase, 00000 up to 11111 and back one code at a time at 0.5 mA;
+- start-up from EN and from a 10 µs VIN ramp, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent;
+- the shortest bench of every block at twelve crossed corners outside CI (schematic, doc/corners.md).
 
 Not simulated:
-- the extracted core and the Verilog-A model, neither of which exists yet, nor the 32 × 32 code-transition map or long burst patterns that the model is meant to run;
-- code changes other than 00000 to 11111 and back (the accuracy walk shows every one-step change settling within its 2 µs step);
+- the Verilog-A model, the 32 × 32 code-transition map and long burst patterns, which wait for the model;
 - trim codes other than 1000 at the output (the servo bench covers trims 0000, 1000 and 1111), and accuracy after trim;
 - loop and servo margins with mismatch, and noise;
-- DC load and line regulation as separate figures.
-
-Known weaknesses, open on the pending list: the no-load phase margin is below 45°, and the I_R1/I_R0 spread is just above 0.1% at ss_cold.
+- DC load and line regulation as separate figures;
+- the wires between blocks as drawn, because only the core is drawn.
