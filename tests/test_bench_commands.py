@@ -253,26 +253,22 @@ def test_staircase_reports_the_larger_excursion_in_either_order(tmp_path, capsys
     assert result["excursion_mv"] == pytest.approx(max(up - 50, down), abs=0.1)
 
 
-def test_staircase_dip_through_a_carry(tmp_path, capsys):
-    # 01111 to 10000 is step 16: a 70 mV dip lies 20 mV under 2.75 V.
-    time, vout = staircase(dips={16: 70.0})
+# 01111 to 10000 is step 16, where a 70 mV dip lies 20 mV under 2.75 V. Step 40 goes from 3.15 to
+# 3.10 V, where an 85 mV peak stands 35 mV above the upper level.
+@pytest.mark.parametrize("bumps, direction, expected, worst_from", [
+    ({"dips": {16: 70.0}}, "up", 20.0, 15),
+    ({"peaks": {40: 85.0}}, "down", 35.0, 23),
+])
+def test_staircase_single_excursion(tmp_path, capsys, bumps, direction, expected, worst_from):
+    time, vout = staircase(**bumps)
     write_transient(tmp_path / "staircase.raw", time, vout=vout)
     assert main(["staircase", "--dir", str(tmp_path)]) == 0
     result = figures(capsys)
-    assert result["excursion_up_mv"] == pytest.approx(20.0, abs=0.1)
-    assert result["worst_up_from"] == 15
-    assert result["excursion_mv"] == pytest.approx(20.0, abs=0.1)
-
-
-def test_staircase_peak_on_the_way_down(tmp_path, capsys):
-    # Step 40 goes from 3.15 to 3.10 V, so a 85 mV peak stands 35 mV above the upper level.
-    time, vout = staircase(peaks={40: 85.0})
-    write_transient(tmp_path / "staircase.raw", time, vout=vout)
-    assert main(["staircase", "--dir", str(tmp_path)]) == 0
-    result = figures(capsys)
-    assert result["excursion_down_mv"] == pytest.approx(35.0, abs=0.1)
-    assert result["worst_down_from"] == 23
-    assert result["excursion_up_mv"] == pytest.approx(0.0, abs=0.1)
+    other = "down" if direction == "up" else "up"
+    assert result[f"excursion_{direction}_mv"] == pytest.approx(expected, abs=0.1)
+    assert result[f"worst_{direction}_from"] == worst_from
+    assert result[f"excursion_{other}_mv"] == pytest.approx(0.0, abs=0.1)
+    assert result["excursion_mv"] == pytest.approx(expected, abs=0.1)
 
 
 def test_staircase_cut_short_fails(tmp_path, capsys):

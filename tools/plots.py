@@ -1,4 +1,5 @@
-"""Datasheet curves from the raw files of the typical-corner runs (make typical, then this script)."""
+"""Datasheet curves from the raw files of the typical corner: of make typical, or of a sign-off run
+whose spec folder is given (python3 tools/plots.py build/signoff/ldo/spec)."""
 
 import sys
 from pathlib import Path
@@ -15,12 +16,18 @@ sys.path.insert(0, str(ROOT))
 from ldomeas.loop import read_tian  # noqa: E402
 from ldomeas.raw import read_raw  # noqa: E402
 
-RUNS = ROOT / "build/signoff"
+RUNS = None
 OUT = ROOT / "doc/img"
 
 
+def folder(bench):
+    if RUNS is None:
+        return ROOT / f"build/signoff/ldo.sim.{bench}/spec/{bench}/tt"
+    return RUNS / bench / "tt"
+
+
 def transient(bench, name, *vectors):
-    plot = read_raw(RUNS / f"ldo.sim.{bench}/spec/{bench}/tt/{name}")[0]
+    plot = read_raw(folder(bench) / name)[0]
     return [np.real(plot.scale)] + [np.real(plot.vector(vector)) for vector in vectors]
 
 
@@ -46,7 +53,7 @@ def burst():
 def loop():
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for code in ("00000", "10000", "11111"):
-        frequency, ratio = read_tian(RUNS / f"ldo.sim.loop/spec/loop/tt/tian_vfb_c{code}_2p5ma.raw")
+        frequency, ratio = read_tian(folder("loop") / f"tian_vfb_c{code}_2p5ma.raw")
         gain.semilogx(frequency, 20 * np.log10(np.abs(ratio)), label=f"code {code}")
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(ratio))))
     gain.axhline(0, color="k", linewidth=0.5)
@@ -72,6 +79,18 @@ def codestep():
     save(figure, "codestep_tt.png")
 
 
+def staircase():
+    time, vout = transient("staircase", "staircase.raw", "vout")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(time * 1e6, vout)
+    axis.set_xlim(8, 136)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("code 00000 up to 11111 and back, one step every 2 us, 0.5 mA", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    save(figure, "staircase_tt.png")
+
+
 def startup():
     figure, axis = plt.subplots(figsize=(6, 3))
     time, vout, enable = transient("function", "function_en.raw", "vout", "en")
@@ -89,6 +108,8 @@ def startup():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        RUNS = Path(sys.argv[1])
     OUT.mkdir(parents=True, exist_ok=True)
-    for draw in (burst, loop, codestep, startup):
+    for draw in (burst, loop, codestep, staircase, startup):
         draw()

@@ -8,7 +8,8 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 
 - EN high with VCCD present starts the regulator. The reference loop is self-biased and ldo_bias lifts the servo follower until the string conducts, then releases it. The error amplifier holds EAOUT and PGATE at VIN until its own bias is valid (RDY), then lets its VREF input rise through an RC of about 0.4 µs, so VOUT comes up without overshoot, also when VIN ramps with EN already high.
 - EN low, or VCCD absent, turns every current off, pulls PGATE and EAOUT to VIN and VOUT to VSS. ldo_enable detects VCCD in the VIN domain, so a lost logic supply cannot leave the regulator on.
-- A code change moves only the DAC steering switches. Every unit keeps running, steered either into the mirror or into VSS.
+- A code change moves only the DAC steering switches. Every unit keeps running, steered either into the mirror or into a dump diode, and each steering pair opens before it closes, so a one-step change takes VOUT from one target to the next with no dip or peak outside the two (the program staircase).
+- The error amplifier's tail follows the load through a capped copy of the pass current, so the regulation crossover is lower at no load, where the inner Cc loop is slow, and higher under load.
 - TRIM selects the tap of R_tap, 1.25 kΩ a step (about 1% of V_OUT − V_REF), 1000 at mid-code.
 
 ## Pins
