@@ -71,16 +71,20 @@ The extraction also keeps the schematic names nca, ucs and s0_0 to s2_1, which c
 
 `signoff run signoff/ldo_core.toml --only drc,lvs,pex,faults` passes: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, and the extraction (capacitance only, 2,837 wire capacitors beside 835 devices). The planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) is caught by LVS.
 
-The row accuracy_core runs benches/core.sp on the extracted netlist, with the servo and the error amplifier ideal. Without mismatch (`signoff sim signoff/ldo_core.toml core --samples 0` at every corner) the worst code is 11111 at every corner:
+The row accuracy_core runs benches/core.sp on the extracted netlist, with the servo and the error amplifier ideal. The run `signoff run signoff/ldo_core.toml` of 2026-12-20 (extracted layout, 30 fixed-seed samples a corner, verdict SIGNOFF PASS) gave:
 
-| Corner | error_pct (%) | I_R1/I_R0 at 11111 |
-|---|---|---|
-| tt | 0.0042 | 4.6998 |
-| ss_cold | 0.0042 | 4.6998 |
-| ss_hot | 0.0014 | 4.6997 |
-| ff_cold | 0.0041 | 4.6998 |
-| ff_hot | 0.0043 | 4.6996 |
+| Corner | Worst error (%) | Sample | Median of 30 (%) |
+|---|---|---|---|
+| tt | 0.433 | 5 | 0.083 |
+| ss_cold | 0.481 | 19 | 0.112 |
+| ss_hot | 0.173 | 7 | 0.068 |
+| ff_cold | 0.333 | 9 | 0.110 |
+| ff_hot | 0.383 | 24 | 0.156 |
+
+The limit is 3%.
 
 ## Simulation time
 
-One run of the core bench takes about 110 s on the extracted netlist against 20 s on the schematic, on a loaded machine. The DC sweep over the codes falls back on gmin stepping at 28 of its 32 points on the extracted netlist and at 5 on the schematic. Two causes were seen by running the same deck by hand: the shorted dummy devices (303 in the present netlist), which LVS drops but the extracted netlist keeps (a run without them took 32 s) and the extracted resistor model sky130_fd_pr__res_high_po_2p85 (51 s with the generic model). Raising itl1 and itl2 did not help under signoff's compatibility mode. The 150 runs of accuracy_core thus cost about 4.6 CPU hours, about 35 minutes of an 8-core CI run.
+The first core bench swept the codes in a DC sweep. On the extracted netlist it fell back on gmin stepping at 28 of its 32 points and took about 110 s a run, against 20 s on the schematic. Two causes were seen by running the same deck by hand: the shorted dummy devices (301 in the netlist), which LVS drops but the extracted netlist keeps (a run without them took 32 s), and the extracted resistor model sky130_fd_pr__res_high_po_2p85 (51 s with the generic model). Raising itl1 and itl2 did not help under signoff's compatibility mode. The bench now walks the codes in a transient and takes about 25 s a run on the extracted netlist (tt, unloaded machine), so the 150 runs of accuracy_core cost about an hour of CPU.
+
+The same extraction roughly doubles the time of every operating point of the whole regulator (56 s against 27 s for one op at tt, of which about 15 s is reading the netlist), so the benches of signoff/ldo.toml still simulate the schematic core.
