@@ -87,4 +87,4 @@ The limit is 3%.
 
 The first core bench swept the codes in a DC sweep. On the extracted netlist it fell back on gmin stepping at 28 of its 32 points and took about 110 s a run, against 20 s on the schematic. Two causes were seen by running the same deck by hand: the shorted dummy devices (301 in the netlist), which LVS drops but the extracted netlist keeps (a run without them took 32 s), and the extracted resistor model sky130_fd_pr__res_high_po_2p85 (51 s with the generic model). Raising itl1 and itl2 did not help under signoff's compatibility mode. The bench now walks the codes in a transient and takes about 25 s a run on the extracted netlist (tt, unloaded machine), so the 150 runs of accuracy_core cost about an hour of CPU.
 
-The same extraction roughly doubles the time of every operating point of the whole regulator (56 s against 27 s for one op at tt, of which about 15 s is reading the netlist), so the benches of signoff/ldo.toml still simulate the schematic core.
+The same extraction roughly doubles the time of every operating point of the whole regulator. At tt, one operating point of the accuracy bench with the extracted core took 56 s (39 s with the shorted dummies left out), and one of the power bench with the schematic core 27 s, both counting about 15 s of netlist reading. The benches of signoff/ldo.toml therefore still simulate the schematic core.
