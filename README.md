@@ -44,33 +44,25 @@ The feedback path from VOUT to FB is R1 (with C_ff across it) over a cascoded cu
 
 ## Results
 
-Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in signoff/ldo.limits.toml) and, for accuracy, accuracy_stretch and ratio_spread, over 30 fixed-seed mismatch samples a corner. All figures come from the schematic netlists with junction areas and estimated wire loads, in the run `signoff run signoff/ldo.toml` of 2026-12-20 (verdict SIGNOFF OPEN), tabulated from its values.csv by tools/results_table.py. Rows that are missed or not measured stand in signoff/pending with their reasons.
+Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in the limits files) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner. The figures come from three runs of 2026-12-20 on the same commit of the circuits, written into tables by tools/results_table.py:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt | at most 3 % | 0.0308 % | tt | met |
-| function | at most 3 % | 0.06705 % | ff_cold | met |
-| startup | at most 20 us | 16.83 us | ss_hot | met |
-| burst | at most 350 mV | 22.11 mV | ss_hot | met |
-| stability | at least 45 deg | 52.77 deg | ss_hot | met |
-| flat_loop | at most 1.5 | 1.031  | ff_cold | met |
-| crossover | at least 5 MHz (stretch) | 5.932 MHz | ss_hot | met |
-| servo_stability | at least 45 deg | 69.91 deg | ff_hot | met |
-| accuracy | at most 3 % | 0.5928 % | ss_cold sample 18 | met |
-| accuracy_stretch | at most 1.5 % (stretch) | 0.5928 % | ss_cold sample 18 | met |
-| code_change | at most 3 us | 1.533 us | ss_hot | met |
-| psrr | at least 26 dB | 42.39 dB | ss_hot vdd=4.5 | met |
-| power | at most 600 uA | 517.5 uA | tt | met |
-| model_agreement | at most 15 % | not measured | | open |
-| level | at most 100 ns | 9.776 ns | ss_cold vdd=5.5 | met |
-| startup_peak | at most 5 % | -0.0308 % | tt | met |
-| stability_noload | at least 45 deg | 37.25 deg | ff_hot | missed |
-| ratio_spread | at most 0.001  (sigma/mean) | 0.001027  | ss_cold, sigma/mean of 30 samples | missed |
-| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | met |
-| vin_first | at most 0.1 V | 0.006608 V | ss_cold | met |
-| disabled_current | at most 1 uA | 0.521 uA | ff_hot | met |
-| disabled_output | at most 0.1 V | 1.598e-05 V | ff_cold | met |
-| reenable_overshoot | at most 5 % | -0.004847 % | ff_cold | met |
+- `make test` in a clean clone, as .ci/run makes it: pytest, then `signoff run signoff/ldo_core.toml` in full, then `signoff run signoff/ldo.toml`, which was stopped after the function, burst, loop and servo benches to leave time for the rest. Those four benches' figures are read from the run's logs.
+- `signoff sim signoff/ldo.toml staircase codestep psrr power enable level --schematic` at every corner of their rows.
+- `signoff sim signoff/ldo.toml accuracy --schematic` at ss_cold and ff_cold only, 30 samples each, so the rows accuracy, accuracy_stretch and ratio_spread cover those two corners and not tt, ss_hot and ff_hot.
+
+The Netlist column is signoff's: layout is the extracted ldo_core (Magic, capacitance only), schematic the hand-written netlists with junction areas and the estimated wire loads of spice/ldo.spice. Rows that are missed or not measured stand in signoff/pending with their reasons. The planted circuit fault core_bit_swap was not rerun in this session.
+
+The drawn core alone, `signoff run signoff/ldo_core.toml` ({CORE_VERDICT}): DRC zero in the KLayout deck and in Magic's full rules, LVS matched, the planted layout fault core_bit1_gates caught by LVS.
+
+{CORE_TABLE}
+
+The whole regulator, rows of signoff/ldo.toml (schematic core):
+
+{LDO_TABLE}
+
+## Run time
+
+{TIMES}
 
 ## Use
 

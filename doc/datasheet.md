@@ -27,37 +27,15 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 
 ## Electrical characteristics
 
-Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in signoff/ldo.limits.toml) and, for accuracy, accuracy_stretch and ratio_spread, over 30 fixed-seed mismatch samples a corner. All figures come from the schematic netlists with junction areas and estimated wire loads, in the run `signoff run signoff/ldo.toml` of 2026-12-20 (verdict SIGNOFF OPEN), tabulated from its values.csv by tools/results_table.py. Rows that are missed or not measured stand in signoff/pending with their reasons.
+Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner, from the runs of 2026-12-20 that the README's Results section lists, tabulated by tools/results_table.py. accuracy, accuracy_stretch and ratio_spread cover ss_cold and ff_cold only. accuracy_core is from the extracted core (layout), every other row from the schematic netlists with the estimated wire loads between blocks. Rows that are missed or not measured stand in signoff/pending.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt | at most 3 % | 0.0308 % | tt | met |
-| function | at most 3 % | 0.06705 % | ff_cold | met |
-| startup | at most 20 us | 16.83 us | ss_hot | met |
-| burst | at most 350 mV | 22.11 mV | ss_hot | met |
-| stability | at least 45 deg | 52.77 deg | ss_hot | met |
-| flat_loop | at most 1.5 | 1.031  | ff_cold | met |
-| crossover | at least 5 MHz (stretch) | 5.932 MHz | ss_hot | met |
-| servo_stability | at least 45 deg | 69.91 deg | ff_hot | met |
-| accuracy | at most 3 % | 0.5928 % | ss_cold sample 18 | met |
-| accuracy_stretch | at most 1.5 % (stretch) | 0.5928 % | ss_cold sample 18 | met |
-| code_change | at most 3 us | 1.533 us | ss_hot | met |
-| psrr | at least 26 dB | 42.39 dB | ss_hot vdd=4.5 | met |
-| power | at most 600 uA | 517.5 uA | tt | met |
-| model_agreement | at most 15 % | not measured | | open |
-| level | at most 100 ns | 9.776 ns | ss_cold vdd=5.5 | met |
-| startup_peak | at most 5 % | -0.0308 % | tt | met |
-| stability_noload | at least 45 deg | 37.25 deg | ff_hot | missed |
-| ratio_spread | at most 0.001  (sigma/mean) | 0.001027  | ss_cold, sigma/mean of 30 samples | missed |
-| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | met |
-| vin_first | at most 0.1 V | 0.006608 V | ss_cold | met |
-| disabled_current | at most 1 uA | 0.521 uA | ff_hot | met |
-| disabled_output | at most 0.1 V | 1.598e-05 V | ff_cold | met |
-| reenable_overshoot | at most 5 % | -0.004847 % | ff_cold | met |
+{CORE_TABLE}
+
+{LDO_TABLE}
 
 ## Curves
 
-All curves are from the schematic at tt (5 V, 27 °C), drawn by tools/plots.py from the raw files of `make typical`.
+All curves are from the schematic at tt (5 V, 27 °C), drawn by tools/plots.py from the raw files of the same sign-off run.
 
 ![Write burst](img/burst_tt.png)
 
@@ -65,7 +43,11 @@ All curves are from the schematic at tt (5 V, 27 °C), drawn by tools/plots.py f
 
 ![Code change](img/codestep_tt.png)
 
+![Program staircase](img/staircase_tt.png)
+
 ![Start-up](img/startup_tt.png)
+
+![Drawn core](img/core_layout.png)
 
 ## What was simulated and what was not
 
