@@ -50,7 +50,7 @@ Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, 
 - `signoff sim signoff/ldo.toml staircase codestep psrr power enable level --schematic` at every corner of their rows.
 - `signoff sim signoff/ldo.toml accuracy --schematic` at ss_cold and ff_cold only, 30 samples each, so the rows accuracy, accuracy_stretch and ratio_spread cover those two corners and not tt, ss_hot and ff_hot.
 
-The Netlist column is signoff's: layout is the extracted ldo_core (Magic, capacitance only), schematic the hand-written netlists with junction areas and the estimated wire loads of spice/ldo.spice. Rows that are missed or not measured stand in signoff/pending with their reasons. The planted circuit fault core_bit_swap was not rerun in this session.
+The Netlist column is signoff's: layout is the extracted ldo_core (Magic, capacitance only), schematic the hand-written netlists with junction areas and the estimated wire loads of spice/ldo.spice. Rows that are missed or not measured stand in signoff/pending with their reasons. The planted circuit fault core_bit_swap was not rerun on these circuits.
 
 The drawn core alone, `signoff run signoff/ldo_core.toml` ({CORE_VERDICT}): DRC zero in the KLayout deck and in Magic's full rules, LVS matched, the planted layout fault core_bit1_gates caught by LVS.
 
