@@ -52,17 +52,62 @@ Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, 
 
 The Netlist column is signoff's: layout is the extracted ldo_core (Magic, capacitance only), schematic the hand-written netlists with junction areas and the estimated wire loads of spice/ldo.spice. Rows that are missed or not measured stand in signoff/pending with their reasons. The planted circuit fault core_bit_swap was not rerun on these circuits.
 
-The drawn core alone, `signoff run signoff/ldo_core.toml` ({CORE_VERDICT}): DRC zero in the KLayout deck and in Magic's full rules, LVS matched, the planted layout fault core_bit1_gates caught by LVS.
+The drawn core alone, `signoff run signoff/ldo_core.toml` (SIGNOFF PASS): DRC zero in the KLayout deck and in Magic's full rules, LVS matched, the planted layout fault core_bit1_gates caught by LVS.
 
-{CORE_TABLE}
+| Row | Limit | Worst | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| accuracy_core | at most 3 % | 0.4812 % | ss_cold sample 19 | layout | clean-clone make test | met |
 
 The whole regulator, rows of signoff/ldo.toml (schematic core):
 
-{LDO_TABLE}
+| Row | Limit | Worst | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at most 3 % | 0.041 % | tt | schematic | see above | met |
+| function | at most 3 % | 0.0828 % | ff_cold | schematic | see above | met |
+| startup | at most 20 us | 18.9 us | ss_hot | schematic | see above | met |
+| burst | at most 350 mV | 24.37 mV | ss_hot | schematic | see above | met |
+| stability | at least 45 deg | 53.64 deg | ss_hot | schematic | see above | met |
+| flat_loop | at most 1.5 | 1.02  | ff_cold | schematic | see above | met |
+| crossover | at least 5 MHz (stretch) | 5.176 MHz | ss_hot | schematic | see above | met |
+| servo_stability | at least 45 deg | 69.44 deg | ff_hot | schematic | see above | met |
+| accuracy | at most 3 % | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
+| accuracy_stretch | at most 1.5 % (stretch) | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
+| code_change | at most 3 us | 1.445 us | ss_hot | schematic | see above | met |
+| psrr | at least 26 dB | 37.13 dB | ff_hot vdd=4.5 | schematic | see above | met |
+| power | at most 600 uA | 515.8 uA | tt | schematic | see above | met |
+| model_agreement | at most 15 % | not measured | | | | open |
+| level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | schematic | see above | met |
+| startup_peak | at most 5 % | -0.0408 % | tt | schematic | see above | met |
+| stability_noload | at least 45 deg | 45.47 deg | ff_hot | schematic | see above | met |
+| ratio_spread | at most 0.001  (sigma/mean) | 0.0008168 | ss_cold, sigma/mean of 30 samples | schematic | see above | met |
+| code_staircase | at most 25 mV | 2.82 mV | ff_hot | schematic | see above | met |
+| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | schematic | see above | met |
+| vin_first | at most 0.1 V | 0.006606 V | ss_cold | schematic | see above | met |
+| disabled_current | at most 1 uA | 0.5366 uA | ff_hot | schematic | see above | met |
+| disabled_output | at most 0.1 V | 1.623e-05 V | ff_cold | schematic | see above | met |
+| reenable_overshoot | at most 5 % | -0.01423 % | ff_cold | schematic | see above | met |
 
 ## Run time
 
-{TIMES}
+Wall time of each run, from the time stamps of the run folders of the three runs above, on 8 cores with one ngspice thread a run. The sign-off runs up to eight of them at once, and for much of the clean-clone run the machine also carried a crossed-corner run and a layout check, so these times are upper bounds. The first-cut times are the README's figures of the run before this one.
+
+| Bench | Runs | Median wall time of a run (s) | First cut (s) |
+|---|---|---|---|
+| accuracy | 60 | 121 | about 35 |
+| burst | 5 | 351 |  |
+| codestep | 5 | 93 |  |
+| core | 150 | 85 | about 110 (DC sweep, extracted) |
+| enable | 5 | 115 |  |
+| function | 5 | 255 | about 70 |
+| level | 6 | 8 |  |
+| loop | 5 | 909 | about 300 |
+| power | 1 | 37 |  |
+| psrr | 5 | 70 |  |
+| servo | 5 | 232 |  |
+| staircase | 5 | 361 |  |
+
+In the clean-clone run, the 150 runs of accuracy_core took 27 minutes of wall time on the shared machine. The whole .ci/run was not timed to its end on these circuits, because its regulator part was stopped. Counted from the CPU time of the runs above, ldo.toml needs about 40 minutes on 8 free cores and the drawn core about 10, so CI stands near 50 minutes, above the aim of 30 and the ceiling of 45. The accuracy bench (65 µs of transient a sample, 150 samples) and the loop bench (18 operating points of about 1,300 Newton iterations each) dominate, and the extracted core would double both, which is why the regulator's benches keep the schematic core for now.
+
 
 ## Use
 

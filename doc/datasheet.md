@@ -29,9 +29,36 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 
 Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner, from the runs of 2026-12-20 that the README's Results section lists, tabulated by tools/results_table.py. accuracy, accuracy_stretch and ratio_spread cover ss_cold and ff_cold only. accuracy_core is from the extracted core (layout), every other row from the schematic netlists with the estimated wire loads between blocks. Rows that are missed or not measured stand in signoff/pending.
 
-{CORE_TABLE}
+| Row | Limit | Worst | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| accuracy_core | at most 3 % | 0.4812 % | ss_cold sample 19 | layout | clean-clone make test | met |
 
-{LDO_TABLE}
+| Row | Limit | Worst | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at most 3 % | 0.041 % | tt | schematic | see above | met |
+| function | at most 3 % | 0.0828 % | ff_cold | schematic | see above | met |
+| startup | at most 20 us | 18.9 us | ss_hot | schematic | see above | met |
+| burst | at most 350 mV | 24.37 mV | ss_hot | schematic | see above | met |
+| stability | at least 45 deg | 53.64 deg | ss_hot | schematic | see above | met |
+| flat_loop | at most 1.5 | 1.02  | ff_cold | schematic | see above | met |
+| crossover | at least 5 MHz (stretch) | 5.176 MHz | ss_hot | schematic | see above | met |
+| servo_stability | at least 45 deg | 69.44 deg | ff_hot | schematic | see above | met |
+| accuracy | at most 3 % | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
+| accuracy_stretch | at most 1.5 % (stretch) | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
+| code_change | at most 3 us | 1.445 us | ss_hot | schematic | see above | met |
+| psrr | at least 26 dB | 37.13 dB | ff_hot vdd=4.5 | schematic | see above | met |
+| power | at most 600 uA | 515.8 uA | tt | schematic | see above | met |
+| model_agreement | at most 15 % | not measured | | | | open |
+| level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | schematic | see above | met |
+| startup_peak | at most 5 % | -0.0408 % | tt | schematic | see above | met |
+| stability_noload | at least 45 deg | 45.47 deg | ff_hot | schematic | see above | met |
+| ratio_spread | at most 0.001  (sigma/mean) | 0.0008168 | ss_cold, sigma/mean of 30 samples | schematic | see above | met |
+| code_staircase | at most 25 mV | 2.82 mV | ff_hot | schematic | see above | met |
+| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | schematic | see above | met |
+| vin_first | at most 0.1 V | 0.006606 V | ss_cold | schematic | see above | met |
+| disabled_current | at most 1 uA | 0.5366 uA | ff_hot | schematic | see above | met |
+| disabled_output | at most 0.1 V | 1.623e-05 V | ff_cold | schematic | see above | met |
+| reenable_overshoot | at most 5 % | -0.01423 % | ff_cold | schematic | see above | met |
 
 ## Curves
 
