@@ -35,7 +35,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **I_R1/I_R0 spread 0.1027% at ss_cold (first attempt).** Three-device units of 3 µm by 20 µm and two-device mirror fingers (accuracy bench, 30 samples). The core bench, with the servo and the error amplifier ideal, read 0.117% for the same core at ss_cold. Longer mirror fingers alone gave 0.104% (three devices) and 0.106% (four devices, 9 samples), so the units dominate.
 - **Four-device units of 3 µm missed the start-up time (second attempt).** The spread fell to 0.069% (core bench, ss_cold, 22 samples), but the PBIAS time constant C/gm grows as sqrt(W)·L^1.5 and rose by half. The start-up kick released with PBIAS 0.5 V above its operating point, and VOUT was still 1.97 V at 21 µs at ss_hot (function bench).
 - **Four-device units of 1.5 µm lost their headroom at 4.5 V.** Current mismatch at a fixed current does not depend on W, and the narrow unit kept the start-up time (18.2 µs at ss_hot) with a spread of 0.065% (core bench, ss_cold, 30 samples). Its overdrive, about 2 V at ss_hot, left the unit cascodes and stacks near triode with PCAS at 0.27 V, so the unit current followed VIN. PSRR fell to 16.9 dB at ss_hot with 2.85 µA/V of I_R1 ripple, and code 00000 read 1.2% low (psrr bench, schematic). The three-device mirror fingers of this attempt had also lifted nin by 0.26 V.
-- **Third attempt.** Four-device units of 2 µm by 20 µm with two-device mirror fingers, and the PCAS replica cascode four times wider so that PCAS sits higher. Spread 0.081% (core bench, ss_cold, 17 of 30 samples), start-up 18.9 µs and PSRR 39.4 dB at ss_hot with 0.19 µA/V of I_R1 ripple (function and psrr benches, schematic).
+- **Third attempt.** Four-device units of 2 µm by 20 µm with two-device mirror fingers, and the PCAS replica cascode four times wider so that PCAS sits higher. Spread 0.081% (core bench, ss_cold, 17 of 30 samples) and 0.082% on the whole circuit (accuracy bench, ss_cold, 30 samples, schematic), start-up 18.9 µs and PSRR 39.4 dB at ss_hot with 0.19 µA/V of I_R1 ripple (function and psrr benches, schematic).
 
 ## Regulation loop
 
