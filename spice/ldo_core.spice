@@ -115,134 +115,134 @@ XN2C_4 FB ncas x2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 p
 
 * R0 AND TRIM STRING
 * Every resistor is the same 5 kOhm unit, so R1/R_tap is a ratio of counts.
-XR0_1 r0_1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_2 r0_2 r0_1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_3 r0_3 r0_2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_4 r0_4 r0_3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_5 r0_5 r0_4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_6 r0_6 r0_5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_7 r0_7 r0_6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_8 r0_8 r0_7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_9 r0_9 r0_8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_10 r0_10 r0_9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_11 r0_11 r0_10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_12 r0_12 r0_11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_13 r0_13 r0_12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_14 r0_14 r0_13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_15 r0_15 r0_14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_16 r0_16 r0_15 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_17 r0_17 r0_16 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_18 r0_18 r0_17 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_19 r0_19 r0_18 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_20 r0_20 r0_19 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_21 r0_21 r0_20 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR0_22 tap0 r0_21 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+XR0_1 r0_1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_2 r0_2 r0_1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_3 r0_3 r0_2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_4 r0_4 r0_3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_5 r0_5 r0_4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_6 r0_6 r0_5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_7 r0_7 r0_6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_8 r0_8 r0_7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_9 r0_9 r0_8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_10 r0_10 r0_9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_11 r0_11 r0_10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_12 r0_12 r0_11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_13 r0_13 r0_12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_14 r0_14 r0_13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_15 r0_15 r0_14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_16 r0_16 r0_15 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_17 r0_17 r0_16 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_18 r0_18 r0_17 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_19 r0_19 r0_18 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_20 r0_20 r0_19 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_21 r0_21 r0_20 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR0_22 tap0 r0_21 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 * Four units in parallel make each 1.25 kOhm trim step.
-XRT1_1 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT1_2 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT1_3 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT1_4 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT2_1 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT2_2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT2_3 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT2_4 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT3_1 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT3_2 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT3_3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT3_4 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT4_1 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT4_2 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT4_3 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT4_4 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT5_1 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT5_2 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT5_3 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT5_4 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT6_1 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT6_2 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT6_3 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT6_4 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT7_1 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT7_2 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT7_3 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT7_4 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT8_1 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT8_2 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT8_3 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT8_4 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT9_1 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT9_2 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT9_3 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT9_4 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT10_1 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT10_2 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT10_3 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT10_4 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT11_1 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT11_2 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT11_3 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT11_4 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT12_1 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT12_2 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT12_3 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT12_4 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT13_1 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT13_2 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT13_3 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT13_4 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT14_1 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT14_2 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT14_3 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT14_4 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT15_1 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT15_2 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT15_3 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XRT15_4 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+XRT1_1 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT1_2 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT1_3 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT1_4 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT2_1 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT2_2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT2_3 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT2_4 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT3_1 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT3_2 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT3_3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT3_4 tap3 tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT4_1 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT4_2 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT4_3 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT4_4 tap4 tap3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT5_1 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT5_2 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT5_3 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT5_4 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT6_1 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT6_2 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT6_3 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT6_4 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT7_1 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT7_2 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT7_3 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT7_4 tap7 tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT8_1 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT8_2 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT8_3 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT8_4 tap8 tap7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT9_1 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT9_2 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT9_3 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT9_4 tap9 tap8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT10_1 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT10_2 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT10_3 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT10_4 tap10 tap9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT11_1 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT11_2 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT11_3 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT11_4 tap11 tap10 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT12_1 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT12_2 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT12_3 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT12_4 tap12 tap11 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT13_1 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT13_2 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT13_3 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT13_4 tap13 tap12 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT14_1 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT14_2 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT14_3 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT14_4 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_1 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_2 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_3 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_4 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 
 * R1
-XR1_1 VFB r1_1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_3 r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_4 r1_3 r1_4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_5 r1_4 r1_5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_6 r1_5 r1_6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_7 r1_6 r1_7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_8 r1_7 r1_8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_9 r1_8 r1_9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-XR1_10 r1_9 FB VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+XR1_1 VFB r1_1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_3 r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_4 r1_3 r1_4 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_5 r1_4 r1_5 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_6 r1_5 r1_6 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_7 r1_6 r1_7 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_8 r1_7 r1_8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_9 r1_8 r1_9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XR1_10 r1_9 FB VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 
 * TRIM TREE
 * The tree carries no current, so its on-resistance adds no error.
-XS0_0L tap0 TB0 s0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_0H tap1 T0 s0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_1L tap2 TB0 s0_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_1H tap3 T0 s0_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_2L tap4 TB0 s0_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_2H tap5 T0 s0_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_3L tap6 TB0 s0_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_3H tap7 T0 s0_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_4L tap8 TB0 s0_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_4H tap9 T0 s0_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_5L tap10 TB0 s0_5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_5H tap11 T0 s0_5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_6L tap12 TB0 s0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_6H tap13 T0 s0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_7L tap14 TB0 s0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0_7H VTOP T0 s0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_0L s0_0 TB1 s1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_0H s0_1 T1 s1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_1L s0_2 TB1 s1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_1H s0_3 T1 s1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_2L s0_4 TB1 s1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_2H s0_5 T1 s1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_3L s0_6 TB1 s1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_3H s0_7 T1 s1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_0L s1_0 TB2 s2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_0H s1_1 T2 s2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_1L s1_2 TB2 s2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_1H s1_3 T2 s2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_0L s2_0 TB3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_0H s2_1 T3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS0_0L tap0 TB0 s0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_0H tap1 T0 s0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_1L tap2 TB0 s0_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_1H tap3 T0 s0_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_2L tap4 TB0 s0_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_2H tap5 T0 s0_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_3L tap6 TB0 s0_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_3H tap7 T0 s0_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_4L tap8 TB0 s0_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_4H tap9 T0 s0_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_5L tap10 TB0 s0_5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_5H tap11 T0 s0_5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_6L tap12 TB0 s0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_6H tap13 T0 s0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_7L tap14 TB0 s0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_7H VTOP T0 s0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_0L s0_0 TB1 s1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_0H s0_1 T1 s1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_1L s0_2 TB1 s1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_1H s0_3 T1 s1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_2L s0_4 TB1 s1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_2H s0_5 T1 s1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_3L s0_6 TB1 s1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS1_3H s0_7 T1 s1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS2_0L s1_0 TB2 s2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS2_0H s1_1 T2 s2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS2_1L s1_2 TB2 s2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS2_1H s1_3 T2 s2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS3_0L s2_0 TB3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS3_0H s2_1 T3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 .ends ldo_core
 
 * UNIT STACK
@@ -252,9 +252,9 @@ XS3_0H s2_1 T3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0
 * headroom at 4.5 V.
 .subckt ldo_core_stack VIN PBIAS D
 XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; V_ov about 1.3 V at 1 uA
-XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit stack
+XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit stack
+XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit stack
 .ends ldo_core_stack
 
 * DAC UNIT
@@ -268,5 +268,5 @@ XQ d OFF NDUMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=2 nf=1 ad=0.145 as=0.145
 * MIRROR FINGER
 .subckt ldo_core_finger D G VSS
 XA a G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2 x 20 um long, the units dominate the spread
-XC D G a VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XC D G a VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; finger stack
 .ends ldo_core_finger
