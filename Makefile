@@ -18,7 +18,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The core alone first (DRC, LVS, extraction, accuracy_core), then the regulator with the extracted core
-signoff: gds
+signoff: gds build/sim/ldo_core.spice
 	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
@@ -28,13 +28,18 @@ gds: build/gds/ldo_core.gds doc/img/core_layout.png
 build/gds/ldo_core.gds: layout/ldo_core.py
 	$(PYTHON_EXE) layout/ldo_core.py $@
 
+# Magic's extraction without the shorted dummies, simulated in the regulator
+build/sim/ldo_core.spice: build/gds/ldo_core.gds tools/strip_dummies.py
+	signoff extract signoff/ldo_core.toml ldo_core
+	$(PYTHON) tools/strip_dummies.py build/extracted/ldo_core.spice $@
+
 doc/img/core_layout.png: build/gds/ldo_core.gds layout/core_png.py
 	$(PYTHON_EXE) layout/core_png.py $< $@ $(LAYER_PROPERTIES)
 
 # Whole circuit at the typical corner, one bench after another, figures printed.
 # A missed row is reported and the next bench still runs; a bench that crashed or
 # gave no value fails the target at its end. Accuracy runs nominal devices only.
-typical:
+typical: gds build/sim/ldo_core.spice
 	@mkdir -p build/typical; broken=""; \
 	for bench in $(TYPICAL_BENCHES) accuracy; do \
 	  samples=""; [ $$bench = accuracy ] && samples="--samples 0"; \
@@ -46,14 +51,14 @@ typical:
 
 # Crossed corners, outside CI, into doc/corners.md
 # A missed row is tabulated and the target goes on; a bench with no value, or a run that signoff
-# could not finish, fails the target. Two runs at a time, to share the machine.
-corners:
+# could not finish, fails the target. Two runs at a time by default, to share the machine.
+corners: gds build/sim/ldo_core.spice
 	rm -rf $(CROSSINGS_RUN)
 	status=0; $(CROSSINGS_COMMAND) || status=$$?; \
 	$(PYTHON) tools/corners_table.py $(CROSSINGS) $(CROSSINGS_RUN) doc/corners.md --command "$(CROSSINGS_COMMAND)" --status $$status
 
 # Loop bench with C_ff doubled and with Cc halved
-dr4:
+dr4: gds build/sim/ldo_core.spice
 	tools/dr4.sh
 
 clean:

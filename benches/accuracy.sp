@@ -18,11 +18,12 @@ REN EN_SRC EN 1k
 * The code counts up from 00000 at 1 us, one step every 2 us, and each code is read at the
 * end of its step. An operating point takes about a thousand Newton iterations on this netlist,
 * so walking the codes in one transient is several times faster than 32 operating points.
-BC4 C4_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 16) - 2 * floor(max(time - 1u, 0) * 5e5 / 32))
-BC3 C3_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 8) - 2 * floor(max(time - 1u, 0) * 5e5 / 16))
-BC2 C2_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 4) - 2 * floor(max(time - 1u, 0) * 5e5 / 8))
-BC1 C1_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5 / 2) - 2 * floor(max(time - 1u, 0) * 5e5 / 4))
-BC0 C0_SRC 0 V = {vccd} * (floor(max(time - 1u, 0) * 5e5) - 2 * floor(max(time - 1u, 0) * 5e5 / 2))
+* Pulse sources make every edge a breakpoint, so no time step spans an edge.
+VBC4 C4_SRC 0 PULSE(0 {vccd} 33u 5n 5n 31.995u 64u)
+VBC3 C3_SRC 0 PULSE(0 {vccd} 17u 5n 5n 15.995u 32u)
+VBC2 C2_SRC 0 PULSE(0 {vccd} 9u 5n 5n 7.995u 16u)
+VBC1 C1_SRC 0 PULSE(0 {vccd} 5u 5n 5n 3.995u 8u)
+VBC0 C0_SRC 0 PULSE(0 {vccd} 3u 5n 5n 1.995u 4u)
 RC4 C4_SRC CODE4 1k
 RC3 C3_SRC CODE3 1k
 RC2 C2_SRC CODE2 1k
@@ -88,10 +89,16 @@ CW_IB_BUF IB_BUF VIN 20f
 CW_EN_H EN_H 0 30f
 CW_EN_HB EN_HB 0 30f
 
+* TIME STEP
+* Only the settled level of each code is read, so the step control is looser than the default
+* (trtol 15 against 7, steps up to 250 ns). At tt the worst error and I_R1/I_R0 read the same
+* to within 2 ppm as with the default control and 50 ns steps, in half the time.
+.option trtol=15
+
 .control
 set num_threads=1
 save v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN)
-tran 5n 65u 0 50n
+tran 5n 65u 0 250n
 write accuracy.raw v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN)
 .endc
 

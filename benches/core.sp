@@ -35,24 +35,22 @@ XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16
 FPCAS PCAS 0 VR0 0.1
 
 * CODE
-* A transient walks the codes, one every 2 us from 1 us, each bit ramping in 20 ns. The mirror
-* input settles with C/gm of about 0.3 us at code 00001, so a 1 us hold read it 0.09% short. A DC
-* sweep put every code of the extracted netlist on gmin stepping and took twice as long.
-.param start=1u hold=2u edge=20n
-.func step_at(t) {min(floor(max(t - start, 0) / hold), 31)}
-.func bit_of(n, w) {floor(n / w + 0.01) - 2 * floor(n / (2 * w) + 0.01)}
-.func ramp_at(t) {min((max(t - start, 0) - step_at(t) * hold) / edge, 1)}
-.func level(t, w) {bit_of(max(step_at(t) - 1, 0), w) + (bit_of(step_at(t), w) - bit_of(max(step_at(t) - 1, 0), w)) * ramp_at(t)}
-BB4 B4 0 V = {vdd} * level(time, 16)
-BB3 B3 0 V = {vdd} * level(time, 8)
-BB2 B2 0 V = {vdd} * level(time, 4)
-BB1 B1 0 V = {vdd} * level(time, 2)
-BB0 B0 0 V = {vdd} * level(time, 1)
-BBB4 BB4 0 V = {vdd} - v(B4)
-BBB3 BB3 0 V = {vdd} - v(B3)
-BBB2 BB2 0 V = {vdd} - v(B2)
-BBB1 BB1 0 V = {vdd} - v(B1)
-BBB0 BB0 0 V = {vdd} - v(B0)
+* Pulse sources walk the codes, one every 2 us from 1 us, each bit ramping in 20 ns. Their
+* edges are breakpoints, so no time step spans an edge and a reading just before it is never
+* interpolated across the change (behavioural sources with floor() did that, and read up to
+* 0.1% high). The mirror input settles with C/gm of about 0.3 us at code 00001, so a 1 us hold
+* read it 0.09% short. A DC sweep put every code of the extracted netlist on gmin stepping and
+* took twice as long.
+VB4 B4 0 PULSE(0 {vdd} 33u 20n 20n 31.98u 64u)
+VB3 B3 0 PULSE(0 {vdd} 17u 20n 20n 15.98u 32u)
+VB2 B2 0 PULSE(0 {vdd} 9u 20n 20n 7.98u 16u)
+VB1 B1 0 PULSE(0 {vdd} 5u 20n 20n 3.98u 8u)
+VB0 B0 0 PULSE(0 {vdd} 3u 20n 20n 1.98u 4u)
+VBB4 BB4 0 PULSE({vdd} 0 33u 20n 20n 31.98u 64u)
+VBB3 BB3 0 PULSE({vdd} 0 17u 20n 20n 15.98u 32u)
+VBB2 BB2 0 PULSE({vdd} 0 9u 20n 20n 7.98u 16u)
+VBB1 BB1 0 PULSE({vdd} 0 5u 20n 20n 3.98u 8u)
+VBB0 BB0 0 PULSE({vdd} 0 3u 20n 20n 1.98u 4u)
 
 * TRIM 1000
 VT3 T3 0 {vdd}

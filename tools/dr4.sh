@@ -8,6 +8,8 @@ for variant in cff_double cc_half; do
   rm -rf "$work"
   mkdir -p "$work"
   (cd "$root" && git ls-files -z | xargs -0 cp --parents -t "$work")
+  mkdir -p "$work/build"
+  cp -r "$root/build/gds" "$root/build/sim" "$work/build/"
 
   case $variant in
     cff_double)
