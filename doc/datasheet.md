@@ -25,6 +25,19 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 | TRIM[3:0] | input | VCCD logic | R_tap trim, 1000 at mid-code |
 | VOUT | output | 2.0 to 3.55 V | 0.5 to 2.5 mA, 100 pF inside |
 
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VIN | 4.5 | 5.0 | 5.5 | V |
+| VCCD | 1.62 | 1.8 | 1.98 | V |
+| VREF | | 1.2 | | V |
+| Load current | 0.5 | | 2.5 | mA |
+| Junction temperature | -40 | 27 | 125 | °C |
+| Load-current edge | 100 | | | ns |
+
+The output capacitor is inside the IP. The loop was simulated with that 100 pF and an ideal current-sink load only, so capacitance added at VOUT is outside what was simulated. EN, CODE and TRIM are static logic pins. The IP has no clock and no clocked logic, so no logic bench, reset test, digital flow or logic fault applies to it.
+
 ## Electrical characteristics
 
 Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner, from the runs of 2026-12-20 that the README's Results section lists, tabulated by tools/results_table.py. accuracy, accuracy_stretch and ratio_spread cover ss_cold and ff_cold only. accuracy_core is from the extracted core (layout), every other row from the schematic netlists with the estimated wire loads between blocks. Rows that are missed or not measured stand in signoff/pending.

@@ -52,6 +52,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The core bench took about 110 s a run on the extracted core.** Its DC sweep of the codes fell back on gmin stepping at 28 of 32 points, with the 303 shorted dummies and the extracted resistor model. Abrupt bits were not the cause, since smooth ones changed nothing. The codes are now walked in a transient, with one 10 Hz pole in each ideal amplifier so that both loops cross near 1 MHz, and a run takes about 25 s.
 - **The transient core bench first read code 00001 0.09% short.** The mirror input settles with C/gm of about 0.3 µs at 17 µA, and each code was held 1 µs. It is held 2 µs.
 - **With ideal sources at full gain and no pole, the transient stopped with a timestep too small** at the first carry, on a drain node of the extracted core.
+- **The transient core bench read accuracy_core two to three times higher than the DC sweep, worst at code 01111.** The code bits were behavioural sources built on floor(), whose edges are not breakpoints, so the time step before a carry often spanned the edge and the reading 20 ns before it was interpolated across the change (at tt, sample 2, code 01111 read 0.069% with a 2 us hold and 0.171% with a 6 us hold, against 0.100% a microsecond earlier in both). The bits are now pulse sources, whose edges are breakpoints, and the error now moves smoothly with the code (same sample: 0.092 to 0.100% for codes 0 to 15, 0.125 to 0.127% for 16 to 31). The accuracy bench of the regulator had the same sources and now has pulse sources too. There the reading is a 100 ns average with 50 ns steps, and the change moved its worst figure at tt by less than 0.001%.
 
 ## Level shifters and enable
 
@@ -82,3 +83,5 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **Every operating point of the enabled regulator took about 1,300 Newton iterations.** At tt, code 11111 and 1 mA this is 1,279 iterations and about 6 s of analysis (1,321 at ss_hot, 1,570 at ff_cold). Plain Newton from 0 V fails inside ldo_ea and ldo_core, so ngspice falls back on dynamic gmin stepping. That takes about 50 steps and fails nine of them between 2.4e-7 and 5.5e-8 S, where gmin matches the 1 µA unit currents and the hold of ldo_ea releases. With every port held at its operating point, ldo_ea alone never converges (it still cycles after 2,000 iterations) and ldo_core alone needs 97 iterations, against 3 to 15 for every other block. The smallest case is the left folded branch of ldo_ea (XMS1, XMC1, XMK1 and XML1 on ideal bias), which cycles at its own bias and converges at only 29 of 81 bias points around it. It converges at all 81 in about 10 iterations with an ideal sink in place of XMS1, or with the load diode taken at Y1 instead of D1. When the internal nodes of ldo_ea and ldo_core both start at their operating point, the whole circuit converges in 26 iterations without stepping, and starting either block alone does not help. Both structures are correct as drawn, so no circuit change was made and the item stays open.
 - **The usual causes were ruled out.** Every node has a DC element. The dump node of ldo_core at code 11111 then had only leakage (about 35 pS to VSS at 17 mV), and the standing current added to it later did not change the count either. The level shifters and the enable have one state with VCCD present. The reference has no zero-current solution with EN high, because the start-up node is pulled up whenever the sense copy carries no current. Ideal sources in place of the weak pull-up stacks (VCCD detector, start-up, OK and RD2), and an ideal or a stronger RDY pull-up, move the count between 1,077 and 1,460 with no trend. A resistor, a faded sink or no load on VOUT in place of the current sink gives 1,466 to 1,683. Disabled, the operating point takes 37 iterations.
 - **The loop bench solved 54 operating points for 18 cases.** Each AC run solves its own, and a separate op came first for the regulation check. The bench now keeps the operating point of each AC run (keepopinfo) and reads the check there, 36 in all.
+- **The extracted core doubled the operating point of the regulator.** Of its 835 devices, 303 are dummies with every terminal on VIN or VSS, which carry no current and add no capacitance between nets but cost a model evaluation at every iteration. The regulator now simulates Magic's netlist without them (tools/strip_dummies.py, make build/sim/ldo_core.spice), which signoff holds against the schematic and Magic's capacitance. At tt, code 11111, the operating point takes 8.2 s against 13.2 s with the dummies and 8.5 s with the schematic core.
+- **The sparse solver spent a quarter of each transient factoring.** The benches now use KLU (spice.options in each configuration), which gives the same figures (loop bench at tt identical to the last digit) in about two thirds of the time. KLU breaks .noise, and no bench runs .noise.
