@@ -88,6 +88,21 @@ def ringing(run, corner):
     return [found.get(f"ring_c{code}_mv") for code in ("00000", "11111")]
 
 
+def posted(log, name):
+    """The figure that a bench's post printed, or the reason that there is none."""
+    if not log.is_file():
+        return "no post.log"
+    text = log.read_text().splitlines()
+    for line in text:
+        key, _, value = line.partition(" = ")
+        if key.strip() == name:
+            try:
+                return float(value)
+            except ValueError:
+                return f"unreadable {name}"
+    return text[-1].strip() if text else "empty post.log"
+
+
 def run_line(arguments, run, netlists):
     report = run / "report.json"
     verdict = "no verdict"
@@ -119,23 +134,32 @@ def main():
     corners = [corner["name"] for corner in config["corner"]]
 
     # RESULTS
-    lines, faults, misses, netlists = [], [], [], set()
+    lines, faults, misses, netlists, posts = [], [], [], set(), set()
     for row in config["spec"]:
         bench = row["figure"].split(".")[0]
         for corner in row.get("corners", corners):
             found = values.get((row["name"], corner), [])
             wanted = [f"{corner} {condition}".strip() for condition in conditions(row)]
             absent = [where for where in wanted if where not in {entry[1] for entry in found}]
+            broken = []
             for where in absent:
                 folder = where.replace(" ", "_").replace("=", "_")
-                faults.append(f"{row['name']} (bench {bench}) at {crossing_text(where)}: no value, "
+                printed = posted(run / "spec" / bench / folder / "post.log", row["figure"].split(".", 1)[1])
+                if isinstance(printed, float):
+                    found.append((printed, where, "posted"))
+                    continue
+                broken.append(where)
+                faults.append(f"{row['name']} (bench {bench}) at {crossing_text(where)}: no value ({printed}), "
                               f"see {run}/spec/{bench}/{folder}/run.log and post.log")
-            if absent:
+            if broken:
                 lines.append(f"| {row['name']} | {corner} | no value | {limit_text(row)} | failed |")
                 continue
             pick = max if "max" in row else min
             figure, where, netlist = pick(found)
-            netlists.add(netlist)
+            if netlist == "posted":
+                posts.add(row["name"])
+            else:
+                netlists.add(netlist)
             met = figure <= row["max"] if "max" in row else figure >= row["min"]
             status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
             shown = f"{figure:.4g} {row.get('unit', '')}".strip()
@@ -162,6 +186,9 @@ def main():
     text = [INTRODUCTION, "## Crossings", "", *table, "", "## Results", "",
             "Each figure is the worst of its bench at that crossing.", "",
             "| Row | Crossing | Figure | Limit | Status |", "|---|---|---|---|---|", *lines, "",
+            *([f"signoff leaves a row without values when its bench gave none at one crossing. For "
+               f"{', '.join(sorted(posts))}, the figures of the other crossings are read from the post.log "
+               f"of their runs.", ""] if posts else []),
             "## Burst ringing", "",
             "Largest excursion of VOUT above 10 MHz during the 2.5 mA step. The specification gives no limit.", "",
             "| Crossing | Code 00000 | Code 11111 |", "|---|---|---|", *rings, ""]
@@ -169,6 +196,9 @@ def main():
     text += [f"- {miss}" for miss in misses] + [f"- {fault}" for fault in faults]
     if not misses and not faults:
         text.append("Every row was met at every crossing.")
+    else:
+        text += ["", "Their causes, and what was mended, are in doc/failures.md, section Crossed corners. What "
+                 "stays unmended is listed in signoff/pending."]
     text += ["", run_line(arguments, run, netlists), ""]
     Path(arguments.output).write_text("\n".join(text))
 

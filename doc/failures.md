@@ -85,3 +85,9 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The loop bench solved 54 operating points for 18 cases.** Each AC run solves its own, and a separate op came first for the regulation check. The bench now keeps the operating point of each AC run (keepopinfo) and reads the check there, 36 in all.
 - **The extracted core doubled the operating point of the regulator.** Of its 835 devices, 303 are dummies with every terminal on VIN or VSS, which carry no current and add no capacitance between nets but cost a model evaluation at every iteration. The regulator now simulates Magic's netlist without them (tools/strip_dummies.py, make build/sim/ldo_core.spice), which signoff holds against the schematic and Magic's capacitance. At tt, code 11111, the operating point takes 8.2 s against 13.2 s with the dummies and 8.5 s with the schematic core.
 - **The sparse solver spent a quarter of each transient factoring.** The benches now use KLU (spice.options in each configuration), which gives the same figures (loop bench at tt identical to the last digit) in about two thirds of the time. KLU breaks .noise, and no bench runs .noise.
+
+## Crossed corners
+
+- **The servo lost its follower headroom at ss with low R and C, 125 °C and VIN 4.5 V.** Low R raises I_R0 = V_REF/R_tap to about 11.5 µA, and at ss and 125 °C the M0 diode (ten stacks of four 2 µm by 20 µm PMOS) then needs V_SG of about 3.15 V, so PBIAS sits near 1.35 V. The servo follower between PBIAS and VTOP had 9 mV across it at trim 0000 (VTOP 1.33 V, FGATE at VIN, VTAP 1.135 V against V_REF) and 89 mV at trim 1000, so the servo loop opened at trim 0000 (loop gain below -100 dB) and PSRR at trim 1000 fell to 17.2 dB, with the follower in triode passing the ripple of PBIAS on to I_R0 (corners run of make corners, extracted core). Every locked corner and every other crossing has the headroom. The mend is a shorter M0 diode drop, for instance M0 units at a lower current density or a follower that is not stacked under M0, which changes the drawn core, and it is listed in signoff/pending (headroom_ss_low_r_hot).
+- **The quiescent current read 627.8 µA at ss with low R and C, -40 °C.** The specification gives the 600 µA limit at tt and 5 V only, where it reads 515.8 µA. Low R raises every current that a resistor sets (I_R0, and with it the DAC, the mirror and I_R1), so no mend is made.
+
