@@ -47,7 +47,7 @@ Each figure is the worst of its bench at that crossing.
 | level | sf_cold, VIN 4.5 V, VCCD 1.62 V | 9.499 ns | at most 100 ns | met |
 | level | sf_hot, VIN 4.5 V, VCCD 1.62 V | 13.95 ns | at most 100 ns | met |
 | level | fs_cold, VIN 4.5 V, VCCD 1.62 V | 9.179 ns | at most 100 ns | met |
-| level | fs_hot, VIN 4.5 V, VCCD 1.62 V | 14.32 ns | at most 100 ns | met |
+| level | fs_hot, VIN 4.5 V, VCCD 1.62 V | 14.35 ns | at most 100 ns | met |
 | level | ss_cold_4v5, VIN 4.5 V, VCCD 1.62 V | 10.43 ns | at most 100 ns | met |
 | level | ss_cold_5v5, VIN 4.5 V, VCCD 1.62 V | 10.43 ns | at most 100 ns | met |
 | level | ff_hot_4v5, VIN 4.5 V, VCCD 1.62 V | 12.53 ns | at most 100 ns | met |
@@ -71,7 +71,7 @@ Each figure is the worst of its bench at that crossing.
 | vin_first | sf_cold | 0.006117 V | at most 0.1 V | met |
 | vin_first | sf_hot | 0.004078 V | at most 0.1 V | met |
 | vin_first | fs_cold | 0.006533 V | at most 0.1 V | met |
-| vin_first | fs_hot | 0.005507 V | at most 0.1 V | met |
+| vin_first | fs_hot | 0.005508 V | at most 0.1 V | met |
 | vin_first | ss_cold_4v5 | 0.006606 V | at most 0.1 V | met |
 | vin_first | ss_cold_5v5 | 0.006679 V | at most 0.1 V | met |
 | vin_first | ff_hot_4v5 | 0.004022 V | at most 0.1 V | met |
@@ -80,162 +80,164 @@ Each figure is the worst of its bench at that crossing.
 | vin_first | ss_lowrc_hot | 0.004927 V | at most 0.1 V | met |
 | vin_first | ff_highrc_cold | 0.005794 V | at most 0.1 V | met |
 | vin_first | ff_highrc_hot | 0.004133 V | at most 0.1 V | met |
-| servo_stability | sf_cold | 85.65 deg | at least 45 deg | met |
-| servo_stability | sf_hot | 72.98 deg | at least 45 deg | met |
-| servo_stability | fs_cold | 85.4 deg | at least 45 deg | met |
-| servo_stability | fs_hot | 72.44 deg | at least 45 deg | met |
-| servo_stability | ss_cold_4v5 | 87.44 deg | at least 45 deg | met |
-| servo_stability | ss_cold_5v5 | 87.53 deg | at least 45 deg | met |
-| servo_stability | ff_hot_4v5 | 70.2 deg | at least 45 deg | met |
-| servo_stability | ff_hot_5v5 | 70.23 deg | at least 45 deg | met |
-| servo_stability | ss_lowrc_cold | 82.41 deg | at least 45 deg | met |
-| servo_stability | ss_lowrc_hot | 69.72 deg | at least 45 deg | met |
-| servo_stability | ff_highrc_cold | 88.22 deg | at least 45 deg | met |
-| servo_stability | ff_highrc_hot | 75.24 deg | at least 45 deg | met |
-| accuracy_core | sf_cold | 0.00749 % | at most 3 % | met |
-| accuracy_core | sf_hot | 0.009374 % | at most 3 % | met |
-| accuracy_core | fs_cold | 0.007983 % | at most 3 % | met |
-| accuracy_core | fs_hot | 0.01032 % | at most 3 % | met |
-| accuracy_core | ss_cold_4v5 | 0.005894 % | at most 3 % | met |
-| accuracy_core | ss_cold_5v5 | 0.004473 % | at most 3 % | met |
-| accuracy_core | ff_hot_4v5 | 0.02249 % | at most 3 % | met |
-| accuracy_core | ff_hot_5v5 | 0.01999 % | at most 3 % | met |
-| accuracy_core | ss_lowrc_cold | 0.007348 % | at most 3 % | met |
-| accuracy_core | ss_lowrc_hot | 0.02084 % | at most 3 % | met |
-| accuracy_core | ff_highrc_cold | 0.007638 % | at most 3 % | met |
-| accuracy_core | ff_highrc_hot | 0.01142 % | at most 3 % | met |
-| function | sf_cold | 0.0409 % | at most 3 % | met |
-| function | sf_hot | 0.092 % | at most 3 % | met |
-| function | fs_cold | 0.04265 % | at most 3 % | met |
-| function | fs_hot | 0.1043 % | at most 3 % | met |
-| function | ss_cold_4v5 | 0.05095 % | at most 3 % | met |
-| function | ss_cold_5v5 | 0.0969 % | at most 3 % | met |
-| function | ff_hot_4v5 | 0.06685 % | at most 3 % | met |
-| function | ff_hot_5v5 | 0.0655 % | at most 3 % | met |
-| function | ss_lowrc_cold | 0.0526 % | at most 3 % | met |
-| function | ss_lowrc_hot | 0.09605 % | at most 3 % | met |
-| function | ff_highrc_cold | 0.08795 % | at most 3 % | met |
-| function | ff_highrc_hot | 0.106 % | at most 3 % | met |
-| startup | sf_cold | 16.13 us | at most 20 us | met |
-| startup | sf_hot | 19.11 us | at most 20 us | met |
-| startup | fs_cold | 16.09 us | at most 20 us | met |
-| startup | fs_hot | 19.16 us | at most 20 us | met |
-| startup | ss_cold_4v5 | 16.95 us | at most 20 us | met |
-| startup | ss_cold_5v5 | 15.79 us | at most 20 us | met |
-| startup | ff_hot_4v5 | 19.08 us | at most 20 us | met |
-| startup | ff_hot_5v5 | 17.93 us | at most 20 us | met |
-| startup | ss_lowrc_cold | 15.82 us | at most 20 us | met |
-| startup | ss_lowrc_hot | 19.86 us | at most 20 us | met |
-| startup | ff_highrc_cold | 15.6 us | at most 20 us | met |
-| startup | ff_highrc_hot | 19.58 us | at most 20 us | met |
-| startup_peak | sf_cold | -0.0405 % | at most 5 % | met |
-| startup_peak | sf_hot | -0.0831 % | at most 5 % | met |
-| startup_peak | fs_cold | -0.0423 % | at most 5 % | met |
-| startup_peak | fs_hot | -0.0975 % | at most 5 % | met |
-| startup_peak | ss_cold_4v5 | -0.0501 % | at most 5 % | met |
-| startup_peak | ss_cold_5v5 | -0.0966 % | at most 5 % | met |
-| startup_peak | ff_hot_4v5 | -0.0592 % | at most 5 % | met |
-| startup_peak | ff_hot_5v5 | -0.0608 % | at most 5 % | met |
-| startup_peak | ss_lowrc_cold | -0.0523 % | at most 5 % | met |
-| startup_peak | ss_lowrc_hot | -0.0856 % | at most 5 % | met |
-| startup_peak | ff_highrc_cold | -0.0878 % | at most 5 % | met |
-| startup_peak | ff_highrc_hot | -0.0976 % | at most 5 % | met |
-| burst | sf_cold | 11.99 mV | at most 350 mV | met |
-| burst | sf_hot | 18.31 mV | at most 350 mV | met |
-| burst | fs_cold | 11.52 mV | at most 350 mV | met |
-| burst | fs_hot | 18.18 mV | at most 350 mV | met |
-| burst | ss_cold_4v5 | 12.66 mV | at most 350 mV | met |
-| burst | ss_cold_5v5 | 10.95 mV | at most 350 mV | met |
-| burst | ff_hot_4v5 | 19.61 mV | at most 350 mV | met |
-| burst | ff_hot_5v5 | 17.18 mV | at most 350 mV | met |
-| burst | ss_lowrc_cold | 11.82 mV | at most 350 mV | met |
-| burst | ss_lowrc_hot | 21.4 mV | at most 350 mV | met |
-| burst | ff_highrc_cold | 10.2 mV | at most 350 mV | met |
-| burst | ff_highrc_hot | 17.97 mV | at most 350 mV | met |
-| code_change | sf_cold | 1.369 us | at most 3 us | met |
-| code_change | sf_hot | 2.064 us | at most 3 us | met |
-| code_change | fs_cold | 1.37 us | at most 3 us | met |
-| code_change | fs_hot | 2.065 us | at most 3 us | met |
-| code_change | ss_cold_4v5 | 1.523 us | at most 3 us | met |
-| code_change | ss_cold_5v5 | 1.506 us | at most 3 us | met |
-| code_change | ff_hot_4v5 | 1.882 us | at most 3 us | met |
-| code_change | ff_hot_5v5 | 1.875 us | at most 3 us | met |
-| code_change | ss_lowrc_cold | 1.204 us | at most 3 us | met |
-| code_change | ss_lowrc_hot | 1.869 us | at most 3 us | met |
-| code_change | ff_highrc_cold | 1.528 us | at most 3 us | met |
-| code_change | ff_highrc_hot | 2.272 us | at most 3 us | met |
-| psrr | sf_cold, VIN 4.5 V | 42.41 dB | at least 26 dB | met |
-| psrr | sf_hot, VIN 4.5 V | 41.62 dB | at least 26 dB | met |
-| psrr | fs_cold, VIN 4.5 V | 45 dB | at least 26 dB | met |
-| psrr | fs_hot, VIN 4.5 V | 43.15 dB | at least 26 dB | met |
-| psrr | ss_cold_4v5, VIN 4.5 V | 43.44 dB | at least 26 dB | met |
-| psrr | ss_cold_5v5, VIN 4.5 V | 43.44 dB | at least 26 dB | met |
-| psrr | ff_hot_4v5, VIN 4.5 V | 43.09 dB | at least 26 dB | met |
-| psrr | ff_hot_5v5, VIN 4.5 V | 43.09 dB | at least 26 dB | met |
-| psrr | ss_lowrc_cold, VIN 4.5 V | 42.04 dB | at least 26 dB | met |
-| psrr | ss_lowrc_hot, VIN 4.5 V | 39.66 dB | at least 26 dB | met |
-| psrr | ff_highrc_cold, VIN 4.5 V | 43.95 dB | at least 26 dB | met |
-| psrr | ff_highrc_hot, VIN 4.5 V | 42.3 dB | at least 26 dB | met |
-| power | sf_cold | 523.6 uA | at most 600 uA | met |
-| power | sf_hot | 482.4 uA | at most 600 uA | met |
-| power | fs_cold | 543 uA | at most 600 uA | met |
-| power | fs_hot | 495.4 uA | at most 600 uA | met |
-| power | ss_cold_4v5 | 475.5 uA | at most 600 uA | met |
-| power | ss_cold_5v5 | 483.1 uA | at most 600 uA | met |
-| power | ff_hot_4v5 | 559.4 uA | at most 600 uA | met |
-| power | ff_hot_5v5 | 566.8 uA | at most 600 uA | met |
-| power | ss_lowrc_cold | 630.3 uA | at most 600 uA | missed |
-| power | ss_lowrc_hot | 570.5 uA | at most 600 uA | met |
-| power | ff_highrc_cold | 472.1 uA | at most 600 uA | met |
-| power | ff_highrc_hot | 426.3 uA | at most 600 uA | met |
-| stability | sf_cold | 55.81 deg | at least 45 deg | met |
-| stability | sf_hot | 53.24 deg | at least 45 deg | met |
-| stability | fs_cold | 54.82 deg | at least 45 deg | met |
-| stability | fs_hot | 53.94 deg | at least 45 deg | met |
-| stability | ss_cold_4v5 | 55.85 deg | at least 45 deg | met |
-| stability | ss_cold_5v5 | 54.79 deg | at least 45 deg | met |
-| stability | ff_hot_4v5 | 53.38 deg | at least 45 deg | met |
-| stability | ff_hot_5v5 | 54 deg | at least 45 deg | met |
-| stability | ss_lowrc_cold | 53.23 deg | at least 45 deg | met |
-| stability | ss_lowrc_hot | 53.11 deg | at least 45 deg | met |
-| stability | ff_highrc_cold | 53.81 deg | at least 45 deg | met |
-| stability | ff_highrc_hot | 50.19 deg | at least 45 deg | met |
-| flat_loop | sf_cold | 1.05 | at most 1.5 | met |
-| flat_loop | sf_hot | 1.052 | at most 1.5 | met |
-| flat_loop | fs_cold | 1.049 | at most 1.5 | met |
-| flat_loop | fs_hot | 1.052 | at most 1.5 | met |
-| flat_loop | ss_cold_4v5 | 1.038 | at most 1.5 | met |
-| flat_loop | ss_cold_5v5 | 1.031 | at most 1.5 | met |
-| flat_loop | ff_hot_4v5 | 1.088 | at most 1.5 | met |
-| flat_loop | ff_hot_5v5 | 1.077 | at most 1.5 | met |
-| flat_loop | ss_lowrc_cold | 1.042 | at most 1.5 | met |
-| flat_loop | ss_lowrc_hot | 1.073 | at most 1.5 | met |
-| flat_loop | ff_highrc_cold | 1.044 | at most 1.5 | met |
-| flat_loop | ff_highrc_hot | 1.052 | at most 1.5 | met |
-| crossover | sf_cold | 8.948 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | sf_hot | 6.668 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | fs_cold | 9.601 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | fs_hot | 7.002 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ss_cold_4v5 | 7.961 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ss_cold_5v5 | 8.1 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ff_hot_4v5 | 7.828 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ff_hot_5v5 | 7.979 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ss_lowrc_cold | 11.3 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ss_lowrc_hot | 7.823 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ff_highrc_cold | 7.895 MHz | at least 5 MHz (stretch) | met (stretch) |
-| crossover | ff_highrc_hot | 5.828 MHz | at least 5 MHz (stretch) | met (stretch) |
-| stability_noload | sf_cold | 41.89 deg | at least 45 deg | missed |
-| stability_noload | sf_hot | 39.44 deg | at least 45 deg | missed |
-| stability_noload | fs_cold | 39.7 deg | at least 45 deg | missed |
-| stability_noload | fs_hot | 38.19 deg | at least 45 deg | missed |
-| stability_noload | ss_cold_4v5 | 42.32 deg | at least 45 deg | missed |
-| stability_noload | ss_cold_5v5 | 43.27 deg | at least 45 deg | missed |
-| stability_noload | ff_hot_4v5 | 36.34 deg | at least 45 deg | missed |
-| stability_noload | ff_hot_5v5 | 37.32 deg | at least 45 deg | missed |
-| stability_noload | ss_lowrc_cold | 37.9 deg | at least 45 deg | missed |
-| stability_noload | ss_lowrc_hot | 36.17 deg | at least 45 deg | missed |
-| stability_noload | ff_highrc_cold | 44.16 deg | at least 45 deg | missed |
-| stability_noload | ff_highrc_hot | 40.6 deg | at least 45 deg | missed |
+| servo_stability | sf_cold | 83.38 deg | at least 45 deg | met |
+| servo_stability | sf_hot | 71.06 deg | at least 45 deg | met |
+| servo_stability | fs_cold | 83.1 deg | at least 45 deg | met |
+| servo_stability | fs_hot | 70.43 deg | at least 45 deg | met |
+| servo_stability | ss_cold_4v5 | 85.21 deg | at least 45 deg | met |
+| servo_stability | ss_cold_5v5 | 85.29 deg | at least 45 deg | met |
+| servo_stability | ff_hot_4v5 | 68.84 deg | at least 45 deg | met |
+| servo_stability | ff_hot_5v5 | 68.25 deg | at least 45 deg | met |
+| servo_stability | ss_lowrc_cold | 80.31 deg | at least 45 deg | met |
+| servo_stability | ss_lowrc_hot | no value | at least 45 deg | failed |
+| servo_stability | ff_highrc_cold | 85.93 deg | at least 45 deg | met |
+| servo_stability | ff_highrc_hot | 73.31 deg | at least 45 deg | met |
+| accuracy_core | sf_cold | 0.0296 % | at most 3 % | met |
+| accuracy_core | sf_hot | 0.03154 % | at most 3 % | met |
+| accuracy_core | fs_cold | 0.02877 % | at most 3 % | met |
+| accuracy_core | fs_hot | 0.0316 % | at most 3 % | met |
+| accuracy_core | ss_cold_4v5 | 0.02783 % | at most 3 % | met |
+| accuracy_core | ss_cold_5v5 | 0.02646 % | at most 3 % | met |
+| accuracy_core | ff_hot_4v5 | 0.04172 % | at most 3 % | met |
+| accuracy_core | ff_hot_5v5 | 0.03487 % | at most 3 % | met |
+| accuracy_core | ss_lowrc_cold | 0.03266 % | at most 3 % | met |
+| accuracy_core | ss_lowrc_hot | 0.05577 % | at most 3 % | met |
+| accuracy_core | ff_highrc_cold | 0.02611 % | at most 3 % | met |
+| accuracy_core | ff_highrc_hot | 0.0296 % | at most 3 % | met |
+| function | sf_cold | 0.06056 % | at most 3 % | met |
+| function | sf_hot | 0.0645 % | at most 3 % | met |
+| function | fs_cold | 0.052 % | at most 3 % | met |
+| function | fs_hot | 0.08695 % | at most 3 % | met |
+| function | ss_cold_4v5 | 0.06385 % | at most 3 % | met |
+| function | ss_cold_5v5 | 0.1158 % | at most 3 % | met |
+| function | ff_hot_4v5 | 0.05465 % | at most 3 % | met |
+| function | ff_hot_5v5 | 0.0555 % | at most 3 % | met |
+| function | ss_lowrc_cold | 0.07724 % | at most 3 % | met |
+| function | ss_lowrc_hot | 0.08615 % | at most 3 % | met |
+| function | ff_highrc_cold | 0.1053 % | at most 3 % | met |
+| function | ff_highrc_hot | 0.0793 % | at most 3 % | met |
+| startup | sf_cold | 14.49 us | at most 20 us | met |
+| startup | sf_hot | 17.06 us | at most 20 us | met |
+| startup | fs_cold | 14.44 us | at most 20 us | met |
+| startup | fs_hot | 17.13 us | at most 20 us | met |
+| startup | ss_cold_4v5 | 15.33 us | at most 20 us | met |
+| startup | ss_cold_5v5 | 14.1 us | at most 20 us | met |
+| startup | ff_hot_4v5 | 17.21 us | at most 20 us | met |
+| startup | ff_hot_5v5 | 16.01 us | at most 20 us | met |
+| startup | ss_lowrc_cold | 14.33 us | at most 20 us | met |
+| startup | ss_lowrc_hot | 18.13 us | at most 20 us | met |
+| startup | ff_highrc_cold | 14.11 us | at most 20 us | met |
+| startup | ff_highrc_hot | 17.33 us | at most 20 us | met |
+| startup_peak | sf_cold | -0.0605 % | at most 5 % | met |
+| startup_peak | sf_hot | -0.062 % | at most 5 % | met |
+| startup_peak | fs_cold | -0.052 % | at most 5 % | met |
+| startup_peak | fs_hot | -0.085 % | at most 5 % | met |
+| startup_peak | ss_cold_4v5 | -0.0637 % | at most 5 % | met |
+| startup_peak | ss_cold_5v5 | -0.1158 % | at most 5 % | met |
+| startup_peak | ff_hot_4v5 | -0.0523 % | at most 5 % | met |
+| startup_peak | ff_hot_5v5 | -0.0543 % | at most 5 % | met |
+| startup_peak | ss_lowrc_cold | -0.0771 % | at most 5 % | met |
+| startup_peak | ss_lowrc_hot | -0.0818 % | at most 5 % | met |
+| startup_peak | ff_highrc_cold | 0.1752 % | at most 5 % | met |
+| startup_peak | ff_highrc_hot | -0.0772 % | at most 5 % | met |
+| burst | sf_cold | 13.49 mV | at most 350 mV | met |
+| burst | sf_hot | 20.39 mV | at most 350 mV | met |
+| burst | fs_cold | 12.9 mV | at most 350 mV | met |
+| burst | fs_hot | 20.19 mV | at most 350 mV | met |
+| burst | ss_cold_4v5 | 14.23 mV | at most 350 mV | met |
+| burst | ss_cold_5v5 | 12.42 mV | at most 350 mV | met |
+| burst | ff_hot_4v5 | 21.61 mV | at most 350 mV | met |
+| burst | ff_hot_5v5 | 19.05 mV | at most 350 mV | met |
+| burst | ss_lowrc_cold | 13.29 mV | at most 350 mV | met |
+| burst | ss_lowrc_hot | 23.57 mV | at most 350 mV | met |
+| burst | ff_highrc_cold | 11.57 mV | at most 350 mV | met |
+| burst | ff_highrc_hot | 20.09 mV | at most 350 mV | met |
+| code_change | sf_cold | 0.9388 us | at most 3 us | met |
+| code_change | sf_hot | 1.294 us | at most 3 us | met |
+| code_change | fs_cold | 0.94 us | at most 3 us | met |
+| code_change | fs_hot | 1.293 us | at most 3 us | met |
+| code_change | ss_cold_4v5 | 1.1 us | at most 3 us | met |
+| code_change | ss_cold_5v5 | 1.086 us | at most 3 us | met |
+| code_change | ff_hot_4v5 | 1.142 us | at most 3 us | met |
+| code_change | ff_hot_5v5 | 1.139 us | at most 3 us | met |
+| code_change | ss_lowrc_cold | 0.7848 us | at most 3 us | met |
+| code_change | ss_lowrc_hot | 1.134 us | at most 3 us | met |
+| code_change | ff_highrc_cold | 1.101 us | at most 3 us | met |
+| code_change | ff_highrc_hot | 1.473 us | at most 3 us | met |
+| psrr | sf_cold, VIN 4.5 V | 28.4 dB | at least 26 dB | met |
+| psrr | sf_hot, VIN 4.5 V | 28.04 dB | at least 26 dB | met |
+| psrr | fs_cold, VIN 4.5 V | 29.52 dB | at least 26 dB | met |
+| psrr | fs_hot, VIN 4.5 V | 29.45 dB | at least 26 dB | met |
+| psrr | ss_cold_4v5, VIN 4.5 V | 28.04 dB | at least 26 dB | met |
+| psrr | ss_cold_5v5, VIN 4.5 V | 28.04 dB | at least 26 dB | met |
+| psrr | ff_hot_4v5, VIN 4.5 V | 28.72 dB | at least 26 dB | met |
+| psrr | ff_hot_5v5, VIN 4.5 V | 28.72 dB | at least 26 dB | met |
+| psrr | ss_lowrc_cold, VIN 4.5 V | 29.3 dB | at least 26 dB | met |
+| psrr | ss_lowrc_hot, VIN 4.5 V | 17.2 dB | at least 26 dB | missed |
+| psrr | ff_highrc_cold, VIN 4.5 V | 28.74 dB | at least 26 dB | met |
+| psrr | ff_highrc_hot, VIN 4.5 V | 29.01 dB | at least 26 dB | met |
+| power | sf_cold | 521.5 uA | at most 600 uA | met |
+| power | sf_hot | 480.6 uA | at most 600 uA | met |
+| power | fs_cold | 541.1 uA | at most 600 uA | met |
+| power | fs_hot | 493.6 uA | at most 600 uA | met |
+| power | ss_cold_4v5 | 473.7 uA | at most 600 uA | met |
+| power | ss_cold_5v5 | 481.2 uA | at most 600 uA | met |
+| power | ff_hot_4v5 | 557.3 uA | at most 600 uA | met |
+| power | ff_hot_5v5 | 564.8 uA | at most 600 uA | met |
+| power | ss_lowrc_cold | 627.8 uA | at most 600 uA | missed |
+| power | ss_lowrc_hot | 568.3 uA | at most 600 uA | met |
+| power | ff_highrc_cold | 470.2 uA | at most 600 uA | met |
+| power | ff_highrc_hot | 424.7 uA | at most 600 uA | met |
+| stability | sf_cold | 58.4 deg | at least 45 deg | met |
+| stability | sf_hot | 53.91 deg | at least 45 deg | met |
+| stability | fs_cold | 58.28 deg | at least 45 deg | met |
+| stability | fs_hot | 54.65 deg | at least 45 deg | met |
+| stability | ss_cold_4v5 | 56.92 deg | at least 45 deg | met |
+| stability | ss_cold_5v5 | 55.68 deg | at least 45 deg | met |
+| stability | ff_hot_4v5 | 56.69 deg | at least 45 deg | met |
+| stability | ff_hot_5v5 | 56.84 deg | at least 45 deg | met |
+| stability | ss_lowrc_cold | 57.36 deg | at least 45 deg | met |
+| stability | ss_lowrc_hot | 56.8 deg | at least 45 deg | met |
+| stability | ff_highrc_cold | 54.53 deg | at least 45 deg | met |
+| stability | ff_highrc_hot | 50.75 deg | at least 45 deg | met |
+| flat_loop | sf_cold | 1.015 | at most 1.5 | met |
+| flat_loop | sf_hot | 1.008 | at most 1.5 | met |
+| flat_loop | fs_cold | 1.015 | at most 1.5 | met |
+| flat_loop | fs_hot | 1.007 | at most 1.5 | met |
+| flat_loop | ss_cold_4v5 | 1.009 | at most 1.5 | met |
+| flat_loop | ss_cold_5v5 | 1.005 | at most 1.5 | met |
+| flat_loop | ff_hot_4v5 | 1.024 | at most 1.5 | met |
+| flat_loop | ff_hot_5v5 | 1.015 | at most 1.5 | met |
+| flat_loop | ss_lowrc_cold | 1.01 | at most 1.5 | met |
+| flat_loop | ss_lowrc_hot | 1.017 | at most 1.5 | met |
+| flat_loop | ff_highrc_cold | 1.014 | at most 1.5 | met |
+| flat_loop | ff_highrc_hot | 1.01 | at most 1.5 | met |
+| crossover | sf_cold | 7.685 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | sf_hot | 5.818 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | fs_cold | 8.266 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | fs_hot | 6.136 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ss_cold_4v5 | 6.817 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ss_cold_5v5 | 6.846 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ff_hot_4v5 | 7.046 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ff_hot_5v5 | 7.072 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ss_lowrc_cold | 9.554 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ss_lowrc_hot | 6.929 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ff_highrc_cold | 6.779 MHz | at least 5 MHz (stretch) | met (stretch) |
+| crossover | ff_highrc_hot | 5.119 MHz | at least 5 MHz (stretch) | met (stretch) |
+| stability_noload | sf_cold | 50.19 deg | at least 45 deg | met |
+| stability_noload | sf_hot | 47.57 deg | at least 45 deg | met |
+| stability_noload | fs_cold | 48.58 deg | at least 45 deg | met |
+| stability_noload | fs_hot | 47.12 deg | at least 45 deg | met |
+| stability_noload | ss_cold_4v5 | 50.65 deg | at least 45 deg | met |
+| stability_noload | ss_cold_5v5 | 51.34 deg | at least 45 deg | met |
+| stability_noload | ff_hot_4v5 | 45.56 deg | at least 45 deg | met |
+| stability_noload | ff_hot_5v5 | 46.14 deg | at least 45 deg | met |
+| stability_noload | ss_lowrc_cold | 47.05 deg | at least 45 deg | met |
+| stability_noload | ss_lowrc_hot | 45.37 deg | at least 45 deg | met |
+| stability_noload | ff_highrc_cold | 52.03 deg | at least 45 deg | met |
+| stability_noload | ff_highrc_hot | 48.82 deg | at least 45 deg | met |
+
+signoff leaves a row without values when its bench gave none at one crossing. For servo_stability, the figures of the other crossings are read from the post.log of their runs.
 
 ## Burst ringing
 
@@ -243,33 +245,25 @@ Largest excursion of VOUT above 10 MHz during the 2.5 mA step. The specification
 
 | Crossing | Code 00000 | Code 11111 |
 |---|---|---|
-| sf_cold | 0.0008 mV | 0.0012 mV |
-| sf_hot | 0.002 mV | 0.0032 mV |
-| fs_cold | 0.0006 mV | 0.0009 mV |
-| fs_hot | 0.0018 mV | 0.0029 mV |
-| ss_cold_4v5 | 0.0009 mV | 0.0013 mV |
-| ss_cold_5v5 | 0.0008 mV | 0.0011 mV |
-| ff_hot_4v5 | 0.002 mV | 0.0038 mV |
-| ff_hot_5v5 | 0.0019 mV | 0.0033 mV |
-| ss_lowrc_cold | 0.0006 mV | 0.0008 mV |
-| ss_lowrc_hot | 0.0021 mV | 0.0035 mV |
-| ff_highrc_cold | 0.0008 mV | 0.0012 mV |
-| ff_highrc_hot | 0.0018 mV | 0.003 mV |
+| sf_cold | 0.0005 mV | 0.0007 mV |
+| sf_hot | 0.0015 mV | 0.0018 mV |
+| fs_cold | 0.0005 mV | 0.0005 mV |
+| fs_hot | 0.0013 mV | 0.0016 mV |
+| ss_cold_4v5 | 0.0009 mV | 0.0011 mV |
+| ss_cold_5v5 | 0.0008 mV | 0.0009 mV |
+| ff_hot_4v5 | 0.0009 mV | 0.0016 mV |
+| ff_hot_5v5 | 0.0007 mV | 0.0012 mV |
+| ss_lowrc_cold | 0.0003 mV | 0.0003 mV |
+| ss_lowrc_hot | 0.0011 mV | 0.0015 mV |
+| ff_highrc_cold | 0.0008 mV | 0.0011 mV |
+| ff_highrc_hot | 0.0018 mV | 0.002 mV |
 
 ## Missed and not measured
 
-- power at ss_lowrc_cold: 630.3 uA
-- stability_noload at sf_cold: 41.89 deg
-- stability_noload at sf_hot: 39.44 deg
-- stability_noload at fs_cold: 39.7 deg
-- stability_noload at fs_hot: 38.19 deg
-- stability_noload at ss_cold_4v5: 42.32 deg
-- stability_noload at ss_cold_5v5: 43.27 deg
-- stability_noload at ff_hot_4v5: 36.34 deg
-- stability_noload at ff_hot_5v5: 37.32 deg
-- stability_noload at ss_lowrc_cold: 37.9 deg
-- stability_noload at ss_lowrc_hot: 36.17 deg
-- stability_noload at ff_highrc_cold: 44.16 deg
-- stability_noload at ff_highrc_hot: 40.6 deg
+- psrr at ss_lowrc_hot, VIN 4.5 V: 17.2 dB
+- power at ss_lowrc_cold: 627.8 uA
+- servo_stability (bench servo) at ss_lowrc_hot: no value (ldomeas servo: tian_servo_t0000.raw: the loop gain never crosses 0 dB between 1e+03 and 1e+09 Hz (it runs from -102.7 to -116.4 dB)), see build/signoff/crossings/spec/servo/ss_lowrc_hot/run.log and post.log
 
-tools/corners_table.py wrote this file from the run `signoff run corners/crossings.toml -j 2 --out build/signoff/crossings` of 2026-12-20 07:00 UTC (exit status 1, FAIL), commit d3671bc, on the schematic netlists.
+Their causes, and what was mended, are in doc/failures.md, section Crossed corners. What stays unmended is listed in signoff/pending.
+
+tools/corners_table.py wrote this file from the run `signoff run corners/crossings.toml -j 3 --out build/signoff/crossings` of 2026-12-20 15:30 UTC (exit status 1, FAIL), commit 2aea786-dirty, on the configured and schematic netlists.
