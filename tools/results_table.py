@@ -1,7 +1,9 @@
-"""Markdown table of the worst figure of each row, from the values.csv of a sign-off run."""
+"""Markdown table of each row of a sign-off run, from its values.csv: the worst figure, or with
+--spread the smallest, typical and largest."""
 
 import argparse
 import csv
+import statistics
 import tomllib
 from pathlib import Path
 
@@ -20,6 +22,8 @@ def main():
     parser.add_argument("config", help="configuration name, ldo or ldo_core")
     parser.add_argument("values", help="values.csv of the run")
     parser.add_argument("--run", required=True, help="how the run is named in the table, e.g. 'signoff run, 2026-12-20'")
+    parser.add_argument("--netlist", help="what the Netlist column says in place of signoff's label")
+    parser.add_argument("--spread", action="store_true", help="min, typical (tt, median of its samples) and max")
     arguments = parser.parse_args()
 
     values = {}
@@ -31,6 +35,9 @@ def main():
                 continue
             values.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
 
+    if arguments.spread:
+        spread(arguments, values)
+        return
     print("| Row | Limit | Worst | Where | Netlist | Run | Status |")
     print("|---|---|---|---|---|---|---|")
     for row in rows(arguments.config):
@@ -50,7 +57,28 @@ def main():
         worst, where, netlist = pick(measured, key=lambda item: item[0])
         met = worst <= row["max"] if "max" in row else worst >= row["min"]
         status = "met" if met else "missed"
-        print(f"| {row['name']} | {limit.strip()} | {worst:.4g} {unit} | {where} | {netlist} | {arguments.run} | {status} |")
+        print(f"| {row['name']} | {limit.strip()} | {worst:.4g} {unit} | {where} | {arguments.netlist or netlist} | {arguments.run} | {status} |")
+
+
+def spread(arguments, values):
+    print("| Row | Limit | Min | Typ | Max | Unit | Worst at | Netlist | Status |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for row in rows(arguments.config):
+        unit = row.get("unit", "")
+        limit = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        limit += " (stretch)" if row.get("stretch") else ""
+        limit += f" ({row['statistic']})" if row.get("statistic") else ""
+        measured = values.get(row["name"])
+        if not measured:
+            print(f"| {row['name']} | {limit} | | not measured | | {unit} | | | open |")
+            continue
+        figures = [value for value, _, _ in measured]
+        typical = [value for value, where, _ in measured if where.split()[0].rstrip(",") == "tt"]
+        worst, where, netlist = (max if "max" in row else min)(measured, key=lambda item: item[0])
+        met = worst <= row["max"] if "max" in row else worst >= row["min"]
+        typ = f"{statistics.median(typical):.4g}" if typical else ""
+        print(f"| {row['name']} | {limit} | {min(figures):.4g} | {typ} | {max(figures):.4g} | {unit} | {where} | "
+              f"{arguments.netlist or netlist} | {'met' if met else 'missed'} |")
 
 
 if __name__ == "__main__":
