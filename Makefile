@@ -9,7 +9,7 @@ CROSSINGS_RUN := build/signoff/crossings
 CORNERS_JOBS ?= 2
 CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j $(CORNERS_JOBS) --out $(CROSSINGS_RUN)
 
-.PHONY: test pytest signoff gds typical corners dr4 clean
+.PHONY: test pytest signoff gds model typical corners dr4 clean
 
 # CI entry: known-answer tests of the measurements, the drawn core, then the whole sign-off
 test: pytest signoff
@@ -18,7 +18,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The core alone first (DRC, LVS, extraction, accuracy_core), then the regulator with the extracted core
-signoff: gds
+signoff: gds model
 	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
@@ -30,6 +30,14 @@ build/gds/ldo_core.gds: layout/ldo_core.py
 
 doc/img/core_layout.png: build/gds/ldo_core.gds layout/core_png.py
 	$(PYTHON_EXE) layout/core_png.py $< $@ $(LAYER_PROPERTIES)
+
+# Verilog-A model for the model bench
+# OpenVAF compiles for the host's own CPU unless told otherwise, and native code is not used here.
+model: build/model/ldo.osdi
+
+build/model/ldo.osdi: model/ldo.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@
 
 # Whole circuit at the typical corner, one bench after another, figures printed.
 # A missed row is reported and the next bench still runs; a bench that crashed or
