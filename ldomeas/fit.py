@@ -1,0 +1,205 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+from ldomeas.errors import MeasurementError
+
+
+@dataclass
+class FirstOrder:
+    """H(s) = gain * (1 + s / (2 pi zero_hz)) / (1 + s / (2 pi pole_hz)); zero_hz is None for a pure pole."""
+
+    gain: float
+    pole_hz: float
+    zero_hz: float | None
+    residual: float
+
+    def response(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        numerator = 1 if self.zero_hz is None else 1 + s / (2 * np.pi * self.zero_hz)
+        return self.gain * numerator / (1 + s / (2 * np.pi * self.pole_hz))
+
+
+def _response(frequency, response, band):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasurementError("frequency and response must be equal-length vectors")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasurementError("the response holds points that are not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and rise from point to point")
+    if band is not None:
+        keep = (frequency >= band[0]) & (frequency <= band[1])
+        frequency, response = frequency[keep], response[keep]
+    if len(frequency) < 4:
+        raise MeasurementError("a first-order fit needs four points or more in its band")
+    if np.any(np.abs(response) == 0):
+        raise MeasurementError("the response is zero at some frequency")
+    return frequency, response
+
+
+def first_order_fit(frequency, response, band=None, zero=False):
+    """Fit one pole, and a real zero of either sign if asked, to a complex response.
+
+    The fit is linear in gain, gain/zero and 1/pole, and is reweighted a few times so that it
+    minimises the relative error. It raises when the pole is not in the left half plane or when
+    the fit misses the data by more than a fifth.
+    """
+    frequency, response = _response(frequency, response, band)
+    omega = 2 * np.pi * frequency
+    inverse_pole = 0.0
+    for _ in range(8):
+        weight = 1 / np.abs(response * (1 + 1j * omega * inverse_pole))
+        # Unknowns: gain, 1/pole and, with a zero, gain/zero.
+        real_rows = [np.ones_like(omega), omega * response.imag]
+        imaginary_rows = [np.zeros_like(omega), -omega * response.real]
+        if zero:
+            real_rows.append(np.zeros_like(omega))
+            imaginary_rows.append(omega)
+        matrix = np.vstack([np.column_stack(real_rows) * weight[:, None], np.column_stack(imaginary_rows) * weight[:, None]])
+        target = np.concatenate([response.real * weight, response.imag * weight])
+        # Columns are normalised, because gain and 1/pole differ by many decades.
+        norms = np.linalg.norm(matrix, axis=0)
+        if np.any(norms == 0):
+            raise MeasurementError("the response carries no information on the fit")
+        solution, *_ = np.linalg.lstsq(matrix / norms, target, rcond=None)
+        solution = solution / norms
+        inverse_pole = solution[1]
+    gain = solution[0]
+    if not np.isfinite(inverse_pole) or inverse_pole <= 0 or gain == 0:
+        raise MeasurementError("the response has no pole in the left half plane")
+    zero_hz = None
+    if zero:
+        if solution[2] == 0:
+            raise MeasurementError("the fitted zero lies at infinity; fit a pure pole instead")
+        zero_hz = gain / solution[2] / (2 * np.pi)
+    fit = FirstOrder(gain, 1 / inverse_pole / (2 * np.pi), zero_hz, 0.0)
+    fit.residual = float(np.sqrt(np.mean(np.abs(fit.response(frequency) / response - 1) ** 2)))
+    if fit.residual > 0.2:
+        raise MeasurementError(f"a first-order response misses the data by {100 * fit.residual:.0f}% rms")
+    return fit
+
+
+def _step(time, signal, edge_time, end_time, window):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise MeasurementError("time and signal must be equal-length vectors of two points or more")
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(signal)):
+        raise MeasurementError("time must rise and the signal must be finite")
+    if edge_time - window < time[0] or end_time > time[-1] or end_time - window <= edge_time:
+        raise MeasurementError(
+            f"step from {edge_time:.4g} to {end_time:.4g} s does not fit the record ({time[0]:.4g} to {time[-1]:.4g} s)"
+        )
+    initial = np.interp(edge_time, time, signal)
+    final = np.mean(np.interp(np.linspace(end_time - window, end_time, 21), time, signal))
+    if abs(final - initial) <= 1e-9 + 1e-6 * max(abs(initial), abs(final)):
+        raise MeasurementError("the signal does not step")
+    return time, signal, initial, final
+
+
+def _crossing(time, signal, edge_time, level, initial, final):
+    """First time after the edge at which the signal has covered `level` of its step."""
+    share = (signal - initial) / (final - initial)
+    after = np.nonzero((time >= edge_time) & (share >= level))[0]
+    if len(after) == 0:
+        raise MeasurementError(f"the signal never covers {100 * level:.0f}% of its step")
+    i = after[0]
+    if i == 0 or time[i - 1] < edge_time:
+        return time[i]
+    return time[i - 1] + (level - share[i - 1]) / (share[i] - share[i - 1]) * (time[i] - time[i - 1])
+
+
+def slew_rate(time, signal, edge_time, end_time, low=0.2, high=0.5, window=10e-9):
+    """Average slope between `low` and `high` of a step, in V/s, signed as the step.
+
+    The step runs from the value at `edge_time` to the average over `window` up to `end_time`.
+    Read a slew early in the step, while the stage is still limited.
+    """
+    time, signal, initial, final = _step(time, signal, edge_time, end_time, window)
+    start = _crossing(time, signal, edge_time, low, initial, final)
+    stop = _crossing(time, signal, edge_time, high, initial, final)
+    if stop <= start:
+        raise MeasurementError("the step covers its slew window in no time")
+    return (high - low) * (final - initial) / (stop - start)
+
+
+def step_time_constant(time, signal, edge_time, end_time, window=10e-9):
+    """Time constant of a single-pole step, from its 20% and 80% points: tau = (t80 - t20) / ln 4."""
+    time, signal, initial, final = _step(time, signal, edge_time, end_time, window)
+    start = _crossing(time, signal, edge_time, 0.2, initial, final)
+    stop = _crossing(time, signal, edge_time, 0.8, initial, final)
+    if stop <= start:
+        raise MeasurementError("the step covers 20% to 80% in no time")
+    return (stop - start) / np.log(4)
+
+
+def square_law_lag(time, current, edges, settle=100e-9):
+    """Time constant of a diode-loaded mirror stepped between settled currents.
+
+    A mirror gate of capacitance C charged through its own square-law gm follows
+    dI/dt = (I_in - I) / tau(I), with tau(I) = tau_ref * sqrt(I_ref / I). The input steps at each
+    edge to the level the current has settled to just before the next edge (or the end). Returns
+    (tau_ref, I_ref, rms error over the steps' span), with I_ref the highest settled level.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 10 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time and current must be equal-length vectors with rising time")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("the current holds points that are not finite")
+    edges = sorted(edges)
+    bounds = edges + [time[-1]]
+    if not edges or edges[0] - settle < time[0] or any(b - a <= settle for a, b in zip(bounds, bounds[1:])):
+        raise MeasurementError("every edge needs a settled stretch before it inside the record")
+
+    def settled(end):
+        return np.mean(np.interp(np.linspace(end - settle, end, 11), time, current))
+
+    levels = [settled(edges[0])] + [settled(end) for end in bounds[1:]]
+    if min(levels) <= 0:
+        raise MeasurementError("a settled current is not positive")
+    steps = np.abs(np.diff(levels))
+    if np.any(steps < 0.05 * max(levels)):
+        raise MeasurementError("the current does not step at every edge")
+    reference = max(levels)
+    span = time >= edges[0]
+
+    def model(tau):
+        # With u = sqrt(I) the lag is du/dt = (I_in - u^2) / (2 tau sqrt(I_ref)), solved in closed form.
+        result = np.empty(np.count_nonzero(span))
+        u = np.sqrt(levels[0])
+        for index, (start, stop) in enumerate(zip(bounds, bounds[1:])):
+            inside = (time[span] >= start) & ((time[span] < stop) | (stop == bounds[-1]))
+            c = np.sqrt(levels[index + 1])
+            k = c / (2 * tau * np.sqrt(reference))
+            elapsed = time[span][inside] - start
+            if abs(u - c) < 1e-12 * c:
+                values = np.full(len(elapsed), c)
+                end = c
+            elif u < c:
+                phase = np.arctanh(u / c)
+                values = c * np.tanh(k * elapsed + phase)
+                end = c * np.tanh(k * (stop - start) + phase)
+            else:
+                phase = 0.5 * np.log((u / c + 1) / (u / c - 1))
+                values = c / np.tanh(k * elapsed + phase)
+                end = c / np.tanh(k * (stop - start) + phase)
+            result[inside] = values**2
+            u = end
+        return result
+
+    def error(log_tau):
+        return float(np.sqrt(np.mean((model(np.exp(log_tau)) - current[span]) ** 2)))
+
+    shortest = min(b - a for a, b in zip(bounds, bounds[1:]))
+    result = optimize.minimize_scalar(error, bounds=(np.log(shortest / 1e4), np.log(shortest)), method="bounded")
+    tau = float(np.exp(result.x))
+    rms = error(result.x)
+    if not np.isfinite(rms) or rms > 0.05 * max(steps):
+        raise MeasurementError(f"a square-law lag misses the current by {rms:.3g} A rms")
+    if tau >= 0.5 * shortest:
+        raise MeasurementError("the current does not settle between edges")
+    return tau, reference, rms

@@ -1,0 +1,144 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import integrate
+
+from ldomeas.errors import MeasurementError, RawFileError
+from ldomeas.fit import first_order_fit, slew_rate, square_law_lag, step_time_constant
+from ldomeas.raw import read_raw
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def first_order():
+    plot = read_raw(CASES / "first_order.raw.txt")[0]
+    return np.real(plot.scale), plot.vector("pole"), plot.vector("allpass")
+
+
+def slew_step():
+    plot = read_raw(CASES / "slew_step.raw.txt")[0]
+    return np.real(plot.scale), np.real(plot.vector("out"))
+
+
+# FIRST-ORDER FIT
+
+def test_single_pole_gives_its_gain_and_pole():
+    frequency, pole, _ = first_order()
+    fit = first_order_fit(frequency, pole)
+    assert fit.gain == pytest.approx(10.0, rel=1e-3)
+    assert fit.pole_hz == pytest.approx(1e6, rel=1e-3)
+    assert fit.zero_hz is None
+
+
+def test_single_pole_in_a_band_above_the_pole():
+    frequency, pole, _ = first_order()
+    fit = first_order_fit(frequency, pole, band=(3e6, 100e6))
+    assert fit.pole_hz == pytest.approx(1e6, rel=1e-3)
+
+
+def test_all_pass_gives_a_zero_in_the_right_half_plane():
+    frequency, _, allpass = first_order()
+    fit = first_order_fit(frequency, allpass, zero=True)
+    assert fit.gain == pytest.approx(1.0, rel=1e-3)
+    assert fit.pole_hz == pytest.approx(2e6, rel=1e-3)
+    assert fit.zero_hz == pytest.approx(-2e6, rel=1e-3)
+
+
+def test_all_pass_is_no_single_pole():
+    frequency, _, allpass = first_order()
+    with pytest.raises(MeasurementError, match="misses"):
+        first_order_fit(frequency, allpass)
+
+
+def test_growing_response_has_no_stable_pole():
+    frequency, pole, _ = first_order()
+    with pytest.raises(MeasurementError, match="left half plane"):
+        first_order_fit(frequency, np.conj(pole))
+
+
+def test_garbled_response_fails():
+    frequency, pole, _ = first_order()
+    garbled = pole.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        first_order_fit(frequency, garbled)
+    with pytest.raises(MeasurementError):
+        first_order_fit(frequency[::-1], pole)
+    with pytest.raises(MeasurementError, match="four points"):
+        first_order_fit(frequency, pole, band=(1e9, 2e9))
+
+
+# STEP FITS
+
+def test_large_step_gives_the_slew_rate():
+    time, out = slew_step()
+    assert slew_rate(time, out, 100e-9, 195e-9) == pytest.approx(100e6, rel=0.01)
+
+
+def test_falling_step_gives_a_negative_slew_rate():
+    time, out = slew_step()
+    assert slew_rate(time, -out, 100e-9, 195e-9) == pytest.approx(-100e6, rel=0.01)
+
+
+def test_small_step_gives_the_pole():
+    time, out = slew_step()
+    assert step_time_constant(time, out, 20e-9, 95e-9) == pytest.approx(1e-9, rel=0.02)
+
+
+def test_step_without_a_step_fails():
+    time, out = slew_step()
+    with pytest.raises(MeasurementError, match="does not step"):
+        step_time_constant(time, out, 12e-9, 19e-9, window=2e-9)
+
+
+def test_step_outside_the_record_fails():
+    time, out = slew_step()
+    with pytest.raises(MeasurementError, match="does not fit"):
+        slew_rate(time, out, 100e-9, 300e-9)
+
+
+def test_truncated_step_file_fails(tmp_path):
+    data = (CASES / "slew_step.raw.txt").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[: len(data) // 2])
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "cut.raw")
+
+
+def test_missing_step_file_fails(tmp_path):
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "slew_step.raw.txt")
+
+
+# MIRROR LAG
+
+def mirror(tau, levels=(16e-6, 47e-6, 16e-6), edges=(1e-6, 4e-6), stop=7e-6):
+    reference = max(levels)
+
+    def slope(t, i):
+        target = levels[int(np.searchsorted(edges, t, side="right"))]
+        return (target - i) / (tau * np.sqrt(reference / i))
+
+    time = np.linspace(0, stop, 3501)
+    solution = integrate.solve_ivp(slope, (0, stop), [levels[0]], t_eval=time, max_step=2e-9, rtol=1e-9, atol=1e-15)
+    return time, solution.y[0]
+
+
+@pytest.mark.parametrize("tau", [120e-9, 280e-9])
+def test_mirror_lag_gives_its_time_constant(tau):
+    time, current = mirror(tau)
+    found, reference, rms = square_law_lag(time, current, [1e-6, 4e-6])
+    assert found == pytest.approx(tau, rel=0.01)
+    assert reference == pytest.approx(47e-6, rel=1e-3)
+
+
+def test_mirror_that_does_not_step_fails():
+    time, current = mirror(150e-9, levels=(16e-6, 16.2e-6, 16e-6))
+    with pytest.raises(MeasurementError, match="does not step"):
+        square_law_lag(time, current, [1e-6, 4e-6])
+
+
+def test_mirror_that_does_not_settle_fails():
+    time, current = mirror(3e-6)
+    with pytest.raises(MeasurementError):
+        square_law_lag(time, current, [1e-6, 4e-6])
