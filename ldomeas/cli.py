@@ -203,23 +203,33 @@ def burst_command(arguments):
     print(f"undershoot_mv = {max(dips):.3f}")
 
 
-def codestep_command(arguments):
-    folder = _folder(arguments.dir)
-    time, vout, code = _transient(folder, "codestep.raw", "vout", "code0")
+def code_step(time, vout, code, high, low):
+    """Settling and excursions of VOUT for a code that rises once and falls once, in s and mV."""
     up = _crossings(time, code, rising=True)
     down = _crossings(time, code, rising=False)
     if len(up) != 1 or len(down) != 1 or down[0] <= up[0]:
-        raise MeasurementError("codestep.raw: the code must rise once and then fall once")
+        raise MeasurementError("the code must rise once and then fall once")
     rising_time, rising_wave = _window(time, vout, down[0])
-    settle_up = settling_time(rising_time, rising_wave, up[0], arguments.high)
-    settle_down = settling_time(time, vout, down[0], arguments.low)
+    settle_up = settling_time(rising_time, rising_wave, up[0], high)
+    settle_down = settling_time(time, vout, down[0], low)
     excursion_up, _, _ = step_excursion_mv(time, vout, up[0], down[0])
     excursion_down, _, _ = step_excursion_mv(time, vout, down[0], time[-1])
-    print(f"excursion_up_mv = {excursion_up:.3f}")
-    print(f"excursion_down_mv = {excursion_down:.3f}")
-    print(f"settle_up_us = {settle_up * 1e6:.4f}")
-    print(f"settle_down_us = {settle_down * 1e6:.4f}")
-    print(f"settle_us = {max(settle_up, settle_down) * 1e6:.4f}")
+    return {"excursion_up_mv": excursion_up, "excursion_down_mv": excursion_down,
+            "settle_up": settle_up, "settle_down": settle_down}
+
+
+def codestep_command(arguments):
+    folder = _folder(arguments.dir)
+    time, vout, code = _transient(folder, "codestep.raw", "vout", "code0")
+    try:
+        step = code_step(time, vout, code, arguments.high, arguments.low)
+    except MeasurementError as error:
+        raise MeasurementError(f"codestep.raw: {error}") from error
+    print(f"excursion_up_mv = {step['excursion_up_mv']:.3f}")
+    print(f"excursion_down_mv = {step['excursion_down_mv']:.3f}")
+    print(f"settle_up_us = {step['settle_up'] * 1e6:.4f}")
+    print(f"settle_down_us = {step['settle_down'] * 1e6:.4f}")
+    print(f"settle_us = {max(step['settle_up'], step['settle_down']) * 1e6:.4f}")
 
 
 def staircase_code(step):
