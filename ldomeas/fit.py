@@ -136,6 +136,40 @@ def step_time_constant(time, signal, edge_time, end_time, window=10e-9):
     return (stop - start) / np.log(4)
 
 
+def settling_tail(time, signal, edge_time, end_time, window=10e-9, high=0.06, low=0.005):
+    """Share and time constant of a slow tail after a fast step, and the time constant of the fast part.
+
+    The residual (final - signal)/(final - initial) is fitted as share * exp(-t / tau_slow) where it
+    lies between `high` and `low`; the fast part is what is left, read from its 20% and 80% points.
+    Returns (share, tau_slow, tau_fast).
+    """
+    time, signal, initial, final = _step(time, signal, edge_time, end_time, window)
+    residual = (final - signal) / (final - initial)
+    after = time > edge_time
+    # The window's top falls to a quarter of the share found, where the fast part has died out.
+    for _ in range(5):
+        inside = after & (residual < high) & (residual > low)
+        if np.count_nonzero(inside) < 5:
+            raise MeasurementError("the step has no slow tail between its limits")
+        first = np.nonzero(inside)[0][0]
+        if np.any(residual[first:][time[first:] < time[inside][-1]] > high):
+            raise MeasurementError("the tail of the step is not monotonic")
+        slope, intercept = np.polyfit(time[inside] - edge_time, np.log(residual[inside]), 1)
+        if slope >= 0:
+            raise MeasurementError("the tail of the step does not decay")
+        share, tau_slow = float(np.exp(intercept)), float(-1 / slope)
+        high = min(high, share / 4)
+    if not 0 < share < 0.5:
+        raise MeasurementError(f"a slow tail of {100 * share:.0f}% of the step is not a tail")
+    fast = residual - share * np.exp(-(time - edge_time) / tau_slow)
+    fast = np.where(after, 1 - fast / (1 - share), 0.0)
+    start = _crossing(time, fast, edge_time, 0.2, 0.0, 1.0)
+    stop = _crossing(time, fast, edge_time, 0.8, 0.0, 1.0)
+    if stop <= start:
+        raise MeasurementError("the fast part covers 20% to 80% in no time")
+    return share, tau_slow, float((stop - start) / np.log(4))
+
+
 def square_law_lag(time, current, edges, settle=100e-9):
     """Time constant of a diode-loaded mirror stepped between settled currents.
 

@@ -6,7 +6,7 @@
 module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT);
     inout VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT;
     electrical VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT;
-    electrical FB, X, EAOUT, PGATE, MIRROR, GM;
+    electrical FB, X, EAOUT, PGATE, MIRROR, GM, KICK;
 
     // LOGIC PINS
     parameter real logic_width = 0.05;            // tanh width of the VCCD/2 threshold, V
@@ -48,6 +48,8 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     parameter real g_source = 20e-6 from [0:inf);    // output conductance of the buffer's source
     parameter real v_source = 1.3;                   // VIN - PGATE at which the source gives i_buffer
     parameter real v_headroom = 0.15 from (0:inf);   // saturation voltage of the buffer's source
+    parameter real g_kick = 0 from [0:inf);          // source current lost per volt of PGATE kick
+    parameter real tau_kick = 5e-9 from (0:inf);     // recovery of the source's gate
 
     // PASS DEVICE
     parameter real k_pass = 20e-3 from (0:inf);      // A/V^2
@@ -139,8 +141,11 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         I(EAOUT, VIN) <+ (1 - enable) * g_off * V(EAOUT, VIN);
 
         // BUFFER
+        // PGATE kicks the gate of the source through its drain capacitance, and the bias diode
+        // restores it, so the source current lags every move of PGATE for a few ns.
+        I(KICK, VSS) <+ ddt(V(KICK, VSS) - V(PGATE, VIN)) + V(KICK, VSS) / tau_kick;
         vov_follower = overdrive(V(PGATE, EAOUT) - vt_follower, v_knee);
-        I(VIN, PGATE) <+ enable * overdrive(i_buffer + g_source * (V(VIN, PGATE) - v_source), 1e-9)
+        I(VIN, PGATE) <+ enable * overdrive(i_buffer + g_source * (V(VIN, PGATE) - v_source) - g_kick * V(KICK, VSS), 1e-9)
                        * tanh(V(VIN, PGATE) / v_headroom);
         I(PGATE, VSS) <+ k_follower * vov_follower * vov_follower;
         I(PGATE, VIN) <+ c_pgate * ddt(V(PGATE, VIN)) + (1 - enable) * g_off * V(PGATE, VIN);

@@ -5,7 +5,7 @@ import pytest
 from scipy import integrate
 
 from ldomeas.errors import MeasurementError, RawFileError
-from ldomeas.fit import first_order_fit, slew_rate, square_law_lag, step_time_constant
+from ldomeas.fit import first_order_fit, settling_tail, slew_rate, square_law_lag, step_time_constant
 from ldomeas.raw import read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -84,6 +84,28 @@ def test_falling_step_gives_a_negative_slew_rate():
 def test_small_step_gives_the_pole():
     time, out = slew_step()
     assert step_time_constant(time, out, 20e-9, 95e-9) == pytest.approx(1e-9, rel=0.02)
+
+
+def two_part_step(share, slow, fast=0.5e-9):
+    time = np.linspace(0, 100e-9, 20001)
+    after = np.clip(time - 10e-9, 0, None)
+    wave = 1 - (1 - share) * np.exp(-after / fast) - share * np.exp(-after / slow)
+    return time, np.where(time > 10e-9, wave, 0.0)
+
+
+@pytest.mark.parametrize("share, slow", [(0.15, 5e-9), (0.08, 3e-9)])
+def test_slow_tail_gives_its_share_and_both_time_constants(share, slow):
+    time, wave = two_part_step(share, slow)
+    found_share, found_slow, found_fast = settling_tail(time, wave, 10e-9, 95e-9)
+    assert found_share == pytest.approx(share, rel=0.02)
+    assert found_slow == pytest.approx(slow, rel=0.02)
+    assert found_fast == pytest.approx(0.5e-9, rel=0.05)
+
+
+def test_single_pole_has_no_slow_tail():
+    time, out = slew_step()
+    with pytest.raises(MeasurementError):
+        settling_tail(time, out, 20e-9, 95e-9)
 
 
 def test_step_without_a_step_fails():

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from ldomeas.cli import code_step  # noqa: E402
 from ldomeas.errors import MeasurementError  # noqa: E402
-from ldomeas.fit import first_order_fit, slew_rate, square_law_lag, step_time_constant  # noqa: E402
+from ldomeas.fit import first_order_fit, settling_tail, slew_rate, square_law_lag  # noqa: E402
 from ldomeas.raw import read_raw  # noqa: E402
 from ldomeas.transient import undershoot_mv  # noqa: E402
 
@@ -211,11 +211,12 @@ def buffer_bench(folder, vout, ir1, ibias, imin):
     source = scalar(op, "supply") - ibias
     if source <= 0:
         raise MeasurementError("model_buffer: the source current is not positive")
-    settled = lambda wave: np.interp(490e-9, time, wave) - np.interp(99e-9, time, wave)
+    settled = lambda wave, start, end: np.interp(end, time, wave) - np.interp(start, time, wave)
+    share, tau_slow, tau_fast = settling_tail(time, pgate, 100e-9, 490e-9)
     return {"i_buffer": source, "shift": scalar(op, "shift"), "pgate": scalar(op, "pgate"),
-            "gain": settled(pgate) / settled(eaout),
-            "tau": step_time_constant(time, pgate, 100e-9, 490e-9),
-            "slew": slew_rate(time, pgate, 500e-9, 990e-9)}
+            "gain": settled(pgate, 99e-9, 490e-9) / settled(eaout, 99e-9, 490e-9),
+            "share": share, "tau_slow": tau_slow, "tau": tau_fast,
+            "slew": slew_rate(time, pgate, 500e-9, 990e-9), "swing": settled(pgate, 499e-9, 990e-9)}
 
 
 def pass_bench(folder, vout, ir1, ibias, imin):
@@ -280,14 +281,23 @@ def parameters(core, ea, buffer, passing, wires, ibias):
     card["gm_cas"] = 2 * np.pi * float(np.mean([found["f_x"] for found in ea.values()])) * card["c_c"]
     card["i_min"] = float(np.mean([found["i_min"] for found in ea.values()]))
 
-    # Buffer: slew sets C_PGATE, the pole sets the follower's gm and its source's conductance
-    # together, and the step's gain splits them
-    if not 0.5 < buffer["gain"] < 1:
-        raise MeasurementError(f"model_buffer: a follower gain of {buffer['gain']:.3f}")
-    c_pgate = buffer["i_buffer"] / buffer["slew"]
-    gm_follower = buffer["gain"] * c_pgate / buffer["tau"]
+    # Buffer: the small step settles in a fast part, the PGATE pole, and a slow tail, the source's
+    # gate kicked through its drain capacitance. The fast part's gain and the settled gain split
+    # the pole's conductance into the follower's gm, the source's output conductance and the kick.
+    # The kick also takes current from the slew, so C_PGATE comes from the slew with it.
+    gain = buffer["gain"]
+    if not 0.5 < gain < 1:
+        raise MeasurementError(f"model_buffer: a follower gain of {gain:.3f}")
+    fast_gain = gain * (1 - buffer["share"])
+    kick_rate = (1 - fast_gain) / buffer["tau"] - fast_gain * (1 / gain - 1) / buffer["tau"]
+    c_pgate = buffer["i_buffer"] / (buffer["slew"] + kick_rate * 0.35 * buffer["swing"])
+    gm_follower = fast_gain * c_pgate / buffer["tau"]
     card["i_buffer"] = buffer["i_buffer"]
-    card["g_source"] = (1 - buffer["gain"]) * c_pgate / buffer["tau"]
+    card["g_source"] = gm_follower * (1 / gain - 1)
+    card["g_kick"] = kick_rate * c_pgate
+    card["tau_kick"] = buffer["tau_slow"] * (gm_follower + card["g_source"]) / (gm_follower + card["g_source"] + card["g_kick"])
+    if card["g_kick"] <= 0:
+        raise MeasurementError("model_buffer: the slow tail gives no kick conductance")
     card["v_source"] = -buffer["pgate"]
     card["c_pgate"] = c_pgate + wires["PGATE"]
     card["k_follower"], card["vt_follower"] = square_law(buffer["i_buffer"], gm_follower, buffer["shift"])
