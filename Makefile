@@ -2,7 +2,7 @@ CONFIG := signoff/ldo.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
-TYPICAL_BENCHES := function burst loop servo codestep staircase psrr power enable level
+TYPICAL_BENCHES := function burst loop servo codestep staircase psrr power enable level model
 
 CROSSINGS := corners/crossings.toml
 CROSSINGS_RUN := build/signoff/crossings
@@ -42,7 +42,7 @@ build/model/ldo.osdi: model/ldo.va
 # Whole circuit at the typical corner, one bench after another, figures printed.
 # A missed row is reported and the next bench still runs; a bench that crashed or
 # gave no value fails the target at its end. Accuracy runs nominal devices only.
-typical:
+typical: model
 	@mkdir -p build/typical; broken=""; \
 	for bench in $(TYPICAL_BENCHES) accuracy; do \
 	  samples=""; [ $$bench = accuracy ] && samples="--samples 0"; \

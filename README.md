@@ -50,6 +50,8 @@ Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, 
 - `signoff sim signoff/ldo.toml staircase codestep psrr power enable level --schematic` at every corner of their rows.
 - `signoff sim signoff/ldo.toml accuracy --schematic` at ss_cold and ff_cold only, 30 samples each, so the rows accuracy, accuracy_stretch and ratio_spread cover those two corners and not tt, ss_hot and ff_hot.
 
+model_agreement comes from a fourth run, `signoff sim signoff/ldo.toml model --corner C -j 1` at each of the five corners on a later commit (dcdc090) whose circuits are the same. It compares the Verilog-A model with the schematic netlists, and the note Verilog-A model (section Results) gives its figures corner by corner.
+
 The Netlist column is signoff's: layout is the extracted ldo_core (Magic, capacitance only), schematic the hand-written netlists with junction areas and the estimated wire loads of spice/ldo.spice. Rows that are missed or not measured stand in signoff/pending with their reasons. The planted circuit fault core_bit_swap was not rerun on these circuits.
 
 The drawn core alone, `signoff run signoff/ldo_core.toml` (SIGNOFF PASS): DRC zero in the KLayout deck and in Magic's full rules, LVS matched, the planted layout fault core_bit1_gates caught by LVS.
@@ -75,7 +77,7 @@ The whole regulator, rows of signoff/ldo.toml (schematic core):
 | code_change | at most 3 us | 1.445 us | ss_hot | schematic | see above | met |
 | psrr | at least 26 dB | 37.13 dB | ff_hot vdd=4.5 | schematic | see above | met |
 | power | at most 600 uA | 515.8 uA | tt | schematic | see above | met |
-| model_agreement | at most 15 % | not measured | | | | open |
+| model_agreement | at most 15 % | 8.173 % | ff_cold | schematic against the model | model bench, each corner | met |
 | level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | schematic | see above | met |
 | startup_peak | at most 5 % | -0.0408 % | tt | schematic | see above | met |
 | stability_noload | at least 45 deg | 45.47 deg | ff_hot | schematic | see above | met |
@@ -105,8 +107,9 @@ Wall time of each run, from the time stamps of the run folders of the three runs
 | psrr | 5 | 70 |  |
 | servo | 5 | 232 |  |
 | staircase | 5 | 361 |  |
+| model | 5 | 121 |  |
 
-In the clean-clone run, the 150 runs of accuracy_core took 27 minutes of wall time on the shared machine. The whole .ci/run was not timed to its end on these circuits, because its regulator part was stopped. Counted from the CPU time of the runs above, ldo.toml needs about 40 minutes on 8 free cores and the drawn core about 10, so CI stands near 50 minutes, above the aim of 30 and the ceiling of 45. The accuracy bench (65 µs of transient a sample, 150 samples) and the loop bench (18 operating points of about 1,300 Newton iterations each) dominate, and the extracted core would double both, which is why the regulator's benches keep the schematic core for now.
+In the clean-clone run, the 150 runs of accuracy_core took 27 minutes of wall time on the shared machine. The whole .ci/run was not timed to its end on these circuits, because its regulator part was stopped. Counted from the CPU time of the runs above, ldo.toml needs about 40 minutes on 8 free cores and the drawn core about 10, so CI stands near 50 minutes, above the aim of 30 and the ceiling of 45. The model bench adds about 10 minutes of CPU, about 2 minutes a corner on one thread (111 to 125 s of wall time in the model runs above, most of it in its transistor burst and code step). The accuracy bench (65 µs of transient a sample, 150 samples) and the loop bench (18 operating points of about 1,300 Newton iterations each) dominate, and the extracted core would double both, which is why the regulator's benches keep the schematic core for now.
 
 
 ## Use
@@ -125,6 +128,11 @@ The drawn core is built with `make gds` (build/gds/ldo_core.gds and doc/img/core
 
 A single bench at a single corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
+The model bench needs OpenVAF and the compiled model. `make model` compiles model/ldo.va into build/model/ldo.osdi, and `make test` does so before the sign-off. The bench fails when the compiled model is missing or older than its source.
+
+    make model
+    signoff sim signoff/ldo.toml model --corner tt
+
 The shortest bench of every block also runs outside CI at crossings of process, supply, temperature and passives that the locked corners leave out (sf, fs, and ss or ff against the other supply end or the other passives). It takes about 80 minutes with two ngspice runs at a time, and rewrites doc/corners.md:
 
     make corners
@@ -135,10 +143,11 @@ The shortest bench of every block also runs outside CI at crossings of process, 
 |---|---|
 | spice/ | one subcircuit a file, and the top netlist ldo.spice with estimated wire loads |
 | benches/ | plain ngspice decks, one a bench |
-| ldomeas/ | the measurements ngspice cannot make: raw-file reader, Tian loop gain and margins, undershoot, settling |
+| ldomeas/ | the measurements ngspice cannot make: raw-file reader, Tian loop gain and margins, undershoot, settling, and the model bench's fits |
+| model/ | the Verilog-A model of the regulator, compiled by `make model` |
 | signoff/ | the sign-off configuration, the locked rows and the open items |
 | layout/ | the klayout.db script that draws ldo_core (`make gds`), and the script of its picture |
 | corners/ | the configuration of the crossed corners, run by make corners |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the datasheet curves (plots.py, needs matplotlib), the results tables and the DR4 loop variants |
-| doc/ | datasheet, design review, failure notes, the ldo_core layout, crossed-corner results |
+| tools/ | the datasheet curves (plots.py, needs matplotlib), the results tables, the DR4 loop variants and the model bench (model_bench.py) |
+| doc/ | datasheet, design review, failure notes, the ldo_core layout, the Verilog-A model, crossed-corner results |

@@ -48,7 +48,7 @@ Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, 
 | code_change | at most 3 us | 1.445 us | ss_hot | schematic | see above | met |
 | psrr | at least 26 dB | 37.13 dB | ff_hot vdd=4.5 | schematic | see above | met |
 | power | at most 600 uA | 515.8 uA | tt | schematic | see above | met |
-| model_agreement | at most 15 % | not measured | | | | open |
+| model_agreement | at most 15 % | 8.173 % | ff_cold | schematic against the model | model bench, each corner | met |
 | level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | schematic | see above | met |
 | startup_peak | at most 5 % | -0.0408 % | tt | schematic | see above | met |
 | stability_noload | at least 45 deg | 45.47 deg | ff_hot | schematic | see above | met |
@@ -78,7 +78,7 @@ All curves are from the schematic at tt (5 V, 27 °C), drawn by tools/plots.py f
 
 ## What was simulated and what was not
 
-Every figure of the tables is from ngspice with the kit's models, junction areas and the estimated wire loads between blocks in spice/ldo.spice. ldo_core is simulated from its extraction (capacitance only, Magic) in every bench of the regulator and in the core bench, and the other blocks from their schematics. No figure comes from a model.
+Every figure of the tables is from ngspice with the kit's models, junction areas and the estimated wire loads between blocks in spice/ldo.spice. ldo_core is simulated from its extraction (capacitance only, Magic) in every bench of the regulator and in the core bench, and the other blocks from their schematics. No figure comes from a model but model_agreement, which compares the Verilog-A model's undershoot with that of the schematic netlists at each corner (Verilog-A model, Results).
 
 Simulated:
 - every row at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the level-shifter row at ss, -40 °C, VIN 5.5 V and VCCD 1.62 V;
@@ -87,10 +87,11 @@ Simulated:
 - loop gain by Tian double injection at VFB and at PGATE, codes 00000, 10000 and 11111, at no load, 0.5 mA and 2.5 mA;
 - the program staircase, 00000 up to 11111 and back one code at a time at 0.5 mA;
 - start-up from EN and from a 10 µs VIN ramp, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent;
-- the shortest bench of every block at twelve crossed corners outside CI (schematic, doc/corners.md).
+- the shortest bench of every block at twelve crossed corners outside CI (schematic, doc/corners.md);
+- the write burst at code 11111 and the code step of 00000 to 11111 and back on the Verilog-A model, with its parameters from block benches at the same corner, at each corner.
 
 Not simulated:
-- the Verilog-A model, the 32 × 32 code-transition map and long burst patterns, which wait for the model;
+- the 32 × 32 code-transition map and long burst patterns on the model;
 - trim codes other than 1000 at the output (the servo bench covers trims 0000, 1000 and 1111), and accuracy after trim;
 - loop and servo margins with mismatch, and noise;
 - DC load and line regulation as separate figures;

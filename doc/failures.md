@@ -82,3 +82,15 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **Every operating point of the enabled regulator took about 1,300 Newton iterations.** At tt, code 11111 and 1 mA this is 1,279 iterations and about 6 s of analysis (1,321 at ss_hot, 1,570 at ff_cold). Plain Newton from 0 V fails inside ldo_ea and ldo_core, so ngspice falls back on dynamic gmin stepping. That takes about 50 steps and fails nine of them between 2.4e-7 and 5.5e-8 S, where gmin matches the 1 µA unit currents and the hold of ldo_ea releases. With every port held at its operating point, ldo_ea alone never converges (it still cycles after 2,000 iterations) and ldo_core alone needs 97 iterations, against 3 to 15 for every other block. The smallest case is the left folded branch of ldo_ea (XMS1, XMC1, XMK1 and XML1 on ideal bias), which cycles at its own bias and converges at only 29 of 81 bias points around it. It converges at all 81 in about 10 iterations with an ideal sink in place of XMS1, or with the load diode taken at Y1 instead of D1. When the internal nodes of ldo_ea and ldo_core both start at their operating point, the whole circuit converges in 26 iterations without stepping, and starting either block alone does not help. Both structures are correct as drawn, so no circuit change was made and the item stays open.
 - **The usual causes were ruled out.** Every node has a DC element. The dump node of ldo_core at code 11111 then had only leakage (about 35 pS to VSS at 17 mV), and the standing current added to it later did not change the count either. The level shifters and the enable have one state with VCCD present. The reference has no zero-current solution with EN high, because the start-up node is pulled up whenever the sense copy carries no current. Ideal sources in place of the weak pull-up stacks (VCCD detector, start-up, OK and RD2), and an ideal or a stronger RDY pull-up, move the count between 1,077 and 1,460 with no trend. A resistor, a faded sink or no load on VOUT in place of the current sink gives 1,466 to 1,683. Disabled, the operating point takes 37 iterations.
 - **The loop bench solved 54 operating points for 18 cases.** Each AC run solves its own, and a separate op came first for the regulation check. The bench now keeps the operating point of each AC run (keepopinfo) and reads the check there, 36 in all.
+
+## Model
+
+Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on the schematic netlists, code 11111, unless a line says otherwise. The undershoot error is that of the model against the transistors at the same corner.
+
+- **The first model read the burst 7 to 9% low (14.64 mV against 15.79 mV at tt, 9.63 mV against 10.56 mV at ff_cold).** Two block fits were off. The pass device's square law, fitted through gm at 0.5 and 2.5 mA, read 5.54 mS against 5.88 mS and 10.96 mS against 10.31 mS (tt, VOUT 3.55 V), because gm of the 0.5 µm device grows only as I^0.41. The model's follower had a gain of one against 0.972. A square law with mobility reduction, fitted to the current and gm at both loads, now meets all four within 1%, and the buffer's source has its output conductance. The undershoot then read 14.41 mV, so the shortfall lay elsewhere.
+- **FB rose about 1.2 mV above β times the VOUT dip by the end of the load ramp, and the model's FB did not.** The input device of ldo_ea has its gate on FB and its source on the tail node, which follows FB by half and rises with the tail's copy of the pass current, 19.5 mV over the burst at tt. Its 0.39 pF of gate capacitance carried that rise into FB and took part of the error away from the amplifier. The model now puts the gate capacitance between FB and a tail node that follows FB and the pass current, each read from the amplifier bench (AC into the tail node, and the tail node at both loads). At tt the undershoot rose to 14.70 mV, 6.8% low.
+- **The model's PGATE led the transistors' by about 1 mV early in the load ramp.** The buffer's step response settles 87% in 0.4 ns and the rest in 4.5 ns (tt, 10 mV step). PGATE kicks the gate of the 220 µm source through its drain capacitance, and the bias diode restores it, so the source current lags every move of PGATE. The model now carries that kick with its own time constant, fitted from the slow tail of the step, and takes C_PGATE from the slew with the kick's share of the current. At tt the error fell to 6.2%. The model still reads low at every corner (4 to 8%), and its EAOUT still moves about 2% more than the transistors' in the first 30 ns of the ramp.
+- **The amplifier bench found a false operating point at ss_hot.** With the loop closed at DC through the whole amplifier gain, the transient's operating point settled with VOUT below VSS, and at 2.5 mA the AC runs read 39 mA in the pass device. The operating point of ldo_ea alone is known to be hard (Operating point, above). The bench now holds VOUT with a source and sets EAOUT and FB with two bounded servos behind chokes and holds, starts from a nodeset, and changes nothing but AC source magnitudes between runs. An operating point searched again after any other alteration (a shorting capacitor switched out, FB stepped 0.3 V) failed at tt or ss_hot, so EAOUT is never shorted: gm and the Cc path come from the voltage at EAOUT over its impedance.
+- **The amplifier bench ran at 47 µA too little load.** A brace expression inside a B source is expanded without parentheses, so `1000 * {iload + ir1}` read as 1000 x iload plus ir1. The product is now written inside the braces.
+- **The model's own operating point put VOUT at 1.7e11 V.** The pass device's channel-length factor 1 + λ·V_SD turned negative for VOUT above VIN during Newton's first steps. The factor now takes a smooth positive V_SD.
+- **The tail current could not be read from the saturated amplifier at every corner.** Stepping FB 0.3 V either way failed at tt and 2.5 mA, both in a transient and in the operating points searched after the step, and a DC sweep of the step took 30 s at ss_hot. The tail only limits the amplifier's slew, and a tail 25% larger or smaller moved neither figure (undershoot by 0.005 mV, settling not at all, tt). The model takes the tail as drawn (1.2 times the bias current) plus the measured copy of the pass current, scaled so that gm is exact at both loads.
