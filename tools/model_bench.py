@@ -30,11 +30,9 @@ TIMEOUT = 900
 
 # SIMULATION
 
-def simulate(folder, name, title, body, header=True):
-    """Run one ngspice deck in `folder`; any error line or a missing result fails the bench."""
-    lines = [title]
-    if header:
-        lines += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+def simulate(folder, name, title, body):
+    """Run one ngspice deck in `folder` on signoff's header and cells; any error line fails the bench."""
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines + [body]) + "\n")
     log = folder / f"{name}.log"
@@ -105,7 +103,7 @@ def overdrive(v, knee):
 
 
 def mobility_law(points, knee=KNEE):
-    """k, vt and theta of k * overdrive^2 / (1 + theta * overdrive), overdrive = overdrive(vsg - vt), through the current and gm at each point."""
+    """k, vt and theta of k * o^2 / (1 + theta * o), o = overdrive(vsg - vt), through the current and gm at two points."""
     def residuals(unknowns):
         k, vt, theta = np.exp(unknowns[0]), unknowns[1], np.exp(unknowns[2])
         found = []
@@ -128,16 +126,16 @@ def mobility_law(points, knee=KNEE):
 
 def square_law(current, gm, gate, knee=KNEE):
     """k and vt of k * overdrive(vgs - vt)^2 with the model's smooth knee, through a current, its gm and its gate."""
-    def gm_of(overdrive):
-        x = overdrive - knee**2 / overdrive
-        return 2 * current / overdrive * 0.5 * (1 + x / np.sqrt(x * x + 4 * knee**2))
+    def gm_of(value):
+        x = value - knee**2 / value
+        return 2 * current / value * 0.5 * (1 + x / np.sqrt(x * x + 4 * knee**2))
 
     # gm over the knee peaks and then falls as 2 I / overdrive; the strong-inversion side is wanted.
     peak = optimize.minimize_scalar(lambda v: -gm_of(v), bounds=(knee / 10, 1.0), method="bounded").x
     if not gm_of(peak) > gm > gm_of(5.0):
         raise MeasurementError(f"no square law gives {gm:.3g} S at {current:.3g} A")
-    overdrive = optimize.brentq(lambda v: gm_of(v) - gm, peak, 5.0)
-    return current / overdrive**2, gate - (overdrive - knee**2 / overdrive)
+    value = optimize.brentq(lambda v: gm_of(v) - gm, peak, 5.0)
+    return current / value**2, gate - (value - knee**2 / value)
 
 
 # BLOCK BENCHES
