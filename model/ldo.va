@@ -37,7 +37,6 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     parameter real c_eaout = 0.25e-12 from (0:inf);
     parameter real c_c = 0.9e-12 from (0:inf);
     parameter real gm_cas = 0.8e-3 from (0:inf);
-    parameter real c_x = 0 from [0:inf);
     parameter real i_min = 140e-6 from [0:inf);   // minimum load inside the amplifier
 
     // BUFFER
@@ -134,7 +133,7 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         // CASCODE NODE
         // Cc works into the low impedance of the output cascode, which conveys its current to EAOUT.
         I(VOUT, X) <+ c_c * ddt(V(VOUT, X));
-        I(X, VSS) <+ gm_cas * V(X, VSS) + c_x * ddt(V(X, VSS));
+        I(X, VSS) <+ gm_cas * V(X, VSS);
         I(VSS, EAOUT) <+ gm_cas * V(X, VSS);
 
         I(EAOUT, VIN) <+ (V(EAOUT, VIN) - v_rest) / r_out + c_eaout * ddt(V(EAOUT, VIN));
