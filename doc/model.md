@@ -26,7 +26,7 @@ The fits are in ldomeas/fit.py: a first-order fit of a complex response (pole, a
 
 ## Results
 
-The figures come from `signoff sim signoff/ldo.toml model --corner C -j 1` at each corner, on the circuits and model of commit dcdc090, two corners at a time on a machine shared with another sign-off. Each compares the schematic netlists with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench finds worst at every corner, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The run time is the wall time of the whole bench, about 100 s of it in the two transistor runs.
+The figures come from `signoff sim signoff/ldo.toml model --corner C -j 1` at each corner, on the circuits and model of commit dcdc090, two corners at a time on a machine shared with another sign-off. Each compares the schematic netlists with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench (`signoff sim signoff/ldo.toml burst`, same commit) finds deeper than 00000 at every corner by 0.3 to 2.1 mV, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The run time is the wall time of the whole bench, about 100 s of it in the two transistor runs.
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | Settling, transistors (µs) | Settling, model (µs) | Bench run time (s) |
 |---|---|---|---|---|---|---|
