@@ -86,6 +86,18 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The extracted core doubled the operating point of the regulator.** Of its 835 devices, 303 are dummies with every terminal on VIN or VSS, which carry no current and add no capacitance between nets but cost a model evaluation at every iteration. The regulator now simulates Magic's netlist without them (tools/strip_dummies.py, make build/sim/ldo_core.spice), which signoff holds against the schematic and Magic's capacitance. At tt, code 11111, the operating point takes 8.2 s against 13.2 s with the dummies and 8.5 s with the schematic core.
 - **The sparse solver spent a quarter of each transient factoring.** The benches now use KLU (spice.options in each configuration), which gives the same figures (loop bench at tt identical to the last digit) in about two thirds of the time. KLU breaks .noise, and no bench runs .noise.
 
+## Model
+
+Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on the schematic netlists, code 11111, unless a line says otherwise. The undershoot error is that of the model against the transistors at the same corner.
+
+- **The first model read the burst 7 to 9% low (14.64 mV against 15.79 mV at tt, 9.63 mV against 10.56 mV at ff_cold).** Two block fits were off. The pass device's square law, fitted through gm at 0.5 and 2.5 mA, read 5.54 mS against 5.88 mS and 10.96 mS against 10.31 mS (tt, VOUT 3.55 V), because gm of the 0.5 µm device grows only as I^0.41. The model's follower had a gain of one against 0.972. A square law with mobility reduction, fitted to the current and gm at both loads, now meets all four within 1%, and the buffer's source has its output conductance. The undershoot then read 14.41 mV, so the shortfall lay elsewhere.
+- **FB rose about 1.2 mV above β times the VOUT dip by the end of the load ramp, and the model's FB did not.** The input device of ldo_ea has its gate on FB and its source on the tail node, which follows FB by half and rises with the tail's copy of the pass current, 19.5 mV over the burst at tt. Its 0.39 pF of gate capacitance carried that rise into FB and took part of the error away from the amplifier. The model now puts the gate capacitance between FB and a tail node that follows FB and the pass current, each read from the amplifier bench (AC into the tail node, and the tail node at both loads). At tt the undershoot rose to 14.70 mV, 6.8% low.
+- **The model's PGATE led the transistors' by about 1 mV early in the load ramp.** The buffer's step response settles 87% in 0.4 ns and the rest in 4.5 ns (tt, 10 mV step). PGATE kicks the gate of the 220 µm source through its drain capacitance, and the bias diode restores it, so the source current lags every move of PGATE. The model now carries that kick with its own time constant, fitted from the slow tail of the step, and takes C_PGATE from the slew with the kick's share of the current. At tt the error fell to 6.2%. The model still reads low at every corner (4 to 8%), and its EAOUT still moves about 2% more than the transistors' in the first 30 ns of the ramp.
+- **The amplifier bench found a false operating point at ss_hot.** With the loop closed at DC through the whole amplifier gain, the transient's operating point settled with VOUT below VSS, and at 2.5 mA the AC runs read 39 mA in the pass device. The operating point of ldo_ea alone is known to be hard (Operating point, above). The bench now holds VOUT with a source and sets EAOUT and FB with two bounded servos behind chokes and holds, starts from a nodeset, and changes nothing but AC source magnitudes between runs. An operating point searched again after any other alteration (a shorting capacitor switched out, FB stepped 0.3 V) failed at tt or ss_hot, so EAOUT is never shorted: gm and the Cc path come from the voltage at EAOUT over its impedance.
+- **The amplifier bench ran at 47 µA too little load.** A brace expression inside a B source is expanded without parentheses, so `1000 * {iload + ir1}` read as 1000 x iload plus ir1. The product is now written inside the braces.
+- **The model's own operating point put VOUT at 1.7e11 V.** The pass device's channel-length factor 1 + λ·V_SD turned negative for VOUT above VIN during Newton's first steps. The factor now takes a smooth positive V_SD.
+- **The tail current could not be read from the saturated amplifier at every corner.** Stepping FB 0.3 V either way failed at tt and 2.5 mA, both in a transient and in the operating points searched after the step, and a DC sweep of the step took 30 s at ss_hot. The tail only limits the amplifier's slew, and a tail 25% larger or smaller moved neither figure (undershoot by 0.005 mV, settling not at all, tt). The model takes the tail as drawn (1.2 times the bias current) plus the measured copy of the pass current, scaled so that gm is exact at both loads.
+
 ## Crossed corners
 
 - **The servo lost its follower headroom at ss with low R and C, 125 °C and VIN 4.5 V.** Low R raises I_R0 = V_REF/R_tap to about 11.5 µA, and at ss and 125 °C the M0 diode (ten stacks of four 2 µm by 20 µm PMOS) then needs V_SG of about 3.15 V, so PBIAS sits near 1.35 V. The servo follower between PBIAS and VTOP had 9 mV across it at trim 0000 (VTOP 1.33 V, FGATE at VIN, VTAP 1.135 V against V_REF) and 89 mV at trim 1000, so the servo loop opened at trim 0000 (loop gain below -100 dB) and PSRR at trim 1000 fell to 17.2 dB, with the follower in triode passing the ripple of PBIAS on to I_R0 (corners run of make corners, extracted core). Every locked corner and every other crossing has the headroom. The mend is a shorter M0 diode drop, for instance M0 units at a lower current density or a follower that is not stacked under M0, which changes the drawn core, and it is listed in signoff/pending (headroom_ss_low_r_hot).
