@@ -26,8 +26,12 @@ VSENSE SENSE 0 2.2
 * EAOUT SERVO
 * The pass device carries the load, I_R1 and the minimum load of ldo_ea.
 HPASS pass_sense 0 VAMP -1k
+* The servo reads the pass current through 1 ns, because read at once it stopped the large
+* step with a timestep too small when the source is weak.
+RSENSE pass_sense pass_slow 1k
+CSENSE pass_slow 0 1p
 * Bounded, so that Newton's first steps cannot throw EAOUT far outside its range
-BEA servo 0 V = v(VIN) - 2.25 + 0.6 * tanh(10 / 0.6 * (v(pass_sense) - {1000 * (iload + ir1 + imin)}))
+BEA servo 0 V = v(VIN) - 2.25 + 0.6 * tanh(10 / 0.6 * (v(pass_slow) - {1000 * (iload + ir1 + imin)}))
 RHOLD servo hold 1k
 CHOLD hold 0 1
 VSTEP EAOUT hold dc 0 pwl(0 0 100n 0 100.1n 0.01 500n 0.01 500.1n 0.51 1u 0.51)

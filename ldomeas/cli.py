@@ -8,6 +8,7 @@ import numpy as np
 from scipy import signal as filters
 
 from ldomeas.errors import MeasurementError
+from ldomeas.fit import slew_rate, step_time_constant
 from ldomeas.loop import margins, read_tian
 from ldomeas.raw import read_raw
 from ldomeas.transient import settling_time, step_excursion_mv, undershoot_mv
@@ -218,6 +219,15 @@ def code_step(time, vout, code, high, low):
             "settle_up": settle_up, "settle_down": settle_down}
 
 
+def buffer_command(arguments):
+    folder = _folder(arguments.dir)
+    time, pgate = _transient(folder, "model_buffer_step.raw", "pgate")
+    tau = step_time_constant(time, pgate, arguments.small, arguments.large - 10e-9)
+    slew = slew_rate(time, pgate, arguments.large, arguments.end)
+    print(f"pole_mhz = {1e-6 / (2 * np.pi * tau):.4f}")
+    print(f"slew_v_per_us = {abs(slew) * 1e-6:.4f}")
+
+
 def codestep_command(arguments):
     folder = _folder(arguments.dir)
     time, vout, code = _transient(folder, "codestep.raw", "vout", "code0")
@@ -332,6 +342,13 @@ def main(argv=None):
     burst.add_argument("--step", type=float, default=4e-6, help="start of the load step, s")
     burst.add_argument("--release", type=float, default=9e-6, help="start of the load release, s")
     burst.set_defaults(run=burst_command)
+
+    buffer = commands.add_parser("buffer", help="PGATE pole and slew of the gate buffer from steps of EAOUT")
+    buffer.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
+    buffer.add_argument("--small", type=float, default=100e-9, help="time of the small step, s")
+    buffer.add_argument("--large", type=float, default=500e-9, help="time of the large step, s")
+    buffer.add_argument("--end", type=float, default=990e-9, help="end of the large step's record, s")
+    buffer.set_defaults(run=buffer_command)
 
     codestep = commands.add_parser("codestep", help="settling after a code change up and back")
     codestep.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
