@@ -28,9 +28,9 @@ gds: build/gds/ldo_core.gds doc/img/core_layout.png
 build/gds/ldo_core.gds: layout/ldo_core.py
 	$(PYTHON_EXE) layout/ldo_core.py $@
 
-# Magic's extraction without the shorted dummies, simulated in the regulator
+# Magic's extraction without the shorted dummies, simulated by every configuration
 build/sim/ldo_core.spice: build/gds/ldo_core.gds tools/strip_dummies.py
-	signoff extract signoff/ldo_core.toml ldo_core
+	signoff extract signoff/ldo_core.toml ldo_core -D netlist=
 	$(PYTHON) tools/strip_dummies.py build/extracted/ldo_core.spice $@
 
 doc/img/core_layout.png: build/gds/ldo_core.gds layout/core_png.py

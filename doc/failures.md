@@ -37,6 +37,9 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **Four-device units of 1.5 µm lost their headroom at 4.5 V.** Current mismatch at a fixed current does not depend on W, and the narrow unit kept the start-up time (18.2 µs at ss_hot) with a spread of 0.065% (core bench, ss_cold, 30 samples). Its overdrive, about 2 V at ss_hot, left the unit cascodes and stacks near triode with PCAS at 0.27 V, so the unit current followed VIN. PSRR fell to 16.9 dB at ss_hot with 2.85 µA/V of I_R1 ripple, and code 00000 read 1.2% low (psrr bench, schematic). The three-device mirror fingers of this attempt had also lifted nin by 0.26 V.
 - **Third attempt.** Four-device units of 2 µm by 20 µm with two-device mirror fingers, and the PCAS replica cascode four times wider so that PCAS sits higher. Spread 0.081% (core bench, ss_cold, 17 of 30 samples) and 0.082% on the whole circuit (accuracy bench, ss_cold, 30 samples, schematic), start-up 18.9 µs and PSRR 39.4 dB at ss_hot with 0.19 µA/V of I_R1 ripple (function and psrr benches, schematic).
 
+- **The spread missed again with the extracted core.** With the drawn core in the regulator, the accuracy bench read 0.1074% at ss_cold (30 samples) against 0.0817% on the schematic core. The extraction changes the device list, so the same seed gives each unit another draw, and a sigma from 30 samples is itself uncertain by about 13%. The limit of 0.1% sits inside that uncertainty of the third attempt, and the row stays open with this figure (signoff/pending).
+- **PSRR fell by about 10 dB with the drawn core.** At ss_hot the extracted core gives 28.3 dB and 0.74 µA/V of I_R1 ripple at 100 kHz, against 39.3 dB and 0.19 µA/V with the schematic core (psrr bench, same circuits). The ripple of PBIAS against VIN is 8 times larger at 100 kHz and rises with frequency, so the cause is capacitive. The PBIAS gate bus has 236 fF of wiring to 273 other nets in the extraction, mostly the unit drains and stack nodes that cross it, against 745 fF to VIN. PBIAS is held only by the M0 diode (a few µS), so that divider puts VIN ripple on the gates of every unit. A bypass capacitor on PBIAS would slow the start-up, which has 0.6 µs of margin at ss_hot. The row is met at every corner (28.3 dB worst against 26), and the bus is not yet shielded from the drain wires.
+
 ## Regulation loop
 
 - **The EA PMOS loads sat in triode with 0.28 V across them.** VCP was too high. The VCP diode was weakened and the PMOS cascodes widened.
