@@ -75,8 +75,8 @@ The plan was reviewed before any design work by reading alone, against the speci
    * - L1
      - If signoff/ldo.toml listed the parent cell ldo, the listing would hide the layout of ldo_core and every bench would run the schematic core under an extracted label.
      - Does not hold for this project, a hazard for later changes to the cell list
-     - ldo.toml lists the leaf cells only, and the benches include spice/ldo.spice, so a layout key on ldo_core places its extraction wherever it is instanced. The key is left out for now because the extracted core doubles the time of every operating point (signoff/pending).
-     - The netlist column of each sign-off run's values.csv, copied into the README table, names the netlist of every figure: layout for accuracy_core, schematic for the rows of ldo.toml.
+     - ldo.toml lists the leaf cells only, and the benches include spice/ldo.spice, so the layout key on ldo_core places its extraction wherever it is instanced. The simulated netlist is Magic's without the shorted dummies (make build/sim/ldo_core.spice), which signoff holds against the schematic and Magic's capacitance.
+     - The summary line of every signoff sim of ldo.toml lists the blocks on their schematics, and ldo_core is not among them. The README table names the netlist of every figure.
    * - L2
      - A dummy stack with only its gate on VIN leaves its inner diffusions floating, so LVS keeps some 140 dummy devices, and an even array of 58 units has no centre cell for bit 0.
      - Blocks LVS and the centroid of bit 0
@@ -95,5 +95,5 @@ The plan was reviewed before any design work by reading alone, against the speci
    * - L5
      - The core row (150 runs), the model bench, DRC, LVS, extraction and some 150 dummy devices in every extracted netlist add 6 to 9 minutes to a CI of 28 minutes on 8 cores.
      - Costs margin on the 30-minute aim
-     - The core bench walks every code of a sample in one DC sweep, dummies are drawn as shorted devices that LVS drops, and the slow operating point of the regulator is mended at its cause.
+     - The core bench walks every code of a sample in one transient, dummies are drawn as shorted devices that LVS drops and are left out of the simulated netlist, and the benches use the KLU solver. The operating point still takes about 1,200 Newton iterations (doc/failures.md, Operating point).
      - The README records the bench times and the CI time of the run that made its table.

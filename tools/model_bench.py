@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from ldomeas.cli import code_step  # noqa: E402
 from ldomeas.errors import MeasurementError  # noqa: E402
-from ldomeas.fit import first_order_fit, settling_tail, slew_rate, square_law_lag  # noqa: E402
+from ldomeas.fit import first_order_fit, settling_tail, slew_rate, square_law_lag, step_time_constant  # noqa: E402
 from ldomeas.raw import read_raw  # noqa: E402
 from ldomeas.transient import undershoot_mv  # noqa: E402
 
@@ -210,7 +210,11 @@ def buffer_bench(folder, vout, ir1, ibias, imin):
     if source <= 0:
         raise MeasurementError("model_buffer: the source current is not positive")
     settled = lambda wave, start, end: np.interp(end, time, wave) - np.interp(start, time, wave)
-    share, tau_slow, tau_fast = settling_tail(time, pgate, 100e-9, 490e-9)
+    # A weak source leaves no kick to tell apart, and the small step is then one pole.
+    try:
+        share, tau_slow, tau_fast = settling_tail(time, pgate, 100e-9, 490e-9)
+    except MeasurementError:
+        share, tau_slow, tau_fast = 0.0, 0.0, step_time_constant(time, pgate, 100e-9, 490e-9)
     return {"i_buffer": source, "shift": scalar(op, "shift"), "pgate": scalar(op, "pgate"),
             "gain": settled(pgate, 99e-9, 490e-9) / settled(eaout, 99e-9, 490e-9),
             "share": share, "tau_slow": tau_slow, "tau": tau_fast,
@@ -292,10 +296,14 @@ def parameters(core, ea, buffer, passing, wires, ibias):
     gm_follower = fast_gain * c_pgate / buffer["tau"]
     card["i_buffer"] = buffer["i_buffer"]
     card["g_source"] = gm_follower * (1 / gain - 1)
-    card["g_kick"] = kick_rate * c_pgate
-    card["tau_kick"] = buffer["tau_slow"] * (gm_follower + card["g_source"]) / (gm_follower + card["g_source"] + card["g_kick"])
-    if card["g_kick"] <= 0:
-        raise MeasurementError("model_buffer: the slow tail gives no kick conductance")
+    if buffer["share"]:
+        card["g_kick"] = kick_rate * c_pgate
+        card["tau_kick"] = buffer["tau_slow"] * (gm_follower + card["g_source"]) / (gm_follower + card["g_source"] + card["g_kick"])
+        if card["g_kick"] <= 0:
+            raise MeasurementError("model_buffer: the slow tail gives no kick conductance")
+    else:
+        # No kick: tau_kick only has to be a valid time constant
+        card["g_kick"], card["tau_kick"] = 0.0, 5e-9
     card["v_source"] = -buffer["pgate"]
     card["c_pgate"] = c_pgate + wires["PGATE"]
     card["k_follower"], card["vt_follower"] = square_law(buffer["i_buffer"], gm_follower, buffer["shift"])
