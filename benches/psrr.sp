@@ -61,6 +61,11 @@ else
   echo "error: VOUT is not in regulation at code 11111"
 end
 
+* CURVE FOR THE DATASHEET
+ac dec 10 1k 100meg
+let ripple = v(VOUT) / v(VIN)
+write psrr_c11111.raw ripple
+
 * CODE 00000
 alter vc4 dc=0
 alter vc3 dc=0

@@ -1,6 +1,7 @@
 """Datasheet curves from the raw files of the typical corner: of make typical, or of a sign-off run
 whose spec folder is given (python3 tools/plots.py build/signoff/ldo/spec)."""
 
+import csv
 import sys
 from pathlib import Path
 
@@ -107,9 +108,43 @@ def startup():
     save(figure, "startup_tt.png")
 
 
+def psrr():
+    plot = read_raw(folder("psrr").with_name("tt_vdd_4.5") / "psrr_c11111.raw")[0]
+    frequency, ripple = np.real(plot.scale), plot.vector("ripple")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.semilogx(frequency, -20 * np.log10(np.abs(ripple)))
+    axis.axvline(100e3, color="k", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_title("PSRR, code 11111, 2.5 mA, VIN 4.5 V", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, "psrr_tt.png")
+
+
+def accuracy_spread():
+    """Worst error of every mismatch sample at each corner, from the run's values.csv."""
+    if RUNS is None:
+        return
+    errors = {}
+    with open(RUNS / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == "accuracy" and "sample" in record["where"]:
+                errors.setdefault(record["where"].split()[0], []).append(float(record["value"]))
+    if not errors:
+        raise SystemExit(f"plots: no accuracy samples in {RUNS / 'values.csv'}")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for position, (corner, values) in enumerate(sorted(errors.items())):
+        axis.plot([position] * len(values), values, "o", alpha=0.5, markersize=4)
+    axis.set_xticks(range(len(errors)), sorted(errors))
+    axis.set_ylabel("worst code error (%)")
+    axis.set_title("accuracy, 30 mismatch samples a corner, trim 1000, 1 mA", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    save(figure, "accuracy_spread.png")
+
+
 if __name__ == "__main__":
     if len(sys.argv) > 1:
         RUNS = Path(sys.argv[1])
     OUT.mkdir(parents=True, exist_ok=True)
-    for draw in (burst, loop, codestep, staircase, startup):
+    for draw in (burst, loop, codestep, staircase, startup, psrr, accuracy_spread):
         draw()
