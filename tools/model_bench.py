@@ -363,7 +363,7 @@ def codestep(folder, name, card):
 
 # MAIN
 
-def run(arguments):
+def check_setup():
     for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(variable):
             raise MeasurementError(f"{variable} is not set; run the bench through signoff")
@@ -371,11 +371,13 @@ def run(arguments):
         raise MeasurementError(f"{OSDI} is missing; run make model")
     if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
         raise MeasurementError(f"{OSDI} is older than {SOURCE}; run make model")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vout = 2.0 + 0.05 * int(arguments.code, 2)
 
+
+def fit(folder, code):
+    """Block benches at the corner, then the model card; every block bench runs at `code`."""
+    vout = 2.0 + 0.05 * int(code, 2)
     core = core_bench(folder)
-    ir1 = core["ir1"][int(arguments.code == "11111")]
+    ir1 = core["ir1"][int(code == "11111")]
     ea = ea_bench(folder, vout, ir1, core["i_r0"])
     imin = float(np.mean([found["i_min"] for found in ea.values()]))
     buffer = buffer_bench(folder, vout, ir1, core["i_r0"], imin)
@@ -384,6 +386,13 @@ def run(arguments):
     (folder / "ldo_model.spice").write_text(model_card(card) + "\n")
     for name, value in card.items():
         print(f"# {name} {value:.6g}")
+    return card
+
+
+def run(arguments):
+    check_setup()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    card = fit(folder, arguments.code)
 
     model_dip = burst(folder, "burst_model", arguments.code, card)
     transistor_dip = burst(folder, "burst_transistor", arguments.code, None)
