@@ -9,7 +9,7 @@ CROSSINGS_RUN := build/signoff/crossings
 CORNERS_JOBS ?= 2
 CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j $(CORNERS_JOBS) --out $(CROSSINGS_RUN)
 
-.PHONY: test pytest signoff gds model typical corners dr4 clean
+.PHONY: test pytest signoff gds model typical corners map bursts dr4 clean
 
 # CI entry: known-answer tests of the measurements, the drawn core, then the whole sign-off
 test: pytest signoff
@@ -64,6 +64,25 @@ corners: gds build/sim/ldo_core.spice
 	rm -rf $(CROSSINGS_RUN)
 	status=0; $(CROSSINGS_COMMAND) || status=$$?; \
 	$(PYTHON) tools/corners_table.py $(CROSSINGS) $(CROSSINGS_RUN) doc/corners.md --command "$(CROSSINGS_COMMAND)" --status $$status
+
+# Records of the model alone, outside CI, at tt and at ss_hot, the corner of the slowest code step.
+# Each corner fits the model from the model bench's block benches, then runs the whole record on it.
+# A run that fails, or a record with a missing value, fails the target.
+RECORDS := model/records.toml
+RECORD_CORNERS := tt,ss_hot
+RECORD_JOBS ?= 2
+
+map: gds build/sim/ldo_core.spice model
+	rm -rf build/map build/signoff/ldo.sim.codestep
+	signoff sim $(RECORDS) map --corner $(RECORD_CORNERS) -j $(RECORD_JOBS)
+	status=0; signoff sim $(CONFIG) codestep --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "map: the transistor codestep run failed"; exit 1; fi
+	$(PYTHON) tools/model_records.py map-report --out build/map --corners $(RECORD_CORNERS)
+
+bursts: gds build/sim/ldo_core.spice model
+	rm -rf build/bursts
+	signoff sim $(RECORDS) bursts --corner $(RECORD_CORNERS) -j $(RECORD_JOBS)
+	$(PYTHON) tools/model_records.py bursts-report --out build/bursts --corners $(RECORD_CORNERS)
 
 # Loop bench with C_ff doubled and with Cc halved
 dr4: gds build/sim/ldo_core.spice
