@@ -134,6 +134,11 @@ The model bench needs OpenVAF and the compiled model. `make model` compiles mode
     make model
     signoff sim signoff/ldo.toml model --corner tt
 
+The model alone runs the 32 x 32 code-transition settling map and 1,000 write bursts of random length, gap and code, at tt and ss_hot, outside CI. Each target fits the model at each corner from the model bench's block benches and runs its record on that card. It takes 3 to 4 minutes with two runs at a time, prints its tables, and writes its pictures into doc/img, for which it needs matplotlib. The map also runs the transistors' codestep bench and prints it beside the map. The note Verilog-A model (sections Code-transition map and Write-burst patterns) holds the recorded figures.
+
+    make map
+    make bursts
+
 The shortest bench of every block also runs outside CI at crossings of process, supply, temperature and passives that the locked corners leave out (sf, fs, and ss or ff against the other supply end or the other passives). It takes about 80 minutes with two ngspice runs at a time, and rewrites doc/corners.md:
 
     make corners
@@ -144,11 +149,11 @@ The shortest bench of every block also runs outside CI at crossings of process, 
 |---|---|
 | spice/ | one subcircuit a file, and the top netlist ldo.spice with estimated wire loads |
 | benches/ | plain ngspice decks, one a bench |
-| ldomeas/ | the measurements ngspice cannot make: raw-file reader, Tian loop gain and margins, undershoot, settling, and the model bench's fits |
-| model/ | the Verilog-A model of the regulator, compiled by `make model` |
+| ldomeas/ | the measurements ngspice cannot make: raw-file reader, Tian loop gain and margins, undershoot, settling, the model bench's fits, and the settling of code walks and burst patterns |
+| model/ | the Verilog-A model of the regulator, compiled by `make model`, and the configuration of its records (records.toml, run by make map and make bursts) |
 | signoff/ | the sign-off configuration, the locked rows and the open items |
 | layout/ | the klayout.db script that draws ldo_core (`make gds`), and the script of its picture |
 | corners/ | the configuration of the crossed corners, run by make corners |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the datasheet curves (plots.py, needs matplotlib), the results tables, the DR4 loop variants and the model bench (model_bench.py) |
+| tools/ | the datasheet curves (plots.py, needs matplotlib), the results tables, the DR4 loop variants, the model bench (model_bench.py) and the model's records (model_records.py) |
 | doc/ | datasheet, design review, failure notes, the ldo_core layout, the Verilog-A model, crossed-corner results |

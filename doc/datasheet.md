@@ -101,10 +101,11 @@ Simulated:
 - the program staircase, 00000 up to 11111 and back one code at a time at 0.5 mA;
 - start-up from EN and from a 10 µs VIN ramp, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent;
 - the shortest bench of every block at twelve crossed corners outside CI (schematic, doc/corners.md);
-- the write burst at code 11111 and the code step of 00000 to 11111 and back on the Verilog-A model, with its parameters from block benches at the same corner, at each corner.
+- the write burst at code 11111 and the code step of 00000 to 11111 and back on the Verilog-A model, with its parameters from block benches at the same corner, at each corner;
+- the 32 × 32 code-transition map and 1,000 write bursts of random length, gap and code on the Verilog-A model alone, at tt and ss_hot, outside CI (make map, make bursts, model figures in Verilog-A model).
 
 Not simulated:
-- the 32 × 32 code-transition map and long burst patterns on the model;
+- the code-transition map and the burst patterns at ss_cold, ff_cold and ff_hot, and on the transistors;
 - trim codes other than 1000 at the output (the servo bench covers trims 0000, 1000 and 1111), and accuracy after trim;
 - loop and servo margins with mismatch, and noise;
 - DC load and line regulation as separate figures;

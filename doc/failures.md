@@ -97,6 +97,8 @@ Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on 
 - **The amplifier bench ran at 47 µA too little load.** A brace expression inside a B source is expanded without parentheses, so `1000 * {iload + ir1}` read as 1000 x iload plus ir1. The product is now written inside the braces.
 - **The model's own operating point put VOUT at 1.7e11 V.** The pass device's channel-length factor 1 + λ·V_SD turned negative for VOUT above VIN during Newton's first steps. The factor now takes a smooth positive V_SD.
 - **The tail current could not be read from the saturated amplifier at every corner.** Stepping FB 0.3 V either way failed at tt and 2.5 mA, both in a transient and in the operating points searched after the step, and a DC sweep of the step took 30 s at ss_hot. The tail only limits the amplifier's slew, and a tail 25% larger or smaller moved neither figure (undershoot by 0.005 mV, settling not at all, tt). The model takes the tail as drawn (1.2 times the bias current) plus the measured copy of the pass current, scaled so that gm is exact at both loads.
+- **The first long burst pattern could not be read.** Over a record of 12 ms, ngspice wrote 944 breakpoints twice at the same time, and the settling measurement refuses a time axis that does not rise. The records keep the later point of each pair (make bursts), and still fail on a time that runs backwards. The same record also ended a hair before its stop time, so that the last window did not fit, and every record now runs 10 ns past its last window.
+- **At ss_hot a code change 4 µs ahead of the load step had not settled.** VOUT still moved 0.22 mV in the last microsecond after a fall from 11100 to 00000, against 0.2 mV allowed, and the undershoot's reference level would have drifted with it, so the run failed. The code now changes 5 µs ahead of its step (Verilog-A model, Write-burst patterns).
 
 ## Crossed corners
 

@@ -1,6 +1,6 @@
 # Verilog-A model
 
-model/ldo.va is a continuous-time model of the whole regulator with the pins of the subcircuit ldo. OpenVAF compiles it without events (`make model`, into build/model/ldo.osdi), so code and enable are read through smooth thresholds at VCCD/2 and every state is a node. The model bench (`signoff sim signoff/ldo.toml model`) takes its parameters from block benches at the corner it runs at, then runs the write burst and the code step on the model and on the transistors.
+model/ldo.va is a continuous-time model of the whole regulator with the pins of the subcircuit ldo. OpenVAF compiles it without events (`make model`, into build/model/ldo.osdi), so code and enable are read through smooth thresholds at VCCD/2 and every state is a node. The model bench (`signoff sim signoff/ldo.toml model`) takes its parameters from block benches at the corner it runs at, then runs the write burst and the code step on the model and on the transistors. The same fits feed the model's own records, the code-transition map and the write-burst patterns (`make map`, `make bursts`).
 
 ## Equations
 
@@ -38,4 +38,54 @@ The figures come from `signoff sim signoff/ldo.toml model --corner C -j 1` at ea
 
 The model starts a code step 50 to 100 ns before the transistors, because it has no level shifters or steering switches, and then settles within 7% of their time, always a little later. In the burst it reads 4 to 8% low at every corner. Its EAOUT moves about 2% more than the transistors' in the first 30 ns of the ramp, and its FB deviates less from β times the VOUT dip early in the ramp, by 0.3 mV at tt. The Model section of the design failures lists what was found and mended on the way.
 
-The model alone has not yet run the 32 x 32 code-transition settling map or the long write-burst patterns (signoff/pending).
+## Code-transition map
+
+The model alone runs the settling of every code change at 0.5 mA, at tt and at ss_hot, the corner of the slowest code step in the model bench (Results, above). `make map` runs it on two cores in under 3 minutes. Every figure in this section is a model figure unless its column says transistors.
+
+- Each corner fits the model once from the model bench's block benches at that corner (on the schematic cells with the extracted ldo_core, as signoff supplies them), then runs 32 transients on that card, one for each start code. A transient holds its start code for 4 µs, then steps out to every other code and back to the start code, 4 µs a hold.
+- A cell is the time from the code pins' crossing of VCCD/2 to VOUT's last exit from a band of 1% of the new code's target (2.0 V + 50 mV x code), the code_change row's definition. The pins, sources and 0.5 mA load are those of the codestep bench.
+- Every hold must end inside its band and with VOUT moving less than a tenth of the band over its last microsecond, or the run fails. The steps back to the start code read the same as the cells of the other transients to 0.1 ns.
+- The map is written to build/map/code_map_tt.csv and code_map_ss_hot.csv (rows are the start code, columns the new code, µs).
+- The transistors' code step is the codestep bench, run by the same target at the same corner through `signoff sim` on the same netlists. Its settle_us is the worse of its two steps.
+
+The figures are from `make map` on commit 9c1fd68.
+
+| Corner | Worst cell (µs) | Worst cell, from and to | Median cell (µs) | 00000 to 11111, model (µs) | 00000 to 11111, transistors (µs) | 11111 to 00000, model (µs) | 11111 to 00000, transistors (µs) | codestep.settle_us, transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.093 | 11111 to 00000 | 0.741 | 0.875 | 0.879 | 1.093 | 1.073 | 1.073 |
+| ss_hot | 1.521 | 11111 to 00000 | 1.022 | 1.208 | 1.608 | 1.521 | 1.457 | 1.608 |
+
+The slowest cells are the large falls to low codes. They end in the narrowest band (20 mV at 00000), and the mirror's lag is longest there, because its time constant grows as 1/sqrt(I_R1). Single steps are the fastest cells, with medians of 0.27 µs up and 0.25 µs down at tt.
+
+At ss_hot the transistors' step up reads 0.40 µs longer than the model's. The codestep bench steps the code 2 µs after its operating point, and at ss_hot VOUT is then still 17 mV low and rising (1.9615 V at the operating point, 1.9825 V at the edge, 1.9993 V at the end of the run), so the transistors start their step from below the level that they settle to. In a copy of the codestep bench with both edges 20 µs later, run by `signoff sim` at ss_hot on the same circuits, the transistors settle up in 1.204 µs and down in 1.475 µs, against the model's 1.208 and 1.521 µs. The code_change row at ss_hot is therefore read from an unsettled start, which lengthens it.
+
+![Code map at tt](img/code_map_tt.png)
+
+![Code map at ss_hot](img/code_map_ss_hot.png)
+
+## Write-burst patterns
+
+`make bursts` runs 1,000 write bursts on the model at tt and at ss_hot, as one transient of 14.7 ms at each corner, with the model fitted at that corner as for the map. It takes under 4 minutes on two cores. Every figure in this section is a model figure.
+
+- Each burst steps the load from 0.5 to 2.5 mA and back with 100 ns edges, as in the burst bench. Its length is drawn uniformly from 0.5 to 10 µs and the gap from the last release to its step from 6 to 13 µs, by numpy's default_rng with seed 1, so both corners run the same pattern.
+- Each burst has its own code, drawn uniformly from 00000 to 11111 and applied 5 µs ahead of its step, which is more than three times the slowest cell of the map. The run fails if VOUT still moves when the load steps (by more than 0.01% of the target over the last 1.25 µs).
+- The undershoot is the burst row's, the level over the 200 ns before the step less the lowest VOUT up to the release.
+- The settling after a step is read up to the release, and after a release up to the next code change. The 1% band of code_change is wider than the model's dip at every code, so these are read to within 0.1% of the code's target, around the level that VOUT holds at the close of the window. An edge whose window closes with VOUT still moving would count as unsettled.
+- Each burst's figures go to build/bursts/bursts_tt.csv and bursts_ss_hot.csv.
+
+The figures are from `make bursts` on commit 9c1fd68. Bursts are numbered from 0 in the order of the pattern.
+
+| Corner | Figure | Worst | Burst and code of the worst | Bursts within 0.1% of the worst | Edges not settled |
+|---|---|---|---|---|---|
+| tt | undershoot | 14.93 mV | 721, 11111 | 37, every burst at 11111 | |
+| tt | settling after a step | 0.132 µs | 908, 00000 | 22, every burst at 00000 | 0 |
+| tt | settling after a release | 0.134 µs | 252, 00000 | 22, every burst at 00000 | 0 |
+| ss_hot | undershoot | 23.58 mV | 631, 11111 | 37, every burst at 11111 | |
+| ss_hot | settling after a step | 0.155 µs | 668, 00000 | 21 of the 22 bursts at 00000 | 0 |
+| ss_hot | settling after a release | 0.158 µs | 361, 00000 | 22, every burst at 00000 | 0 |
+
+The pattern does not move these figures. The undershoot follows the code alone, from 12.73 mV at 00000 to 14.93 mV at 11111 at tt (19.14 to 23.58 mV at ss_hot), and the bursts of one code agree within 0.033 mV, so the worst burst of each figure is only one of many that tie within the solver's noise. Every gap is at least 6 µs and every burst at least 0.5 µs long, against about 0.16 µs of settling, so no edge meets the recovery from the one before. The model reads the write burst 4 to 8% below the transistors at every corner (Results, above).
+
+![Deepest undershoot of the pattern](img/bursts_worst.png)
+
+The pictures are written by the two targets (tools/model_records.py).
