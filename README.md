@@ -45,83 +45,90 @@ The feedback path from VOUT to FB is R1 (with C_ff across it) over a cascoded cu
 
 ## Results
 
-Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in the limits files) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner. The figures come from three runs of 2026-12-20 on the same commit of the circuits, written into tables by tools/results_table.py:
+Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in the limits files) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner. Every figure comes from one run, .ci/run on a clean clone of commit 362e42d with an empty HOME, started 2026-12-20 17:06 UTC: pytest (205 cases passed), `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), then `signoff run signoff/ldo.toml` (SIGNOFF OPEN, exit 0, ratio_spread the only row open). tools/results_table.py wrote the tables from the run's values.csv.
 
-- `make test` in a clean clone, as .ci/run makes it: pytest, then `signoff run signoff/ldo_core.toml` in full, then `signoff run signoff/ldo.toml`, which was stopped after the function, burst, loop and servo benches to leave time for the rest. Those four benches' figures are read from the run's logs.
-- `signoff sim signoff/ldo.toml staircase codestep psrr power enable level --schematic` at every corner of their rows.
-- `signoff sim signoff/ldo.toml accuracy --schematic` at ss_cold and ff_cold only, 30 samples each, so the rows accuracy, accuracy_stretch and ratio_spread cover those two corners and not tt, ss_hot and ff_hot.
+In both configurations ldo_core is simulated from its extraction (Magic, capacitance only) without the shorted dummies, and in ldo.toml every other block from its schematic with the estimated wire loads of spice/ldo.spice between blocks. model_agreement compares the Verilog-A model, fitted at each corner, with these netlists. Rows that are missed stand in signoff/pending with their reasons.
 
-model_agreement comes from a fourth run, `signoff sim signoff/ldo.toml model --corner C -j 1` at each of the five corners on a later commit (dcdc090) whose circuits are the same. It compares the Verilog-A model with the schematic netlists, and the note Verilog-A model (section Results) gives its figures corner by corner.
-
-The Netlist column is signoff's: layout is the extracted ldo_core (Magic, capacitance only), schematic the hand-written netlists with junction areas and the estimated wire loads of spice/ldo.spice. Rows that are missed or not measured stand in signoff/pending with their reasons. The planted circuit fault core_bit_swap was not rerun on these circuits.
-
-The drawn core alone, `signoff run signoff/ldo_core.toml` (SIGNOFF PASS): DRC zero in the KLayout deck and in Magic's full rules, LVS matched, the planted layout fault core_bit1_gates caught by LVS.
+The drawn core alone, `signoff run signoff/ldo_core.toml`: DRC zero in the KLayout deck and in Magic's full rules, LVS matched (532 devices, 26 ports), the planted layout fault core_bit1_gates caught by LVS.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| accuracy_core | at most 3 % | 0.4812 % | ss_cold sample 19 | layout | clean-clone make test | met |
+| accuracy_core | at most 3 % | 0.2207 % | ss_cold sample 22 | extracted core | clean-clone CI, 2026-12-20 17:06 UTC | met |
 
-The whole regulator, rows of signoff/ldo.toml (schematic core):
+The whole regulator, `signoff run signoff/ldo.toml`. Both planted circuit faults were caught: core_bit_swap fails function_tt, and buffer_source_tenth (the buffer's source drawn at a tenth of its width) fails pgate_pole.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 3 % | 0.041 % | tt | schematic | see above | met |
-| function | at most 3 % | 0.0828 % | ff_cold | schematic | see above | met |
-| startup | at most 20 us | 18.9 us | ss_hot | schematic | see above | met |
-| burst | at most 350 mV | 24.37 mV | ss_hot | schematic | see above | met |
-| stability | at least 45 deg | 53.64 deg | ss_hot | schematic | see above | met |
-| flat_loop | at most 1.5 | 1.02  | ff_cold | schematic | see above | met |
-| crossover | at least 5 MHz (stretch) | 5.176 MHz | ss_hot | schematic | see above | met |
-| servo_stability | at least 45 deg | 69.44 deg | ff_hot | schematic | see above | met |
-| accuracy | at most 3 % | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
-| accuracy_stretch | at most 1.5 % (stretch) | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
-| code_change | at most 3 us | 1.445 us | ss_hot | schematic | see above | met |
-| psrr | at least 26 dB | 37.13 dB | ff_hot vdd=4.5 | schematic | see above | met |
-| power | at most 600 uA | 515.8 uA | tt | schematic | see above | met |
-| model_agreement | at most 15 % | 8.173 % | ff_cold | schematic against the model | model bench, each corner | met |
-| level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | schematic | see above | met |
-| startup_peak | at most 5 % | -0.0408 % | tt | schematic | see above | met |
-| stability_noload | at least 45 deg | 45.47 deg | ff_hot | schematic | see above | met |
-| ratio_spread | at most 0.001  (sigma/mean) | 0.0008168 | ss_cold, sigma/mean of 30 samples | schematic | see above | met |
-| code_staircase | at most 25 mV | 2.82 mV | ff_hot | schematic | see above | met |
-| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | schematic | see above | met |
-| vin_first | at most 0.1 V | 0.006606 V | ss_cold | schematic | see above | met |
-| disabled_current | at most 1 uA | 0.5366 uA | ff_hot | schematic | see above | met |
-| disabled_output | at most 0.1 V | 1.623e-05 V | ff_cold | schematic | see above | met |
-| reenable_overshoot | at most 5 % | -0.01423 % | ff_cold | schematic | see above | met |
+| function_tt | at most 3 % | 0.04175 % | tt | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| function | at most 3 % | 0.08675 % | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| startup | at most 20 us | 19.43 us | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| burst | at most 350 mV | 24.61 mV | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| stability | at least 45 deg | 53.73 deg | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| flat_loop | at most 1.5 | 1.017  | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| crossover | at least 5 MHz (stretch) | 5.083 MHz | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| servo_stability | at least 45 deg | 68.25 deg | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| accuracy | at most 3 % | 0.6463 % | ss_cold sample 11 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| accuracy_stretch | at most 1.5 % (stretch) | 0.6463 % | ss_cold sample 11 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| code_change | at most 3 us | 1.475 us | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| psrr | at least 26 dB | 28.04 dB | ss_cold vdd=4.5 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| power | at most 600 uA | 515.8 uA | tt | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| model_agreement | at most 15 % | 8.13 % | ff_cold | model against extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| startup_peak | at most 5 % | -0.0413 % | tt | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| stability_noload | at least 45 deg | 46.14 deg | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| ratio_spread | at most 0.001  (sigma/mean) | 0.001074  | ss_cold, sigma/mean of 30 samples | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | missed |
+| code_staircase | at most 25 mV | 7.509 mV | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| vin_first | at most 0.1 V | 0.006606 V | ss_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| disabled_current | at most 1 uA | 0.5431 uA | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| disabled_output | at most 0.1 V | 1.71e-05 V | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| reenable_overshoot | at most 5 % | -0.02365 % | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| pgate_pole | at least 100 MHz | 237.5 MHz | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+
+Some figures moved when the drawn core replaced the schematic core in the regulator. PSRR fell from 37 to 39 dB to 28 to 30 dB, code_staircase rose from 2.8 to 7.5 mV (ff_hot, at the carry from 01111 to 10000), and ratio_spread read 0.107% at ss_cold against 0.082%. doc/failures.md gives the causes. The crossed corners, run outside CI by make corners, are in doc/corners.md, and the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md.
 
 ## Run time
 
-Wall time of each run, from the time stamps of the run folders of the three runs above, on 8 cores with one ngspice thread a run. The sign-off runs up to eight of them at once, and for much of the clean-clone run the machine also carried a crossed-corner run and a layout check, so these times are upper bounds. The first-cut times are the README's figures of the run before this one.
+The same clean-clone .ci/run took 2,026 s (34 minutes) on 8 cores with nothing else running: about 1 minute of installation and pytest, 6 minutes for signoff/ldo_core.toml and 27 minutes for signoff/ldo.toml. The table gives the wall time of each run of a bench, from the time stamps of its run folder (tools/bench_times.py), with up to eight runs at once. The last column is one run of each bench at tt on the circuits as they stood before the work below (commit 162abe5, schematic core, six runs at once), and for core the earlier figure of about 25 s a sample on the extracted core.
 
-| Bench | Runs | Median wall time of a run (s) | First cut (s) |
-|---|---|---|---|
-| accuracy | 60 | 121 | about 35 |
-| burst | 5 | 351 |  |
-| codestep | 5 | 93 |  |
-| core | 150 | 85 | about 110 (DC sweep, extracted) |
-| enable | 5 | 115 |  |
-| function | 5 | 255 | about 70 |
-| level | 6 | 8 |  |
-| loop | 5 | 909 | about 300 |
-| power | 1 | 37 |  |
-| psrr | 5 | 70 |  |
-| servo | 5 | 232 |  |
-| staircase | 5 | 361 |  |
-| model | 5 | 121 |  |
+| Bench | Runs | Median (s) | Longest (s) | Sum (s) | Before, tt (s) |
+|---|---|---|---|---|---|
+| accuracy | 150 | 49 | 88 | 7349 | 73 |
+| buffer | 5 | 4 | 4 | 17 | new |
+| burst | 5 | 92 | 130 | 487 | 101 |
+| codestep | 5 | 56 | 80 | 294 | 75 |
+| enable | 5 | 75 | 86 | 369 | 66 |
+| function | 5 | 67 | 83 | 350 | 76 |
+| level | 6 | 5 | 6 | 31 | 12 |
+| loop | 5 | 214 | 283 | 1133 | 362 |
+| model | 5 | 122 | 150 | 638 | new |
+| power | 1 | 18 | 18 | 18 | 28 |
+| psrr | 5 | 48 | 115 | 338 | 75 |
+| servo | 5 | 52 | 78 | 292 | 55 |
+| staircase | 5 | 207 | 233 | 1046 | 211 |
 
-In the clean-clone run, the 150 runs of accuracy_core took 27 minutes of wall time on the shared machine. The whole .ci/run was not timed to its end on these circuits, because its regulator part was stopped. Counted from the CPU time of the runs above, ldo.toml needs about 40 minutes on 8 free cores and the drawn core about 10, so CI stands near 50 minutes, above the aim of 30 and the ceiling of 45. The model bench adds about 10 minutes of CPU, about 2 minutes a corner on one thread (111 to 125 s of wall time in the model runs above, most of it in its transistor burst and code step). The accuracy bench (65 µs of transient a sample, 150 samples) and the loop bench (18 operating points of about 1,300 Newton iterations each) dominate, and the extracted core would double both, which is why the regulator's benches keep the schematic core for now.
+| Bench | Runs | Median (s) | Longest (s) | Sum (s) | Before, tt (s) |
+|---|---|---|---|---|---|
+| core | 150 | 15 | 21 | 2327 | 25 |
 
+The run time came down in four steps, with the extracted core added to every bench of the regulator on the way.
+
+- KLU in place of the sparse solver (spice.options of each configuration), the same figures in about two thirds of the time.
+- The regulator simulates Magic's netlist without the 303 shorted dummies (make build/sim/ldo_core.spice). An operating point of the regulator with the extracted core takes 8.2 s, against 13.2 s with the dummies and 8.5 s with the schematic core (tt, code 11111).
+- The accuracy bench walks the codes with pulse sources, whose edges are breakpoints, and reads only settled levels, so its step control is looser (trtol 15, steps up to 250 ns). A sample took about 70 s before and 35 to 50 s now.
+- The core bench, likewise on pulse sources and on the netlist without dummies, takes 15 s a sample against about 25 s.
+
+In the run before this one, CI took 64 minutes with the schematic core in the regulator. The operating point of the regulator still costs about 1,200 Newton iterations, which is most of the loop bench's time (doc/failures.md, Operating point).
 
 ## Use
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the project's machines. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the project's machines. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 The main job simulates the whole circuit at the typical corner, bench by bench, and prints every figure:
 
     make typical
 
-The tests are the known-answer cases of the measurement package, then the whole sign-off over every corner and mismatch sample (about half an hour on 8 cores):
+The tests are the known-answer cases of the measurement package, then the whole sign-off over every corner and mismatch sample (34 minutes on 8 cores):
 
     make test
 

@@ -40,46 +40,62 @@ The output capacitor is inside the IP. The loop was simulated with that 100 pF a
 
 ## Electrical characteristics
 
-Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner, from the runs of 2026-12-20 that the README's Results section lists, tabulated by tools/results_table.py. accuracy, accuracy_stretch and ratio_spread cover ss_cold and ff_cold only. accuracy_core is from the extracted core (layout), every other row from the schematic netlists with the estimated wire loads between blocks. Rows that are missed or not measured stand in signoff/pending.
+The figures are from one run, .ci/run on a clean clone of commit 362e42d, 2026-12-20 17:06 UTC. Min and Max span the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, for the rows with samples, 30 fixed-seed mismatch samples a corner. Typ is the tt figure, or the median of its 30 samples. Every transistor figure is from the extracted ldo_core (Magic, capacitance only, shorted dummies left out) with the other blocks on their schematics and the estimated wire loads between blocks. tools/results_table.py --spread wrote the tables.
 
-| Row | Limit | Worst | Where | Netlist | Run | Status |
-|---|---|---|---|---|---|---|
-| accuracy_core | at most 3 % | 0.4812 % | ss_cold sample 19 | layout | clean-clone make test | met |
+The drawn core alone, with the servo and the error amplifier ideal:
 
-| Row | Limit | Worst | Where | Netlist | Run | Status |
-|---|---|---|---|---|---|---|
-| function_tt | at most 3 % | 0.041 % | tt | schematic | see above | met |
-| function | at most 3 % | 0.0828 % | ff_cold | schematic | see above | met |
-| startup | at most 20 us | 18.9 us | ss_hot | schematic | see above | met |
-| burst | at most 350 mV | 24.37 mV | ss_hot | schematic | see above | met |
-| stability | at least 45 deg | 53.64 deg | ss_hot | schematic | see above | met |
-| flat_loop | at most 1.5 | 1.02  | ff_cold | schematic | see above | met |
-| crossover | at least 5 MHz (stretch) | 5.176 MHz | ss_hot | schematic | see above | met |
-| servo_stability | at least 45 deg | 69.44 deg | ff_hot | schematic | see above | met |
-| accuracy | at most 3 % | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
-| accuracy_stretch | at most 1.5 % (stretch) | 0.6028 % | ff_cold sample 29 | schematic | see above | met |
-| code_change | at most 3 us | 1.445 us | ss_hot | schematic | see above | met |
-| psrr | at least 26 dB | 37.13 dB | ff_hot vdd=4.5 | schematic | see above | met |
-| power | at most 600 uA | 515.8 uA | tt | schematic | see above | met |
-| model_agreement | at most 15 % | 8.173 % | ff_cold | schematic against the model | model bench, each corner | met |
-| level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | schematic | see above | met |
-| startup_peak | at most 5 % | -0.0408 % | tt | schematic | see above | met |
-| stability_noload | at least 45 deg | 45.47 deg | ff_hot | schematic | see above | met |
-| ratio_spread | at most 0.001  (sigma/mean) | 0.0008168 | ss_cold, sigma/mean of 30 samples | schematic | see above | met |
-| code_staircase | at most 25 mV | 2.82 mV | ff_hot | schematic | see above | met |
-| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | schematic | see above | met |
-| vin_first | at most 0.1 V | 0.006606 V | ss_cold | schematic | see above | met |
-| disabled_current | at most 1 uA | 0.5366 uA | ff_hot | schematic | see above | met |
-| disabled_output | at most 0.1 V | 1.623e-05 V | ff_cold | schematic | see above | met |
-| reenable_overshoot | at most 5 % | -0.01423 % | ff_cold | schematic | see above | met |
+| Row | Limit | Min | Typ | Max | Unit | Worst at | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| accuracy_core | at most 3 | 0.008169 | 0.06326 | 0.2207 | % | ss_cold sample 22 | extracted core | met |
+
+The whole regulator:
+
+| Row | Limit | Min | Typ | Max | Unit | Worst at | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | at most 3 | 0.04175 | 0.04175 | 0.04175 | % | tt | extracted core, schematic blocks | met |
+| function | at most 3 | 0.04175 | 0.04175 | 0.08675 | % | ss_hot | extracted core, schematic blocks | met |
+| startup | at most 20 | 12.5 | 15.54 | 19.43 | us | ss_hot | extracted core, schematic blocks | met |
+| burst | at most 350 | 10.68 | 15.92 | 24.61 | mV | ss_hot | extracted core, schematic blocks | met |
+| stability | at least 45 | 53.73 | 56.77 | 58.59 | deg | ss_hot | extracted core, schematic blocks | met |
+| flat_loop | at most 1.5 | 1.009 | 1.01 | 1.017 |  | ff_cold | extracted core, schematic blocks | met |
+| crossover | at least 5 (stretch) | 5.083 | 6.968 | 9.525 | MHz | ss_hot | extracted core, schematic blocks | met |
+| servo_stability | at least 45 | 68.25 | 77.37 | 85.21 | deg | ff_hot | extracted core, schematic blocks | met |
+| accuracy | at most 3 | 0.0092 | 0.2543 | 0.6463 | % | ss_cold sample 11 | extracted core, schematic blocks | met |
+| accuracy_stretch | at most 1.5 (stretch) | 0.0092 | 0.2543 | 0.6463 | % | ss_cold sample 11 | extracted core, schematic blocks | met |
+| code_change | at most 3 | 0.7885 | 1.073 | 1.475 | us | ss_hot | extracted core, schematic blocks | met |
+| psrr | at least 26 | 28.04 | 28.89 | 29.73 | dB | ss_cold vdd=4.5 | extracted core, schematic blocks | met |
+| power | at most 600 | 515.8 | 515.8 | 515.8 | uA | tt | extracted core, schematic blocks | met |
+| model_agreement | at most 15 | 4.18 | 6.185 | 8.13 | % | ff_cold | extracted core, schematic blocks | met |
+| level | at most 100 | 8.795 |  | 8.795 | ns | ss_cold vdd=5.5 | extracted core, schematic blocks | met |
+| startup_peak | at most 5 | -0.0828 | -0.0413 | -0.0413 | % | tt | extracted core, schematic blocks | met |
+| stability_noload | at least 45 | 46.14 | 48.92 | 50.65 | deg | ff_hot | extracted core, schematic blocks | met |
+| ratio_spread | at most 0.001 (sigma/mean) | 0.0006444 | 0.0008427 | 0.001074 |  | ss_cold, sigma/mean of 30 samples | extracted core, schematic blocks | missed |
+| code_staircase | at most 25 | 2.904 | 3.743 | 7.509 | mV | ff_hot | extracted core, schematic blocks | met |
+| vccd_loss | at most 0.1 | 2.151e-09 | 7.148e-09 | 1.313e-07 | V | ff_hot | extracted core, schematic blocks | met |
+| vin_first | at most 0.1 | 0.004135 | 0.005507 | 0.006606 | V | ss_cold | extracted core, schematic blocks | met |
+| disabled_current | at most 1 | 0.337 | 0.3434 | 0.5431 | uA | ff_hot | extracted core, schematic blocks | met |
+| disabled_output | at most 0.1 | 1.039e-05 | 1.181e-05 | 1.71e-05 | V | ff_cold | extracted core, schematic blocks | met |
+| reenable_overshoot | at most 5 | -2.139 | -0.3395 | -0.02365 | % | ff_cold | extracted core, schematic blocks | met |
+| pgate_pole | at least 100 | 237.5 | 277.8 | 317.7 | MHz | ss_hot | extracted core, schematic blocks | met |
+
+ratio_spread is open in signoff/pending. model_agreement is the Verilog-A model against the transistors at the same corner. The records of the model alone are below.
+
+| Figure (model alone, make map and make bursts, commit 9c1fd68) | tt | ss_hot |
+|---|---|---|
+| Slowest code change of the 32 x 32 map, to within 1% | 1.093 µs (11111 to 00000) | 1.521 µs (11111 to 00000) |
+| Median code change of the map | 0.741 µs | 1.022 µs |
+| Deepest undershoot of 1,000 random write bursts | 14.93 mV | 23.58 mV |
+| Slowest settling after a load step or release, to within 0.1% | 0.134 µs | 0.158 µs |
 
 ## Curves
 
-All curves are from the schematic at tt (5 V, 27 °C), drawn by tools/plots.py from the raw files of the same sign-off run.
+The transistor curves are from the runs at tt of the same CI run (extracted core), drawn by tools/plots.py. The code maps and the burst pattern are model figures, drawn by make map and make bursts.
 
 ![Write burst](img/burst_tt.png)
 
 ![Loop gain at VFB](img/loop_tt.png)
+
+![PSRR](img/psrr_tt.png)
 
 ![Code change](img/codestep_tt.png)
 
@@ -87,11 +103,19 @@ All curves are from the schematic at tt (5 V, 27 °C), drawn by tools/plots.py f
 
 ![Start-up](img/startup_tt.png)
 
+![Accuracy over mismatch samples](img/accuracy_spread.png)
+
+![Code-transition map at tt, model](img/code_map_tt.png)
+
+![Code-transition map at ss_hot, model](img/code_map_ss_hot.png)
+
+![Deepest burst of the pattern, model](img/bursts_worst.png)
+
 ![Drawn core](img/core_layout.png)
 
 ## What was simulated and what was not
 
-Every figure of the tables is from ngspice with the kit's models, junction areas and the estimated wire loads between blocks in spice/ldo.spice. ldo_core is simulated from its extraction (capacitance only, Magic) in every bench of the regulator and in the core bench, and the other blocks from their schematics. No figure comes from a model but model_agreement, which compares the Verilog-A model's undershoot with that of the schematic netlists at each corner (Verilog-A model, Results).
+Every transistor figure is from ngspice with the kit's models, junction areas and the estimated wire loads between blocks in spice/ldo.spice. ldo_core is simulated from its extraction (capacitance only, Magic, shorted dummies left out) in every bench of the regulator and in the core bench, and the other blocks from their schematics. model_agreement compares the Verilog-A model's undershoot with that of the transistors at each corner, and the map and burst records are the model's alone.
 
 Simulated:
 - every row at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the level-shifter row at ss, -40 °C, VIN 5.5 V and VCCD 1.62 V;
@@ -100,13 +124,13 @@ Simulated:
 - loop gain by Tian double injection at VFB and at PGATE, codes 00000, 10000 and 11111, at no load, 0.5 mA and 2.5 mA;
 - the program staircase, 00000 up to 11111 and back one code at a time at 0.5 mA;
 - start-up from EN and from a 10 µs VIN ramp, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent;
-- the shortest bench of every block at twelve crossed corners outside CI (schematic, doc/corners.md);
+- the shortest bench of every block at twelve crossed corners outside CI (extracted core, doc/corners.md), where the servo loses its follower headroom at ss with low R and C at 125 °C (signoff/pending);
 - the write burst at code 11111 and the code step of 00000 to 11111 and back on the Verilog-A model, with its parameters from block benches at the same corner, at each corner;
 - the 32 × 32 code-transition map and 1,000 write bursts of random length, gap and code on the Verilog-A model alone, at tt and ss_hot, outside CI (make map, make bursts, model figures in Verilog-A model).
 
 Not simulated:
 - the code-transition map and the burst patterns at ss_cold, ff_cold and ff_hot, and on the transistors;
 - trim codes other than 1000 at the output (the servo bench covers trims 0000, 1000 and 1111), and accuracy after trim;
-- loop and servo margins with mismatch, and noise;
+- loop and servo margins with mismatch, and noise (ngspice could only estimate it from .noise, and the benches use KLU, which breaks .noise);
 - DC load and line regulation as separate figures;
 - the wires between blocks as drawn, because only the core is drawn.

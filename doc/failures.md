@@ -29,6 +29,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **VOUT fell by up to 1 V at every code edge.** On 00000 to 11111 it dipped to 1.64 V before rising, and on 01111 to 10000 at 0.5 mA it fell from 2.75 V to 1.70 V for about 0.5 µs (codestep bench, tt). Both outputs of a code level shifter were high for a few ns at each edge, so both switches of a steering pair conducted and shorted the mirror input nin to VSS through the dump switch. nin fell from 1.27 to 0.64 V and recharged its 28 pF at the unit current. Units steered away from the mirror now run into a diode (ndump) instead of VSS, and the level-shifter outputs follow the latch node on their own side, so both are low for a few ns and a pair opens before it closes. A 1 µA unit only charges its own drain during that gap.
 - **The dump diode alone still let VOUT dip 30 mV at 10111 to 11000.** ndump sits up to 0.35 V below nin, because it carries the dumped current and not the mirror current, and the overlap of the pair still drained nin into it (staircase bench, tt). The break-before-make outputs brought the largest excursion of the staircase to 2.3 mV at tt.
 - **The operating point of the core failed plain Newton at codes above 24.** At code 11111 no unit is dumped and ndump floated with only leakage. A PMOS from PBIAS keeps about 0.4 µA in the dump diode.
+- **With the drawn core the carry from 01111 to 10000 dips 7.5 mV.** At ff_hot the staircase bench reads VOUT 7.5 mV below 2.75 V for about 0.1 µs before it rises to 2.80 V, against 2.8 mV with the schematic core (CI run of commit 362e42d). The carry swaps the 15 units of bits 0 to 3 out of the mirror for the 16 of bit 4. The extraction adds wiring capacitance on the steering nets, nin and ndump, which is the likely cause, but the share of each net was not isolated. The row code_staircase (at most 25 mV, half a step) is met at every corner, and no mend is made.
 
 ## Matching
 

@@ -71,20 +71,18 @@ The extraction also keeps the schematic names nca, ucs and s0_0 to s2_1, which c
 
 `signoff run signoff/ldo_core.toml --only drc,lvs,pex,faults` passes: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, and the extraction (capacitance only, 2,837 wire capacitors beside 835 devices). The planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) is caught by LVS.
 
-The row accuracy_core runs benches/core.sp on the extracted netlist, with the servo and the error amplifier ideal. The run `signoff run signoff/ldo_core.toml` of 2026-12-20 (extracted layout, 30 fixed-seed samples a corner, verdict SIGNOFF PASS) gave:
+The row accuracy_core runs benches/core.sp on the extracted netlist without its shorted dummies, with the servo and the error amplifier ideal. The clean-clone CI run of commit 362e42d (2026-12-20 17:06 UTC, `signoff run signoff/ldo_core.toml`, extracted layout, 30 fixed-seed samples a corner, verdict SIGNOFF PASS) gave:
 
 | Corner | Worst error (%) | Sample | Median of 30 (%) |
 |---|---|---|---|
-| tt | 0.433 | 5 | 0.083 |
-| ss_cold | 0.481 | 19 | 0.112 |
-| ss_hot | 0.173 | 7 | 0.068 |
-| ff_cold | 0.333 | 9 | 0.110 |
-| ff_hot | 0.383 | 24 | 0.156 |
+| tt | 0.197 | 22 | 0.063 |
+| ss_cold | 0.221 | 22 | 0.071 |
+| ss_hot | 0.185 | 22 | 0.055 |
+| ff_cold | 0.208 | 22 | 0.070 |
+| ff_hot | 0.178 | 22 | 0.053 |
 
 The limit is 3%.
 
 ## Simulation time
 
-The first core bench swept the codes in a DC sweep. On the extracted netlist it fell back on gmin stepping at 28 of its 32 points and took about 110 s a run, against 20 s on the schematic. Two causes were seen by running the same deck by hand: the shorted dummy devices (301 in the netlist), which LVS drops but the extracted netlist keeps (a run without them took 32 s), and the extracted resistor model sky130_fd_pr__res_high_po_2p85 (51 s with the generic model). Raising itl1 and itl2 did not help under signoff's compatibility mode. The bench now walks the codes in a transient and takes about 25 s a run on the extracted netlist (tt, unloaded machine), so the 150 runs of accuracy_core cost about an hour of CPU.
-
-The same extraction roughly doubles the time of every operating point of the whole regulator. At tt, one operating point of the accuracy bench with the extracted core took 56 s (39 s with the shorted dummies left out), and one of the power bench with the schematic core 27 s, both counting about 15 s of netlist reading. The benches of signoff/ldo.toml therefore still simulate the schematic core.
+The first core bench swept the codes in a DC sweep. On the extracted netlist it fell back on gmin stepping at 28 of its 32 points and took about 110 s a run. The bench now walks the codes in a transient driven by pulse sources, and both configurations simulate Magic's netlist without the 303 shorted dummies, which carry no current and add no capacitance between nets (make build/sim/ldo_core.spice, tools/strip_dummies.py). signoff holds that netlist against the schematic and against the capacitance that Magic finds. A run of the core bench takes about 15 s, and an operating point of the whole regulator with the extracted core 8.2 s against 8.5 s with the schematic core and 13.2 s with the dummies kept (tt, code 11111).

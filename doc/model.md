@@ -26,17 +26,19 @@ The fits are in ldomeas/fit.py: a first-order fit of a complex response (pole, a
 
 ## Results
 
-The figures come from `signoff sim signoff/ldo.toml model --corner C -j 1` at each corner, on the circuits and model of commit dcdc090, two corners at a time on a machine shared with another sign-off. Each compares the schematic netlists with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench (`signoff sim signoff/ldo.toml burst`, same commit) finds deeper than 00000 at every corner by 0.3 to 2.1 mV, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The run time is the wall time of the whole bench, about 100 s of it in the two transistor runs.
+The figures come from the model bench in the clean-clone CI run of commit 362e42d (2026-12-20 17:06 UTC, `signoff run signoff/ldo.toml`). Each compares the transistors (extracted ldo_core, the other blocks on their schematics) with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench finds deeper than 00000 at every corner, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The run time is the wall time of the whole bench in that run, about 100 s of it in the two transistor runs.
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | Settling, transistors (µs) | Settling, model (µs) | Bench run time (s) |
 |---|---|---|---|---|---|---|
-| tt | 15.79 | 14.82 | 6.2 | 1.048 | 1.099 | 121 |
-| ss_cold | 14.09 | 13.43 | 4.7 | 1.082 | 1.111 | 114 |
-| ss_hot | 24.37 | 23.37 | 4.1 | 1.445 | 1.524 | 122 |
-| ff_cold | 10.56 | 9.70 | 8.2 | 0.769 | 0.807 | 111 |
-| ff_hot | 18.89 | 17.71 | 6.2 | 1.109 | 1.185 | 125 |
+| tt | 15.92 | 14.93 | 6.2 | 1.073 | 1.093 | 116 |
+| ss_cold | 14.23 | 13.55 | 4.8 | 1.100 | 1.103 | 120 |
+| ss_hot | 24.61 | 23.58 | 4.2 | 1.475 | 1.521 | 150 |
+| ff_cold | 10.68 | 9.81 | 8.1 | 0.788 | 0.801 | 129 |
+| ff_hot | 19.05 | 17.86 | 6.2 | 1.139 | 1.182 | 122 |
 
-The model starts a code step 50 to 100 ns before the transistors, because it has no level shifters or steering switches, and then settles within 7% of their time, always a little later. In the burst it reads 4 to 8% low at every corner. Its EAOUT moves about 2% more than the transistors' in the first 30 ns of the ramp, and its FB deviates less from β times the VOUT dip early in the ramp, by 0.3 mV at tt. The Model section of the design failures lists what was found and mended on the way.
+The model starts a code step 50 to 100 ns before the transistors, because it has no level shifters or steering switches, and then settles within 4% of their time, always a little later. In the burst it reads 4 to 8% low at every corner. Its EAOUT moves about 2% more than the transistors' in the first 30 ns of the ramp, and its FB deviates less from β times the VOUT dip early in the ramp, by 0.3 mV at tt (model bench on the schematic core, commit dcdc090). The Model section of the design failures lists what was found and mended on the way.
+
+The planted fault buffer_source_tenth (the buffer's source drawn 22 µm wide in place of 220 µm) moves the model's buffer through its block bench. At tt the fitted source current falls from 111 µA to 11.2 µA, the kick of the source's gate is no longer seen (the small step is then one pole), and the gate slew i_buffer/C_PGATE from about 220 to 27 V/µs. The write burst barely moves (15.71 mV on the transistors, model 5.6% low), because the follower pulls PGATE down on a load step and the source only lifts it on a release. The row pgate_pole (the PGATE pole of the buffer bench, at least 100 MHz) fails at every corner (64 to 92 MHz against 237 to 318 MHz), and the loop bench reads a phase margin of 37.3° at tt.
 
 ## Code-transition map
 
@@ -57,7 +59,7 @@ The figures are from `make map` on commit 9c1fd68.
 
 The slowest cells are the large falls to low codes. They end in the narrowest band (20 mV at 00000), and the mirror's lag is longest there, because its time constant grows as 1/sqrt(I_R1). Single steps are the fastest cells, with medians of 0.27 µs up and 0.25 µs down at tt.
 
-At ss_hot the transistors' step up reads 0.40 µs longer than the model's. The codestep bench steps the code 2 µs after its operating point, and at ss_hot VOUT is then still 17 mV low and rising (1.9615 V at the operating point, 1.9825 V at the edge, 1.9993 V at the end of the run), so the transistors start their step from below the level that they settle to. In a copy of the codestep bench with both edges 20 µs later, run by `signoff sim` at ss_hot on the same circuits, the transistors settle up in 1.204 µs and down in 1.475 µs, against the model's 1.208 and 1.521 µs. The code_change row at ss_hot is therefore read from an unsettled start, which lengthens it.
+At ss_hot the transistors' step up reads 0.40 µs longer than the model's. The codestep bench steps the code 2 µs after its operating point, and at ss_hot VOUT is then still 17 mV low and rising (1.9615 V at the operating point, 1.9825 V at the edge, 1.9993 V at the end of the run), so the transistors start their step from below the level that they settle to. In a copy of the codestep bench with both edges 20 µs later, run by `signoff sim` at ss_hot on the same circuits, the transistors settle up in 1.204 µs and down in 1.475 µs, against the model's 1.208 and 1.521 µs. The code_change row at ss_hot was therefore read from an unsettled start, which lengthened it. The operating point there had come from ngspice's transient fallback, whose default 10 µs is shorter than the start-up. The sign-off configurations now give the fallback 40 µs, and in the CI run of commit 362e42d the transistors' code step at ss_hot reads 1.475 µs.
 
 ![Code map at tt](img/code_map_tt.png)
 
