@@ -65,7 +65,7 @@ The whole regulator:
 | code_change | at most 3 | 0.7885 | 1.073 | 1.475 | us | ss_hot | extracted core, schematic blocks | met |
 | psrr | at least 26 | 28.04 | 28.89 | 29.73 | dB | ss_cold vdd=4.5 | extracted core, schematic blocks | met |
 | power | at most 600 | 515.8 | 515.8 | 515.8 | uA | tt | extracted core, schematic blocks | met |
-| model_agreement | at most 15 | 4.18 | 6.185 | 8.13 | % | ff_cold | extracted core, schematic blocks | met |
+| model_agreement | at most 15 | 4.18 | 6.185 | 8.13 | % | ff_cold | model against extracted core, schematic blocks | met |
 | level | at most 100 | 8.795 |  | 8.795 | ns | ss_cold vdd=5.5 | extracted core, schematic blocks | met |
 | startup_peak | at most 5 | -0.0828 | -0.0413 | -0.0413 | % | tt | extracted core, schematic blocks | met |
 | stability_noload | at least 45 | 46.14 | 48.92 | 50.65 | deg | ff_hot | extracted core, schematic blocks | met |
