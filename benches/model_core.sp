@@ -13,7 +13,7 @@ VREF VREF 0 1.2
 ESERVO servo_int 0 VREF VTAP 1e5
 RSERVO servo_int fgate 1meg
 CSERVO fgate 0 16n
-XFOL follower fgate VTOP 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFOL follower fgate VTOP 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; the follower of ldo_servo
 VR0 PBIAS follower 0
 
 * FEEDBACK NODE
@@ -21,16 +21,17 @@ VFBH FB VREF 0 ac 0
 VVFB VFB VREF {dv}
 
 * CASCODE BIAS
-XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack, as XPRA of ldo_bias
+XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack
+XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack
+XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack, diode at one unit current
+XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PCAS replica cascode, 4x the unit cascode as in ldo_bias
 FPCAS PCAS 0 VR0 0.1
 
 * CODE
 * 00000, then 11111 from 3 us and 00000 again from 6 us
-BB4 B4 0 V = {vdd} * min(max((time - up) / edge, 0), 1) * min(max((down + edge - time) / edge, 0), 1)
+* A pulse source, so that both edges are breakpoints and no time step spans one
+VB4 B4 0 PULSE(0 {vdd} {up} {edge} {edge} {down - up - edge} 1)
 BB3 B3 0 V = v(B4)
 BB2 B2 0 V = v(B4)
 BB1 B1 0 V = v(B4)

@@ -74,6 +74,11 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The no-load loop cases ran at 0.5 mA.** ngspice compares `$load = 0ma` as numbers and reads both 0ma and 0p5ma as 0, so the no-load case took the 0.5 mA setting. The loads are now looped as numbers in µA, and the file labels are quoted, because `set load = 0p5ma` stores the number 0 as well.
 - **`{vccd}` inside `.control` was not a number.** Control lines are not parameter-expanded. The benches take the level through `.csparam`.
 
+- **The psrr bench at ss_hot reported VOUT out of regulation (3.44 V at code 11111) once the core was extracted.** With KLU, Newton, gmin stepping and source stepping all failed there, and ngspice's transient fallback ran its default 10 µs, shorter than the start-up. The configurations now give the fallback 40 µs (spice.init), and the same bench reads 3.548 V and 28.3 dB. The fallback also ran at ss_hot in burst, codestep, staircase and one accuracy sample. codestep had read 1.608 µs from that unsettled start and now reads 1.475 µs.
+- **The layout fault's build failed in CI.** Its build also remade the stripped core netlist, and signoff extract refuses a layout that does not match its schematic, so the build itself failed, which is no catch. The build makes the GDS only, and LVS catches the fault.
+- **The buffer bench stopped with a timestep too small when the buffer's source was weak.** Its EAOUT servo read the pass current through a current-controlled source at once. It now reads it through 1 ns, which leaves the held servo unchanged, and the bench runs with the planted fault at every corner.
+- **signoff voided servo_stability at all 12 crossings because one crossing gave no value.** tools/corners_table.py now reads the figure that the post of each other crossing printed, and says so under the table.
+
 ## Drawn core
 
 - **psdm spacing of 0.35 µm inside the PMOS unit.** The implants of the last strip and of the cascode above it were drawn apart, under the 0.38 µm rule. One psdm now covers the whole stack and cascode.
@@ -103,6 +108,9 @@ Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on 
 - **The tail current could not be read from the saturated amplifier at every corner.** Stepping FB 0.3 V either way failed at tt and 2.5 mA, both in a transient and in the operating points searched after the step, and a DC sweep of the step took 30 s at ss_hot. The tail only limits the amplifier's slew, and a tail 25% larger or smaller moved neither figure (undershoot by 0.005 mV, settling not at all, tt). The model takes the tail as drawn (1.2 times the bias current) plus the measured copy of the pass current, scaled so that gm is exact at both loads.
 - **The first long burst pattern could not be read.** Over a record of 12 ms, ngspice wrote 944 breakpoints twice at the same time, and the settling measurement refuses a time axis that does not rise. The records keep the later point of each pair (make bursts), and still fail on a time that runs backwards. The same record also ended a hair before its stop time, so that the last window did not fit, and every record now runs 10 ns past its last window.
 - **At ss_hot a code change 4 µs ahead of the load step had not settled.** VOUT still moved 0.22 mV in the last microsecond after a fall from 11100 to 00000, against 0.2 mV allowed, and the undershoot's reference level would have drifted with it, so the run failed. The code now changes 5 µs ahead of its step (Verilog-A model, Write-burst patterns).
+
+- **The model bench could not fit the buffer with its source at a tenth.** Its fit takes the small step as a fast pole plus the slow tail of the source's kicked gate, and with a weak source the step is one slower pole, which the fit refused as a tail of 101%. The bench now takes such a step as one pole with no kick, and at tt with the planted fault it fits 11.2 µA of source current.
+- **The model's core bench stepped the code with a behavioural source whose edges were not breakpoints.** A 20 ns time step spanned each 5 ns edge (2.9856 to 3.0056 µs), so the mirror lag was fitted to an edge blurred by up to one step. The code is now a pulse source.
 
 ## Crossed corners
 
