@@ -91,7 +91,7 @@ The plan was reviewed before any design work by reading alone, against the speci
      - A model without an FB node and a lag on I_R1 settles a code change in 0.1 to 0.2 µs against about 1 µs on transistors, and a model with a feedback factor of one reads the burst 7 to 15% low.
      - Costs the model_agreement margin and the code-transition map
      - The model carries R1, C_ff and C_FB at FB and a first-order lag on I_R1 fitted from the core.
-     - The model bench prints the model's settling of 00000 to 11111 and back beside the transistors' at every corner (settle_model_us and settle_transistor_us), within 7% of it, and model_agreement holds the burst within 15%. make map prints the same two cells of the model's code-transition map beside the transistors' codestep at tt and ss_hot.
+     - The model bench prints the model's settling of 00000 to 11111 and back beside the transistors' at every corner (settle_model_us and settle_transistor_us), 4 to 9% later than the transistors (signoff sim of commit 6809a83), and model_agreement holds the burst within 15%. make map prints the same two cells of the model's code-transition map beside the transistors' codestep at tt and ss_hot.
    * - L5
      - The core row (150 runs), the model bench, DRC, LVS, extraction and some 150 dummy devices in every extracted netlist add 6 to 9 minutes to a CI of 28 minutes on 8 cores.
      - Costs margin on the 30-minute aim

@@ -85,6 +85,8 @@ The whole regulator, `signoff run signoff/ldo.toml`. Both planted circuit faults
 | reenable_overshoot | at most 5 % | -0.02365 % | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
 | pgate_pole | at least 100 MHz | 237.5 MHz | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
 
+After this run the model's core bench was changed to step the code with a pulse source (commit 6809a83). The model bench rerun at every corner on that commit (`signoff sim`) reads model_agreement from 4.20 to 8.15%, and the model's settling 4 to 9% later than the transistors' (doc/model.md, Results).
+
 Some figures moved when the drawn core replaced the schematic core in the regulator. PSRR fell from 37 to 39 dB to 28 to 30 dB, code_staircase rose from 2.8 to 7.5 mV (ff_hot, at the carry from 01111 to 10000), and ratio_spread read 0.107% at ss_cold against 0.082%. doc/failures.md gives the causes. The crossed corners, run outside CI by make corners, are in doc/corners.md, and the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md.
 
 ## Run time
@@ -114,7 +116,7 @@ The same clean-clone .ci/run took 2,026 s (34 minutes) on 8 cores with nothing e
 The run time came down in four steps, with the extracted core added to every bench of the regulator on the way.
 
 - KLU in place of the sparse solver (spice.options of each configuration), the same figures in about two thirds of the time.
-- The regulator simulates Magic's netlist without the 303 shorted dummies (make build/sim/ldo_core.spice). An operating point of the regulator with the extracted core takes 8.2 s, against 13.2 s with the dummies and 8.5 s with the schematic core (tt, code 11111).
+- The regulator simulates Magic's netlist without the 303 shorted dummies (make build/sim/ldo_core.spice). An operating point of the regulator with the extracted core takes 8.2 s, against 13.2 s with the dummies and 8.5 s with the schematic core (ngspice run by hand on the power bench's netlist at tt, code 11111, with KLU).
 - The accuracy bench walks the codes with pulse sources, whose edges are breakpoints, and reads only settled levels, so its step control is looser (trtol 15, steps up to 250 ns). A sample took about 70 s before and 35 to 50 s now.
 - The core bench, likewise on pulse sources and on the netlist without dummies, takes 15 s a sample against about 25 s.
 

@@ -78,13 +78,13 @@ The whole regulator:
 | reenable_overshoot | at most 5 | -2.139 | -0.3395 | -0.02365 | % | ff_cold | extracted core, schematic blocks | met |
 | pgate_pole | at least 100 | 237.5 | 277.8 | 317.7 | MHz | ss_hot | extracted core, schematic blocks | met |
 
-ratio_spread is open in signoff/pending. model_agreement is the Verilog-A model against the transistors at the same corner. The records of the model alone are below.
+ratio_spread is open in signoff/pending. model_agreement is the Verilog-A model against the transistors at the same corner. After this run the model's core bench was changed to a pulse source (commit 6809a83), and the model bench rerun at every corner reads 4.20 to 8.15% (doc/model.md). The records of the model alone are below.
 
-| Figure (model alone, make map and make bursts, commit 9c1fd68) | tt | ss_hot |
+| Figure (model alone, make map and make bursts, commit 6809a83) | tt | ss_hot |
 |---|---|---|
-| Slowest code change of the 32 x 32 map, to within 1% | 1.093 µs (11111 to 00000) | 1.521 µs (11111 to 00000) |
-| Median code change of the map | 0.741 µs | 1.022 µs |
-| Deepest undershoot of 1,000 random write bursts | 14.93 mV | 23.58 mV |
+| Slowest code change of the 32 x 32 map, to within 1% | 1.145 µs (11111 to 00000) | 1.565 µs (11111 to 00000) |
+| Median code change of the map | 0.760 µs | 1.038 µs |
+| Deepest undershoot of 1,000 random write bursts | 14.93 mV | 23.57 mV |
 | Slowest settling after a load step or release, to within 0.1% | 0.134 µs | 0.158 µs |
 
 ## Curves

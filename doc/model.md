@@ -26,19 +26,21 @@ The fits are in ldomeas/fit.py: a first-order fit of a complex response (pole, a
 
 ## Results
 
-The figures come from the model bench in the clean-clone CI run of commit 362e42d (2026-12-20 17:06 UTC, `signoff run signoff/ldo.toml`). Each compares the transistors (extracted ldo_core, the other blocks on their schematics) with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench finds deeper than 00000 at every corner, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The run time is the wall time of the whole bench in that run, about 100 s of it in the two transistor runs.
+The figures come from `signoff sim signoff/ldo.toml model --corner C` at each corner on commit 6809a83, five runs at once. Each compares the transistors (extracted ldo_core, the other blocks on their schematics) with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench finds deeper than 00000 at every corner, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The bench takes about 2 minutes a corner, about 100 s of it in the two transistor runs (122 s median in the CI run of commit 362e42d).
 
-| Corner | Transistors (mV) | Model (mV) | Error (%) | Settling, transistors (µs) | Settling, model (µs) | Bench run time (s) |
-|---|---|---|---|---|---|---|
-| tt | 15.92 | 14.93 | 6.2 | 1.073 | 1.093 | 116 |
-| ss_cold | 14.23 | 13.55 | 4.8 | 1.100 | 1.103 | 120 |
-| ss_hot | 24.61 | 23.58 | 4.2 | 1.475 | 1.521 | 150 |
-| ff_cold | 10.68 | 9.81 | 8.1 | 0.788 | 0.801 | 129 |
-| ff_hot | 19.05 | 17.86 | 6.2 | 1.139 | 1.182 | 122 |
+| Corner | Transistors (mV) | Model (mV) | Error (%) | Settling, transistors (µs) | Settling, model (µs) |
+|---|---|---|---|---|---|
+| tt | 15.92 | 14.93 | 6.2 | 1.073 | 1.145 |
+| ss_cold | 14.23 | 13.55 | 4.8 | 1.100 | 1.148 |
+| ss_hot | 24.61 | 23.57 | 4.2 | 1.475 | 1.565 |
+| ff_cold | 10.68 | 9.80 | 8.2 | 0.788 | 0.856 |
+| ff_hot | 19.05 | 17.86 | 6.2 | 1.139 | 1.239 |
 
-The model starts a code step 50 to 100 ns before the transistors, because it has no level shifters or steering switches, and then settles within 4% of their time, always a little later. In the burst it reads 4 to 8% low at every corner. Its EAOUT moves about 2% more than the transistors' in the first 30 ns of the ramp, and its FB deviates less from β times the VOUT dip early in the ramp, by 0.3 mV at tt (model bench on the schematic core, commit dcdc090). The Model section of the design failures lists what was found and mended on the way.
+The CI run of commit 362e42d read the same undershoots to 0.01 mV and model_agreement from 4.18 to 8.13%. In that run the core bench of the model stepped the code with a behavioural source whose edges a time step spanned, and the fitted mirror lag came out about 5% shorter, so the model settled within 4% of the transistors. With a pulse source (doc/failures.md, Model) it settles 4 to 9% later than the transistors, latest at ff_hot and ff_cold on the step back to 00000.
 
-The planted fault buffer_source_tenth (the buffer's source drawn 22 µm wide in place of 220 µm) moves the model's buffer through its block bench. At tt the fitted source current falls from 111 µA to 11.2 µA, the kick of the source's gate is no longer seen (the small step is then one pole), and the gate slew i_buffer/C_PGATE from about 220 to 27 V/µs. The write burst barely moves (15.71 mV on the transistors, model 5.6% low), because the follower pulls PGATE down on a load step and the source only lifts it on a release. The row pgate_pole (the PGATE pole of the buffer bench, at least 100 MHz) fails at every corner (64 to 92 MHz against 237 to 318 MHz), and the loop bench reads a phase margin of 37.3° at tt.
+The model starts a code step 50 to 100 ns before the transistors, because it has no level shifters or steering switches. In the burst it reads 4 to 8% low at every corner. Its EAOUT moves about 2% more than the transistors' in the first 30 ns of the ramp, and its FB deviates less from β times the VOUT dip early in the ramp, by 0.3 mV at tt (model bench on the schematic core, commit dcdc090). The Model section of the design failures lists what was found and mended on the way.
+
+The planted fault buffer_source_tenth (the buffer's source drawn 22 µm wide in place of 220 µm) moves the model's buffer through its block bench. At tt the fitted source current falls from 111 µA to 11.2 µA, the kick of the source's gate is no longer seen (the small step is then one pole), and the gate slew i_buffer/C_PGATE from about 220 to 27 V/µs. The write burst barely moves (15.71 mV on the transistors, model 5.6% low), because the follower pulls PGATE down on a load step and the source only lifts it on a release. The row pgate_pole (the PGATE pole of the buffer bench, at least 100 MHz) fails at every corner (64 to 92 MHz against 237 to 318 MHz), and the loop bench reads a phase margin of 37.3° at tt. The row is read at 2.5 mA, the heavier load. A copy of the buffer bench at 0.5 mA, run by `signoff sim` at every corner without the fault, reads 250 to 344 MHz.
 
 ## Code-transition map
 
@@ -50,16 +52,16 @@ The model alone runs the settling of every code change at 0.5 mA, at tt and at s
 - The map is written to build/map/code_map_tt.csv and code_map_ss_hot.csv (rows are the start code, columns the new code, µs).
 - The transistors' code step is the codestep bench, run by the same target at the same corner through `signoff sim` on the same netlists. Its settle_us is the worse of its two steps.
 
-The figures are from `make map` on commit 9c1fd68.
+The figures are from `make map` on commit 6809a83.
 
 | Corner | Worst cell (µs) | Worst cell, from and to | Median cell (µs) | 00000 to 11111, model (µs) | 00000 to 11111, transistors (µs) | 11111 to 00000, model (µs) | 11111 to 00000, transistors (µs) | codestep.settle_us, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.093 | 11111 to 00000 | 0.741 | 0.875 | 0.879 | 1.093 | 1.073 | 1.073 |
-| ss_hot | 1.521 | 11111 to 00000 | 1.022 | 1.208 | 1.608 | 1.521 | 1.457 | 1.608 |
+| tt | 1.145 | 11111 to 00000 | 0.760 | 0.904 | 0.879 | 1.145 | 1.073 | 1.073 |
+| ss_hot | 1.565 | 11111 to 00000 | 1.038 | 1.235 | 1.204 | 1.565 | 1.475 | 1.475 |
 
 The slowest cells are the large falls to low codes. They end in the narrowest band (20 mV at 00000), and the mirror's lag is longest there, because its time constant grows as 1/sqrt(I_R1). Single steps are the fastest cells, with medians of 0.27 µs up and 0.25 µs down at tt.
 
-At ss_hot the transistors' step up reads 0.40 µs longer than the model's. The codestep bench steps the code 2 µs after its operating point, and at ss_hot VOUT is then still 17 mV low and rising (1.9615 V at the operating point, 1.9825 V at the edge, 1.9993 V at the end of the run), so the transistors start their step from below the level that they settle to. In a copy of the codestep bench with both edges 20 µs later, run by `signoff sim` at ss_hot on the same circuits, the transistors settle up in 1.204 µs and down in 1.475 µs, against the model's 1.208 and 1.521 µs. The code_change row at ss_hot was therefore read from an unsettled start, which lengthened it. The operating point there had come from ngspice's transient fallback, whose default 10 µs is shorter than the start-up. The sign-off configurations now give the fallback 40 µs, and in the CI run of commit 362e42d the transistors' code step at ss_hot reads 1.475 µs.
+The model settles 2.6 to 6.7% later than the transistors on both steps at both corners. On an earlier commit (9c1fd68) the transistors' code step at ss_hot read 1.608 µs up, because its operating point came from ngspice's 10 µs transient fallback and VOUT was still 17 mV low when the code stepped. The configurations now give the fallback 40 µs, and the step reads 1.204 µs up and 1.475 µs down.
 
 ![Code map at tt](img/code_map_tt.png)
 
@@ -75,18 +77,18 @@ At ss_hot the transistors' step up reads 0.40 µs longer than the model's. The c
 - The settling after a step is read up to the release, and after a release up to the next code change. The 1% band of code_change is wider than the model's dip at every code, so these are read to within 0.1% of the code's target, around the level that VOUT holds at the close of the window. An edge whose window closes with VOUT still moving would count as unsettled.
 - Each burst's figures go to build/bursts/bursts_tt.csv and bursts_ss_hot.csv.
 
-The figures are from `make bursts` on commit 9c1fd68. Bursts are numbered from 0 in the order of the pattern.
+The figures are from `make bursts` on commit 6809a83. Bursts are numbered from 0 in the order of the pattern.
 
 | Corner | Figure | Worst | Burst and code of the worst | Bursts within 0.1% of the worst | Edges not settled |
 |---|---|---|---|---|---|
-| tt | undershoot | 14.93 mV | 721, 11111 | 37, every burst at 11111 | |
+| tt | undershoot | 14.93 mV | 764, 11111 | 37, every burst at 11111 | |
 | tt | settling after a step | 0.132 µs | 908, 00000 | 22, every burst at 00000 | 0 |
 | tt | settling after a release | 0.134 µs | 252, 00000 | 22, every burst at 00000 | 0 |
-| ss_hot | undershoot | 23.58 mV | 631, 11111 | 37, every burst at 11111 | |
+| ss_hot | undershoot | 23.57 mV | 631, 11111 | 37, every burst at 11111 | |
 | ss_hot | settling after a step | 0.155 µs | 668, 00000 | 21 of the 22 bursts at 00000 | 0 |
 | ss_hot | settling after a release | 0.158 µs | 361, 00000 | 22, every burst at 00000 | 0 |
 
-The pattern does not move these figures. The undershoot follows the code alone, from 12.73 mV at 00000 to 14.93 mV at 11111 at tt (19.14 to 23.58 mV at ss_hot), and the bursts of one code agree within 0.033 mV, so the worst burst of each figure is only one of many that tie within the solver's noise. Every gap is at least 6 µs and every burst at least 0.5 µs long, against about 0.16 µs of settling, so no edge meets the recovery from the one before. The model reads the write burst 4 to 8% below the transistors at every corner (Results, above).
+The pattern does not move these figures. The undershoot follows the code alone, from 12.73 mV at 00000 to 14.93 mV at 11111 at tt (19.14 to 23.58 mV at ss_hot), figures of the same pattern on commit 9c1fd68, and the bursts of one code agree within 0.033 mV, so the worst burst of each figure is only one of many that tie within the solver's noise. Every gap is at least 6 µs and every burst at least 0.5 µs long, against about 0.16 µs of settling, so no edge meets the recovery from the one before. The model reads the write burst 4 to 8% below the transistors at every corner (Results, above).
 
 ![Deepest undershoot of the pattern](img/bursts_worst.png)
 
