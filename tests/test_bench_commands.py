@@ -286,3 +286,26 @@ def test_staircase_off_target_fails(tmp_path, capsys):
 
 def test_staircase_without_its_file_fails(tmp_path, capsys):
     assert main(["staircase", "--dir", str(tmp_path)]) == 1
+
+
+def buffer_steps(path, tau=0.6366e-9, slew=200e6, small=0.01, large=0.5):
+    time = np.linspace(0, 1e-6, 20001)
+    pgate = np.full_like(time, -1.3)
+    after = time >= 100e-9
+    pgate[after] += small * (1 - np.exp(-(time[after] - 100e-9) / tau))
+    ramp = time >= 500e-9
+    pgate[ramp] += np.minimum(slew * (time[ramp] - 500e-9), large)
+    write_transient(path / "model_buffer_step.raw", time, pgate=pgate)
+
+
+def test_buffer_pole_and_slew(tmp_path, capsys):
+    buffer_steps(tmp_path)
+    assert main(["buffer", "--dir", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["pole_mhz"] == pytest.approx(250, rel=0.01)
+    assert found["slew_v_per_us"] == pytest.approx(200, rel=0.02)
+
+
+def test_buffer_without_small_step_fails(tmp_path):
+    buffer_steps(tmp_path, small=0.0)
+    assert main(["buffer", "--dir", str(tmp_path)]) == 1
