@@ -85,7 +85,7 @@ The whole regulator, `signoff run signoff/ldo.toml`. Both planted circuit faults
 | reenable_overshoot | at most 5 % | -0.02365 % | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
 | pgate_pole | at least 100 MHz | 237.5 MHz | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
 
-After this run the model's core bench was changed to step the code with a pulse source (commit 6809a83). The model bench rerun at every corner on that commit (`signoff sim`) reads model_agreement from 4.20 to 8.15%, and the model's settling 4 to 9% later than the transistors' (doc/model.md, Results).
+After this run the model's core bench was changed to step the code with a pulse source (commit 6809a83), and two known-answer tests were added. A second .ci/run on a clean clone of commit 0fd5fb7, started 2026-12-20 17:56 UTC, passed in 2,250 s (207 pytest cases, SIGNOFF PASS for the core, SIGNOFF OPEN for the regulator with ratio_spread open). Its values.csv equals the first run's in every figure but model_agreement, which reads 4.20 to 8.15% (8.154% worst, ff_cold). The model now settles 4 to 9% later than the transistors (doc/model.md, Results).
 
 Some figures moved when the drawn core replaced the schematic core in the regulator. PSRR fell from 37 to 39 dB to 28 to 30 dB, code_staircase rose from 2.8 to 7.5 mV (ff_hot, at the carry from 01111 to 10000), and ratio_spread read 0.107% at ss_cold against 0.082%. doc/failures.md gives the causes. The crossed corners, run outside CI by make corners, are in doc/corners.md, and the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md.
 

@@ -78,7 +78,7 @@ The whole regulator:
 | reenable_overshoot | at most 5 | -2.139 | -0.3395 | -0.02365 | % | ff_cold | extracted core, schematic blocks | met |
 | pgate_pole | at least 100 | 237.5 | 277.8 | 317.7 | MHz | ss_hot | extracted core, schematic blocks | met |
 
-ratio_spread is open in signoff/pending. model_agreement is the Verilog-A model against the transistors at the same corner. After this run the model's core bench was changed to a pulse source (commit 6809a83), and the model bench rerun at every corner reads 4.20 to 8.15% (doc/model.md). The records of the model alone are below.
+ratio_spread is open in signoff/pending. model_agreement is the Verilog-A model against the transistors at the same corner. After this run the model's core bench was changed to a pulse source (commit 6809a83). A second clean-clone CI run on commit 0fd5fb7 gave every figure above unchanged but model_agreement, 4.20 to 8.15% (doc/model.md). The records of the model alone are below.
 
 | Figure (model alone, make map and make bursts, commit 6809a83) | tt | ss_hot |
 |---|---|---|

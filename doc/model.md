@@ -26,7 +26,7 @@ The fits are in ldomeas/fit.py: a first-order fit of a complex response (pole, a
 
 ## Results
 
-The figures come from `signoff sim signoff/ldo.toml model --corner C` at each corner on commit 6809a83, five runs at once. Each compares the transistors (extracted ldo_core, the other blocks on their schematics) with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench finds deeper than 00000 at every corner, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The bench takes about 2 minutes a corner, about 100 s of it in the two transistor runs (122 s median in the CI run of commit 362e42d).
+The figures come from `signoff sim signoff/ldo.toml model --corner C` at each corner on commit 6809a83, five runs at once, and the clean-clone CI run of commit 0fd5fb7 read the same error at every corner. Each compares the transistors (extracted ldo_core, the other blocks on their schematics) with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench finds deeper than 00000 at every corner, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The bench takes about 2 minutes a corner, about 100 s of it in the two transistor runs (122 s median in the CI run of commit 362e42d).
 
 | Corner | Transistors (mV) | Model (mV) | Error (%) | Settling, transistors (µs) | Settling, model (µs) |
 |---|---|---|---|---|---|
