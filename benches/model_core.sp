@@ -21,10 +21,10 @@ VFBH FB VREF 0 ac 0
 VVFB VFB VREF {dv}
 
 * CASCODE BIAS
-XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack, as XPRA of ldo_bias
-XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack
-XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack
-XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica unit stack, diode at one unit current
+XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack, as XPRA of ldo_bias
+XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack
+XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack
+XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack, diode at one unit current
 XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PCAS replica cascode, 4x the unit cascode as in ldo_bias
 FPCAS PCAS 0 VR0 0.1
 

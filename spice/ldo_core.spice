@@ -194,10 +194,10 @@ XRT14_1 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 XRT14_2 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 XRT14_3 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 XRT14_4 tap14 tap13 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
-XRT15_1 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
-XRT15_2 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
-XRT15_3 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
-XRT15_4 VTOP tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_1 tap15 tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_2 tap15 tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_3 tap15 tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
+XRT15_4 tap15 tap14 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 
 * R1
 XR1_1 VFB r1_1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
@@ -211,7 +211,7 @@ XR1_8 r1_7 r1_8 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 XR1_9 r1_8 r1_9 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 XR1_10 r1_9 FB VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 ; 5 kOhm unit
 
-* TRIM TREE
+* SENSE TREE
 * The tree carries no current, so its on-resistance adds no error.
 XS0_0L tap0 TB0 s0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS0_0H tap1 T0 s0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
@@ -228,7 +228,7 @@ XS0_5H tap11 T0 s0_5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=
 XS0_6L tap12 TB0 s0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS0_6H tap13 T0 s0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS0_7L tap14 TB0 s0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
-XS0_7H VTOP T0 s0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+XS0_7H tap15 T0 s0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS1_0L s0_0 TB1 s1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS1_0H s0_1 T1 s1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS1_1L s0_2 TB1 s1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
@@ -243,18 +243,53 @@ XS2_1L s1_2 TB2 s2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=
 XS2_1H s1_3 T2 s2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS3_0L s2_0 TB3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
 XS3_0H s2_1 T3 VTAP VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, carries no current
+
+* FORCE TREE
+* I_R0 enters the selected tap through this tree, so the string above it carries no current and
+* the follower source sits near V_REF at every trim. Fed at the string top, the follower had
+* 9 mV across it at ss, low R, 125 C, 4.5 V and trim 0000, and the servo loop opened.
+XF0_0L tap0 TB0 f0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W/L 20, four in series pass I_R0 within 20 mV
+XF0_0H tap1 T0 f0_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_1L tap2 TB0 f0_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_1H tap3 T0 f0_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_2L tap4 TB0 f0_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_2H tap5 T0 f0_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_3L tap6 TB0 f0_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_3H tap7 T0 f0_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_4L tap8 TB0 f0_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_4H tap9 T0 f0_4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_5L tap10 TB0 f0_5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_5H tap11 T0 f0_5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_6L tap12 TB0 f0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_6H tap13 T0 f0_6 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_7L tap14 TB0 f0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF0_7H tap15 T0 f0_7 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_0L f0_0 TB1 f1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_0H f0_1 T1 f1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_1L f0_2 TB1 f1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_1H f0_3 T1 f1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_2L f0_4 TB1 f1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_2H f0_5 T1 f1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_3L f0_6 TB1 f1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF1_3H f0_7 T1 f1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF2_0L f1_0 TB2 f2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF2_0H f1_1 T2 f2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF2_1L f1_2 TB2 f2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF2_1H f1_3 T2 f2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF3_0L f2_0 TB3 VTOP VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
+XF3_0H f2_1 T3 VTOP VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; carries I_R0
 .ends ldo_core
 
 * UNIT STACK
 * 1 uA. Four 20 um devices in series, because current mismatch at a fixed current falls as 1/L
 * and the models stop at L = 20 um. The PBIAS time constant C/gm grows as sqrt(W) L^1.5 and the
-* overdrive as sqrt(L/W), so W = 2 um is the width that keeps both start-up and the unit cascode
-* headroom at 4.5 V.
+* overdrive as sqrt(L/W). W = 2.2 um lowers the M0 drop for the reference branch at ss, low R,
+* 125 C and 4.5 V, for about 5% on the start-up time constant.
 .subckt ldo_core_stack VIN PBIAS D
-XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; V_ov about 1.3 V at 1 uA
-XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit stack
-XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit stack
-XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit stack
+XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; V_ov about 1.3 V at 1 uA
+XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
+XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
+XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
 .ends ldo_core_stack
 
 * DAC UNIT

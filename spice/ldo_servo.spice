@@ -1,7 +1,7 @@
 .subckt ldo_servo VIN VSS VREF VTAP VTOP PBIAS EN_H FGATE
 
 * INPUT STAGE
-XTAIL tail PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 uA from PBIAS, four units of W/L 2/80
+XTAIL tail PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 4 uA from PBIAS, four units of W/L 2.2/80
 XIN1 d1 VTAP tail tail sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 40 um2 for 2 mV offset
 XIN2 d2 VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches XIN1
 XLD1 d1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; high overdrive keeps its offset share small
@@ -9,7 +9,7 @@ XLD2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=10 nf=1 ad=0.58 as=0.58 pd
 
 * SECOND STAGE
 XGAIN FGATE d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; three times XLD2 for no systematic offset
-XLOAD FGATE PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3 L=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 6 uA from PBIAS, 1.5 times XTAIL
+XLOAD FGATE PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=3.3 L=20 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; 6 uA from PBIAS, 1.5 times XTAIL
 
 * MILLER COMPENSATION
 XCC1 FGATE cc sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF each
