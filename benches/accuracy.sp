@@ -97,9 +97,9 @@ CW_EN_HB EN_HB 0 30f
 
 .control
 set num_threads=1
-save v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN)
+save v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN) v(FB) v(VREF)
 tran 5n 65u 0 250n
-write accuracy.raw v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN)
+write accuracy.raw v(VOUT) i(VAM_R1) i(VAM_R0) v(B4) v(B3) v(B2) v(B1) v(B0) v(EN_H) v(T3) v(VIN) v(FB) v(VREF)
 .endc
 
 .end

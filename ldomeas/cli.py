@@ -281,8 +281,8 @@ def _average(time, wave, start, end):
 
 def accuracy_command(arguments):
     folder = _folder(arguments.dir)
-    names = ("vout", "vam_r1", "vam_r0", "b4", "b3", "b2", "b1", "b0", "en_h", "t3", "vin")
-    time, vout, i_r1, i_r0, *bits, enable, trim, supply = _transient(folder, "accuracy.raw", *names)
+    names = ("vout", "vam_r1", "vam_r0", "b4", "b3", "b2", "b1", "b0", "en_h", "t3", "vin", "fb", "vref")
+    time, vout, i_r1, i_r0, *bits, enable, trim, supply, feedback, reference = _transient(folder, "accuracy.raw", *names)
     if time[-1] < arguments.start + 32 * arguments.hold:
         raise MeasurementError(f"accuracy.raw ends at {time[-1]:.3g} s, before the last code")
 
@@ -309,10 +309,12 @@ def accuracy_command(arguments):
 
     end = arguments.start + 32 * arguments.hold - guard
     ratio = _average(time, i_r1, end - arguments.window, end) / _average(time, i_r0, end - arguments.window, end)
+    offset = _average(time, feedback - reference, end - arguments.window, end)
     worst = int(np.argmax(errors))
     print(f"worst_code = {worst}")
     print(f"drift_max_mv = {max(drifts):.4f}")
     print(f"ratio_11111 = {ratio:.6f}")
+    print(f"fb_offset_mv = {offset * 1e3:.4f}")
     print(f"error_pct = {errors[worst]:.4f}")
 
 

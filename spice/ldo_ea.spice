@@ -6,7 +6,7 @@ XMD IB IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=22 L=4 nf=1 ad=6.38 as=6.38 pd=
 * crossover follow the load. At no load the inner Cc loop is slow, and a fixed 20 uA tail left 37 deg.
 XMT TAIL PT VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=26.4 L=4 nf=1 ad=7.656 as=7.656 pd=53.38 ps=53.38 ; 12 uA fixed part
 XMBN VBN IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=22 L=4 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 10 uA into the sink diode
-XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sink diode, 1:5 to XMS1 and XMS2
+XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sink diode, 1:6 to XMS1 and XMS2
 XMCN VCN IB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=11 L=4 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; 5 uA into the cascode diode
 XMNC VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak diode, keeps X1 and X2 near 0.7 V
 XMCP VCP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA out of the load-cascode diode
@@ -28,12 +28,12 @@ XCBN VCN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.5 pF, VCN is ground-referr
 XCBP VCP VIN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; 0.5 pF to VIN, VCP is VIN-referred
 
 * INPUT PAIR
-XM1 X1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=30 L=7 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm1 55 uS, 210 um2 for offset
-XM2 X2 VRS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=30 L=7 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; matched to XM1
+XM1 X1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=28 L=7.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 210 um2 for offset, W/L sets the no-load crossover
+XM2 X2 VRS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 W=28 L=7.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; matched to XM1
 
 * FOLDED CASCODE
-XMS1 X1 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=8 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; 50 uA, 400 um2 for offset
-XMS2 X2 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=8 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; matched to XMS1
+XMS1 X1 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; 60 uA, keeps the cascode pole with the loaded tail
+XMS2 X2 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; matched to XMS1
 XMC1 D1 VCN X1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=1 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, 0.8 mS at 40 uA
 XMC2 EAOUT VCN X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=1 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; Cc enters here, node pole near 100 MHz
 XMK1 D1 VCP Y1 VIN sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; PMOS cascode, low overdrive for EAOUT swing
@@ -51,7 +51,7 @@ XCF2 VFB FB sky130_fd_pr__cap_mim_m3_1 W=30 L=25 ; second half of C_ff
 * The pass device needs well over 100 uA at no load. With only I_R1 its gm puts
 * the inner Cc loop crossover below the regulation loop crossover, and the
 * margin falls to 10 to 25 deg (schematic, loop probes, tt).
-XMB VOUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 ; 140 uA, small gate area on VBN
+XMB VOUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 100 uA, small gate area on VBN
 
 * START-UP HOLD
 * RDY stays low, and holds EAOUT and PGATE at VIN, until the sinks carry about

@@ -195,6 +195,8 @@ def code_walk(errors, wrong_bit_at=None):
             level = np.where(code == wrong_bit_at, 5.0 - level, level)
         vectors[f"b{bit}"] = level
     vectors.update(en_h=5.0 * np.ones_like(time), t3=5.0 * np.ones_like(time), vin=5.0 * np.ones_like(time))
+    # FB sits 1.5 mV above VREF at code 11111 and 0.4 mV below it at every other code
+    vectors.update(fb=np.where(code == 31, 1.2015, 1.1996), vref=1.2 * np.ones_like(time))
     return time, vectors
 
 
@@ -208,6 +210,7 @@ def test_accuracy_reports_the_worst_code_in_either_order(tmp_path, capsys, first
     assert result["worst_code"] == (27 if second == -0.008 else 5)
     assert result["ratio_11111"] == pytest.approx(4.7, rel=1e-6)
     assert result["drift_max_mv"] < 1e-6
+    assert result["fb_offset_mv"] == pytest.approx(1.5, abs=1e-3)
 
 
 def test_accuracy_with_a_wrong_level_shifter_fails(tmp_path, capsys):
