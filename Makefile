@@ -9,7 +9,7 @@ CROSSINGS_RUN := build/signoff/crossings
 CORNERS_JOBS ?= 2
 CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j $(CORNERS_JOBS) --out $(CROSSINGS_RUN)
 
-.PHONY: test pytest signoff gds model typical corners map bursts dr4 clean
+.PHONY: test pytest signoff gds core-rc model typical corners map bursts dr4 clean
 
 # CI entry: known-answer tests of the measurements, the drawn core, then the whole sign-off
 test: pytest signoff
@@ -35,6 +35,19 @@ build/sim/ldo_core.spice: build/gds/ldo_core.gds tools/strip_dummies.py
 
 doc/img/core_layout.png: build/gds/ldo_core.gds layout/core_png.py
 	$(PYTHON_EXE) layout/core_png.py $< $@ $(LAYER_PROPERTIES)
+
+# Core bench at tt with nominal devices on Magic's extraction with resistance, against the same
+# extraction with capacitance only, outside CI. Both keep their dummies so that only the wires differ.
+# The two runs go side by side; a run that fails or a log without every code fails the target.
+CORE_RC := build/core_rc
+
+core-rc: gds
+	rm -rf $(CORE_RC)
+	signoff sim signoff/ldo_core.toml core --corner tt --samples 0 -D netlist= --out $(CORE_RC)/c > $(CORE_RC).c.log 2>&1 & capacitance=$$!; \
+	status=0; signoff sim signoff/ldo_core.toml core --corner tt --samples 0 -D netlist= -D parasitics=rc --out $(CORE_RC)/rc > $(CORE_RC).rc.log 2>&1 || status=$$?; \
+	wait $$capacitance || status=$$?; \
+	if [ $$status -ne 0 ]; then cat $(CORE_RC).c.log $(CORE_RC).rc.log; echo "core-rc: a core bench run failed"; exit 1; fi
+	$(PYTHON) tools/core_rc.py $(CORE_RC)/c/spec/core/tt/run.log $(CORE_RC)/rc/spec/core/tt/run.log
 
 # Verilog-A model for the model bench
 # OpenVAF compiles for the host's own CPU unless told otherwise, and native code is not used here.
