@@ -171,8 +171,9 @@ def stub(top, points, low, high, layer, width=None, count=1):
 
 # PMOS UNIT CELL
 # From the left: the drain channel of the column (a VSS line and the drain tracks over a met1
-# VSS shield), the strips with the cascode over strip 0, the gate contacts under the PBIAS
-# line, the PCAS line, and the n-tap strip with a VIN line over it.
+# VSS shield), the n-tap strip, the strips with the cascode over the last one, the gate
+# contacts under the PBIAS line, the PCAS line, and a VIN line that parts PCAS from the next
+# channel. The tap and the VIN line keep the gate plates and the bias lines away from the drains.
 SHIELD_X = 0.5                                    # VSS line at the outer side of the channel
 DRAIN_PITCH = 0.6
 
@@ -183,23 +184,24 @@ def drain_x(row):
 
 
 SHIELD_RIGHT = drain_x(1) + 0.3
+TAP_X1 = SHIELD_RIGHT + 0.5
+TAP_X2 = TAP_X1 + 0.53
+TAP_X = (TAP_X1 + TAP_X2) / 2
 STRIP_GAP = 0.7
 
 
 def strip_x(i):
-    return SHIELD_RIGHT + 0.8 + i * (UNIT_W + STRIP_GAP)
+    return TAP_X2 + 0.57 + i * (UNIT_W + STRIP_GAP)
 
 
 STRIP_RIGHT = strip_x(STACK - 1) + UNIT_W
 GATE_X = STRIP_RIGHT + 0.6                        # gate contacts and the PBIAS line
 PCAS_X = GATE_X + 0.8                             # cascode gate contacts and the PCAS line
-TAP_X1 = PCAS_X + 0.8
-TAP_X2 = TAP_X1 + 0.53
-TAP_X = (TAP_X1 + TAP_X2) / 2
-CELL_W = TAP_X2 + 0.3
+VIN_X = PCAS_X + 0.8
+CELL_W = VIN_X + 0.5
 STRIP_Y = 0.6
 STRIP_TOP = STRIP_Y + 2 * SD + UNIT_L
-CAS_X = strip_x(0) + (UNIT_W - CAS_W) / 2
+CAS_X = strip_x(STACK - 1) + (UNIT_W - CAS_W) / 2
 CAS_Y = STRIP_TOP + 0.6
 CAS_GATE_Y = CAS_Y + SD + CAS_L / 2
 CAS_DRAIN_Y = CAS_Y + 1.5 * SD + CAS_L
@@ -210,10 +212,12 @@ TOP_ROW_Y = STRIP_TOP - SD / 2
 
 
 def junctions():
-    # Side of each strip-to-strip link, and of the VIN end of the last strip. Strip 0 ends at
-    # the top in the cascode.
-    links = ["bottom" if j % 2 == 0 else "top" for j in range(STACK - 1)]
-    source = "top" if (STACK - 1) % 2 else "bottom"
+    # Side ("top" or "bottom") of each strip-to-strip link and of the VIN end of strip 0.
+    links = ["bottom" if (STACK - 2 - j) % 2 == 0 else "top" for j in range(STACK - 1)]
+    if STACK == 1:
+        source = "bottom"
+    else:
+        source = "top" if links[0] == "bottom" else "bottom"
     return links, source
 
 
@@ -222,8 +226,6 @@ def pmos_cell(kind):
     cell = layout.create_cell("pmos_" + kind)
 
     tap_strip(cell, TAP_X1, 0, TAP_X2, CELL_H, "n")
-    via(cell, TAP_X, CELL_H / 2, MET1, MET2)
-
     for i in range(STACK):
         mos_column(cell, strip_x(i), STRIP_Y, UNIT_W, [UNIT_L], "p")
     box(cell, POLY, strip_x(0) - 0.3, STRIP_Y + SD, GATE_X + 0.25, STRIP_Y + SD + UNIT_L)
@@ -237,8 +239,8 @@ def pmos_cell(kind):
     cas_source_y = CAS_Y + SD / 2
     if kind == "dummy":
         # Every node of a dummy goes to VIN so that LVS drops it.
-        li_row(cell, strip_x(0), TAP_X, TOP_ROW_Y)
-        li_row(cell, strip_x(0), TAP_X, BOTTOM_ROW_Y)
+        li_row(cell, TAP_X, GATE_X + 0.165, TOP_ROW_Y)
+        li_row(cell, TAP_X, STRIP_RIGHT, BOTTOM_ROW_Y)
         poly_contact(cell, GATE_X, TOP_ROW_Y - 1.0)
         box(cell, LI, GATE_X - 0.165, TOP_ROW_Y - 1.0, GATE_X + 0.165, TOP_ROW_Y)
         box(cell, LI, CAS_X, TOP_ROW_Y, CAS_X + CAS_W, CAS_DRAIN_Y + 0.165)
@@ -247,17 +249,18 @@ def pmos_cell(kind):
 
     for j, side in enumerate(links):
         li_row(cell, strip_x(j), strip_x(j + 1) + UNIT_W, row_y[side])
-    li_row(cell, strip_x(STACK - 1), TAP_X, row_y[source])
+    li_row(cell, TAP_X, strip_x(0) + UNIT_W, row_y[source])
     poly_contact(cell, GATE_X, PBIAS_Y)
     via(cell, GATE_X, PBIAS_Y, LI, MET2)
 
     if kind == "m0":
-        # diode: the stack drain goes to the PBIAS line, the cascode is a VIN dummy
-        drain = (strip_x(0) + UNIT_W / 2, TOP_ROW_Y)
-        stub(cell, [drain, (GATE_X, TOP_ROW_Y)], LI, MET2, MET1)
+        # diode: the stack drain goes to its own gate, the cascode is a VIN dummy
+        li_row(cell, strip_x(STACK - 1), GATE_X + 0.165, TOP_ROW_Y)
+        poly_contact(cell, GATE_X, TOP_ROW_Y - 1.0)
+        box(cell, LI, GATE_X - 0.165, TOP_ROW_Y - 1.0, GATE_X + 0.165, TOP_ROW_Y)
         box(cell, LI, CAS_X, cas_source_y - 0.165, CAS_X + CAS_W, CAS_DRAIN_Y + 0.165)
         li_row(cell, CAS_X, PCAS_X + 0.165, CAS_GATE_Y)
-        li_row(cell, CAS_X, TAP_X, CAS_DRAIN_Y)
+        li_row(cell, TAP_X, CAS_X + CAS_W, CAS_DRAIN_Y)
         return cell
 
     box(cell, LI, CAS_X + 0.2, TOP_ROW_Y, CAS_X + CAS_W - 0.2, cas_source_y)
@@ -377,8 +380,8 @@ SPINE_VSS_W = 1.6
 ARRAY_COLUMNS, ARRAY_ROWS = COLUMNS + 2, ROWS + 2
 ARRAY_TOP = ARRAY_ROWS * CELL_H
 ARRAY_RIGHT = ARRAY_COLUMNS * CELL_W
-EDGE_TAP = (-0.9, -0.37)                          # n-tap strip along the left edge
-KEEP_X = ARRAY_RIGHT + 0.8                        # standing-current source of the dump diode
+EDGE_TAP = (ARRAY_RIGHT + 0.3, ARRAY_RIGHT + 0.83)  # n-tap strip along the right edge, for XNDK
+KEEP_X = EDGE_TAP[1] + 0.57                       # standing-current source of the dump diode
 KEEP_GATE_X = KEEP_X + KEEP_W + 0.7
 WELL_RIGHT = KEEP_GATE_X + 0.8 + 1.3
 BOTTOM_VIN_Y, BOTTOM_VSS_Y = -1.0, -2.2           # rails under the array
@@ -432,20 +435,21 @@ def draw_pmos(top, plan):
         wire(top, MET2, [(x + PCAS_X, 0.3), (x + PCAS_X, TOP_VIN_Y + BIAS_BUSES[3][1])], 0.4)
         via(top, x + GATE_X, TOP_VIN_Y + BIAS_BUSES[1][1], MET2, MET3)
         via(top, x + PCAS_X, TOP_VIN_Y + BIAS_BUSES[3][1], MET2, MET3)
-        vin_line(top, x + TAP_X)
+        tap_line(top, x + TAP_X)
+        vin_line(top, x + VIN_X)
 
-    # left edge tap, the well and the rails
+    # right edge tap, the well and the rails
     tap_strip(top, EDGE_TAP[0], 0, EDGE_TAP[1], ARRAY_TOP, "n")
-    vin_line(top, sum(EDGE_TAP) / 2)
-    box(top, NWELL, -1.3, -0.6, WELL_RIGHT, TOP_VIN_Y + BIAS_BUSES[-1][1] + 1.0)
+    tap_line(top, sum(EDGE_TAP) / 2)
+    box(top, NWELL, -0.6, -0.6, WELL_RIGHT, TOP_VIN_Y + BIAS_BUSES[-1][1] + 1.0)
     wire(top, MET1, [(SPINE["VIN"], BOTTOM_VIN_Y), (WELL_RIGHT - 0.5, BOTTOM_VIN_Y)], 0.8)
-    wire(top, MET1, [(EDGE_TAP[0], TOP_VIN_Y), (WELL_RIGHT - 0.5, TOP_VIN_Y)], 0.8)
+    wire(top, MET1, [(0.0, TOP_VIN_Y), (WELL_RIGHT - 0.5, TOP_VIN_Y)], 0.8)
     wire(top, MET3, [(SPINE["VSS"], BOTTOM_VSS_Y), (RIGHT_SPINE, BOTTOM_VSS_Y)], 0.8)
     for net, dy in BIAS_BUSES:
-        wire(top, MET3, [(EDGE_TAP[0], TOP_VIN_Y + dy), (WELL_RIGHT - 0.5, TOP_VIN_Y + dy)], 0.6)
+        wire(top, MET3, [(0.0, TOP_VIN_Y + dy), (WELL_RIGHT - 0.5, TOP_VIN_Y + dy)], 0.6)
     # VIN over the bias buses
     cover = (TOP_VIN_Y + BIAS_BUSES[0][1] - 0.3, TOP_VIN_Y + BIAS_BUSES[-1][1] + 0.3)
-    box(top, MET4, EDGE_TAP[0], cover[0], WELL_RIGHT - 0.5, cover[1])
+    box(top, MET4, 0.0, cover[0], WELL_RIGHT - 0.5, cover[1])
     for c in range(ARRAY_COLUMNS + 1):
         for net, dy in BIAS_BUSES:
             if net == "VIN":
@@ -457,10 +461,19 @@ def draw_pmos(top, plan):
     return drains
 
 
-def vin_line(top, x):
-    # met2 VIN over a tap strip, tied to the tap, the rails and the VIN buses
-    wire(top, MET2, [(x, BOTTOM_VIN_Y), (x, TOP_VIN_Y + BIAS_BUSES[-1][1])])
+def tap_line(top, x):
+    # strap of an n-tap strip carried on to both VIN rails, and up to the VIN buses
     wire(top, MET1, [(x, BOTTOM_VIN_Y), (x, TOP_VIN_Y)], 0.33)
+    via(top, x, TOP_VIN_Y, MET1, MET2)
+    wire(top, MET2, [(x, TOP_VIN_Y), (x, TOP_VIN_Y + BIAS_BUSES[-1][1])])
+    for net, dy in BIAS_BUSES:
+        if net == "VIN":
+            via(top, x, TOP_VIN_Y + dy, MET2, MET3)
+
+
+def vin_line(top, x):
+    # met2 VIN shield beside a bias line, tied to both rails and the VIN buses
+    wire(top, MET2, [(x, BOTTOM_VIN_Y), (x, TOP_VIN_Y + BIAS_BUSES[-1][1])])
     for y in (BOTTOM_VIN_Y, TOP_VIN_Y):
         via(top, x, y, MET1, MET2)
     for net, dy in BIAS_BUSES:
@@ -480,7 +493,7 @@ def draw_dump_source(top, ndump_y):
     wire(top, MET2, [pad, (pad[0], bus)], 0.4)
     via(top, pad[0], bus, MET2, MET3)
     vin_line(top, pad[0] + 0.8)
-    li_row(top, ARRAY_RIGHT - CELL_W + TAP_X, KEEP_X + KEEP_W, (rows[1][0] + rows[1][1]) / 2)
+    li_row(top, sum(EDGE_TAP) / 2, KEEP_X + KEEP_W, (rows[1][0] + rows[1][1]) / 2)
     drain = (KEEP_X + KEEP_W / 2, (rows[0][0] + rows[0][1]) / 2)
     bend = FAN_Y[3] - 0.4
     stub(top, [drain, (drain[0], bend)], LI, MET3, MET2)
