@@ -254,10 +254,9 @@ def pmos_cell(kind):
     via(cell, GATE_X, PBIAS_Y, LI, MET2)
 
     if kind == "m0":
-        # diode: the stack drain goes to its own gate, the cascode is a VIN dummy
-        li_row(cell, strip_x(STACK - 1), GATE_X + 0.165, TOP_ROW_Y)
-        poly_contact(cell, GATE_X, TOP_ROW_Y - 1.0)
-        box(cell, LI, GATE_X - 0.165, TOP_ROW_Y - 1.0, GATE_X + 0.165, TOP_ROW_Y)
+        # Diode. The stack drain goes to the PBIAS line in metal, because I_R0 led through the
+        # gate poly to the line raised the M0 gates against the unit gates.
+        stub(cell, [(strip_x(STACK - 1) + UNIT_W / 2, TOP_ROW_Y), (GATE_X, TOP_ROW_Y)], LI, MET2, MET1)
         box(cell, LI, CAS_X, cas_source_y - 0.165, CAS_X + CAS_W, CAS_DRAIN_Y + 0.165)
         li_row(cell, CAS_X, PCAS_X + 0.165, CAS_GATE_Y)
         li_row(cell, TAP_X, CAS_X + CAS_W, CAS_DRAIN_Y)
