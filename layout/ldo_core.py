@@ -422,14 +422,14 @@ def draw_pmos(top, plan):
                 wire(top, MET2, [(x + CAS_X + CAS_W / 2, y + CAS_DRAIN_Y), (xt, y + CAS_DRAIN_Y)])
                 drains[(c, r)] = (xt, y + CAS_DRAIN_Y)
 
-        # channel: met1 shield, VSS line, the drains of the column
+        # drain channel over its VSS shield
         box(top, MET1, x + SHIELD_X - 0.15, 0.3, x + SHIELD_RIGHT, (ROWS + 1) * CELL_H)
         wire(top, MET2, [(x + SHIELD_X, BOTTOM_VSS_Y), (x + SHIELD_X, (ROWS + 1) * CELL_H - 0.2)])
         for r in range(ROWS + 2):
             via(top, x + SHIELD_X, min(r * CELL_H + 0.5, (ROWS + 1) * CELL_H - 0.2), MET1, MET2)
         via(top, x + SHIELD_X, BOTTOM_VSS_Y, MET2, MET3)
 
-        # bias lines and the VIN line over the tap
+        # bias lines, tap strap and VIN line
         wire(top, MET2, [(x + GATE_X, 0.3), (x + GATE_X, TOP_VIN_Y + BIAS_BUSES[1][1])], 0.4)
         wire(top, MET2, [(x + PCAS_X, 0.3), (x + PCAS_X, TOP_VIN_Y + BIAS_BUSES[3][1])], 0.4)
         via(top, x + GATE_X, TOP_VIN_Y + BIAS_BUSES[1][1], MET2, MET3)
@@ -710,8 +710,8 @@ def draw_mirror(top, spine, tap_above, ncas, ndump_y, slots):
         below = y - TAP_GAP
         levels.append((y, above, below))
         above = below
-    # The lowest sources return on a bus of their own, so the tap under them carries nothing.
-    source_bus = levels[-1][0] - 0.45
+    # The lowest sources return on a bus of their own, and the tap under them moves down to
+    # make room for it. That tap carries no current.
     levels[-1] = (levels[-1][0], levels[-1][1], levels[-1][2] - 1.2)
     for y, above, below in levels:
         p_tap(top, below, spine)
@@ -920,7 +920,6 @@ def draw_resistors(top, spine, y_top):
     trim_y = {}
     for k, net in enumerate(["T3", "T2", "T1", "T0", "TB3", "TB2", "TB1", "TB0"]):
         trim_y[net] = y0 - bottom_depth - 0.4 - k * TRACK
-    gate_lines = []
     force = draw_tree(top, "f", "VTOP", FORCE_W, FORCE_L, tree_ends, force_right - FORCE_W - 2.2, rows_y, -1,
                       0.8, 2, bars, vss_y)
     sense = draw_tree(top, "s", "VTAP", SENSE_W, SENSE_L, tree_ends, sense_left, rows_y, 1, 0.4, 1, bars, vss_y)
