@@ -87,6 +87,14 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **Seven mirror drains open in LVS.** The x1 and x2 buses stopped at the end of the cascode row, short of the level-2 fingers beyond it. They now run the full width of the mirror.
 - **Overlapping tap strips under the tree.** Column taps drawn over the bottom strip doubled their contacts. They now abut it and are joined by li.
 
+These come from the second drawing.
+
+- **PSRR fell to 28 dB with the first drawing.** Each unit drain ran in met3 over the gate plates of the units below it, and PBIAS took 163 fF from the drains (see Matching). The drains now leave in a channel of their own over a met1 VSS shield, and the bias lines run beside VIN. The psrr bench reads 40.6 dB and 0.162 µA/V at ss_hot with the drawn core (commit 4a0e118).
+- **The first arrangement of the second drawing left PBIAS beside VSS.** The drain channel with its VSS shield sat right next to the gate plates, and PBIAS took 74 fF to VSS and 24 fF to the drains. The n-tap strip now stands between the channel and the plates, with a VIN line between PCAS and the next channel, which gave 47 fF to VSS and 27 fF to the drains. Most of what is left to VSS is metal over the n-well, which Magic counts to the substrate.
+- **I_R1/I_R0 read 0.013 to 0.018% high on the extraction with resistance.** M0's drain was tied to a second contact on its own gate plate, so I_R0 reached the PBIAS line through the gate poly and raised the M0 gates above the unit gates. The drain now goes to the PBIAS line in metal, and the ratio moves by -0.001 to +0.006% (make core-rc).
+- **via2 longer than 0.2 µm at the tap lines.** The force tree lands on a tap line with two cuts and the sense tree with one, at the same point, and the cuts merged. Both trees now draw the same via there.
+- **The stripped-netlist step refuses the extraction with resistance.** Magic splits VIN and VSS into pieces there, so no dummy has all its terminals on one net. make core-rc compares Magic's own netlists, dummies kept, with resistance and without.
+
 ## Operating point
 
 - **Every operating point of the enabled regulator took about 1,300 Newton iterations.** At tt, code 11111 and 1 mA this is 1,279 iterations and about 6 s of analysis (1,321 at ss_hot, 1,570 at ff_cold). Plain Newton from 0 V fails inside ldo_ea and ldo_core, so ngspice falls back on dynamic gmin stepping. That takes about 50 steps and fails nine of them between 2.4e-7 and 5.5e-8 S, where gmin matches the 1 µA unit currents and the hold of ldo_ea releases. With every port held at its operating point, ldo_ea alone never converges (it still cycles after 2,000 iterations) and ldo_core alone needs 97 iterations, against 3 to 15 for every other block. The smallest case is the left folded branch of ldo_ea (XMS1, XMC1, XMK1 and XML1 on ideal bias), which cycles at its own bias and converges at only 29 of 81 bias points around it. It converges at all 81 in about 10 iterations with an ideal sink in place of XMS1, or with the load diode taken at Y1 instead of D1. When the internal nodes of ldo_ea and ldo_core both start at their operating point, the whole circuit converges in 26 iterations without stepping, and starting either block alone does not help. Both structures are correct as drawn, so no circuit change was made and the item stays open.

@@ -1,88 +1,165 @@
 # ldo_core layout
 
-ldo_core (M0, the DAC, the NMOS mirror, R0, the trim string, R1 and the trim tree) is drawn as one flat common-centroid cell by layout/ldo_core.py, a klayout.db script. `make gds` runs it with $PYTHON_EXE and writes build/gds/ldo_core.gds, then draws doc/img/core_layout.png from that GDS. The GDS is never committed. The schematic stays spice/ldo_core.spice, unchanged, and signoff/ldo_core.toml holds DRC, LVS, extraction and the row accuracy_core on the extracted netlist.
+ldo_core (M0, the DAC, the NMOS mirror, R0, the trim string, R1 and both trim trees) is drawn as one flat common-centroid cell by layout/ldo_core.py, a klayout.db script. `make gds` runs it with $PYTHON_EXE and writes build/gds/ldo_core.gds, then draws doc/img/core_layout.png from that GDS. The GDS is never committed. LVS holds the drawing to spice/ldo_core.spice, and signoff/ldo_core.toml holds DRC, LVS, extraction and the row accuracy_core on the extracted netlist.
 
 ![ldo_core](img/core_layout.png)
 
-The cell is 366 x 267 µm (97,800 µm²). From top to bottom it holds the PMOS unit array, the steering pairs, the mirror and the resistor array, with the trim tree at the right end of the resistors. A column of met3 lines on the left (VIN, PBIAS, PCAS, nin, VSS, FB) joins the blocks. The plan estimated about 50,000 µm². Most of the difference is the dummy ring (52 of the 115 PMOS cells), the two routing channels of the resistor array and the tree beside it, all kept plain so that the first floor plan was clean. The resistor row with the tree beside it sets the width, 70 µm more than the PMOS array and the mirror rows, so a later floor plan could move the tree up beside the mirror.
+This is the second drawing. Against the first it adds the current-carrying force tree, widens the units to 2.2 µm, and changes how currents return, how the bias lines are shielded and where the sense points sit. The rules behind it are in the architecture notes under "Drawn core".
+
+The cell is 477.0 x 304.4 µm (145,200 µm²), against 97,800 µm² for the first drawing and about 50,000 µm² in the plan. From top to bottom it holds the bias buses, the PMOS unit array, the drain fan-out and the steering pairs, the mirror, and the resistor array with the force tree, the tap lines and the sense tree at its right end. The resistor row with both trees sets the width. The array is 409 µm wide, so about 115 µm beside the mirror is empty. A column of met3 lines on the left (VSS, nin, a VSS shield, FB and VIN) joins the blocks, and a second VSS line runs down the right side of the steering band and the mirror.
 
 ## Unit cells
 
-The script draws a few cells once and places them. The number of devices in series in a unit (STACK) and in a mirror finger (FINGER_SERIES), the unit W and L and the other device sizes are constants at its top. The moves of the schematic between three and four devices a unit, between unit widths of 3, 1.5 and 2 µm, and between two and three devices a finger each changed only those lines.
+The script draws a few cells once and places them. The number of devices in series in a unit (STACK) and in a mirror finger (FINGER_SERIES), the unit W and L, the switch sizes of both trees and the other device sizes are constants at its top.
 
 | Cell | Contents | Size (µm) |
 |---|---|---|
-| pmos_unit | four PMOS W = 2, L = 20 as parallel strips under one gate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; an n-tap strip on its left | 12.7 x 24.6 |
-| pmos_m0 | the same stack with its drain tied to its gate (PBIAS), and the cascode drawn as a VIN dummy | 12.7 x 24.6 |
-| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 12.7 x 24.6 |
+| pmos_unit | four PMOS W = 2.2, L = 20 as parallel strips under one gate plate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; the n-tap strip on the left, the gate contact on the right | 17.8 x 24.6 with its channel and lines |
+| pmos_m0 | the same stack with its drain tied in metal to the PBIAS line, and the cascode drawn as a VIN dummy | 17.8 x 24.6 |
+| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 17.8 x 24.6 |
 | steer_pair | the two steering NMOS W = 0.5, L = 2 on one diffusion, nin on top, the unit drain in the middle, ndump below | 2.4 x 5.35 |
-| tree_pair | the same pair at W = 1, L = 0.5, one node of the trim tree | 2.9 x 2.35 |
+| s_pair | sense tree node, two NMOS W = 1, L = 0.5 | 2.9 x 2.35 |
+| f_pair | force tree node, two NMOS W = 10, L = 0.5, with met1 along every contact row | 11.9 x 2.35 |
 | res_unit | one res_high_po, w = 2.85, l = 42.6, with the kit's own head and contact pattern | 2.85 x 46.76 |
 
-The mirror fingers, the mirror cascodes, the cascode bias (XNCA, XNCB), the dump diode XND and its standing-current source XNDK are drawn in place, because each appears once or in one row only. XNDK is a PMOS, so it sits in the array well beside the edge tap, with its gate on the PBIAS bus of the first inner row and its drain on a met1 riser down to the ndump bus.
+The mirror fingers, the mirror cascodes, the cascode bias (XNCA, XNCB), the dump diode XND and its standing-current source XNDK are drawn in place.
 
 ## PMOS array
 
-The 58 units sit in 3 x 21 inner cells with a ring of dummies, 5 x 23 cells in all. Bit 0 takes the centre cell. Every other group is placed in pairs of cells mirrored about the centre, so its centroid is the centre, and the pairs are dealt out nearest first in proportion to the group sizes, so every group spans every radius. The mirror-cascode bias unit (XUC with its cascode XUCK) is alone, so it takes a corner with an inner dummy opposite, and its centroid is not the centre. The five inner dummies fill the rest.
+The 58 units sit in 3 x 21 inner cells with a ring of dummies, 5 x 23 cells in all. Bit 0 takes the centre cell. Every other group is placed in pairs of cells mirrored about the centre, so its centroid is the centre, and the pairs are dealt out nearest first in proportion to the group sizes, so every group spans every radius. The mirror-cascode bias unit (XUC with its cascode XUCK) is alone, so it takes a corner with an inner dummy opposite.
 
 ```
 D D D D D D D D D D D D D D D D D D D D D D D
-D D 4 3 2 F F F 4 2 F 4 3 4 F 1 M 3 M 4 F D D
-D C M F 4 4 4 3 M M F 0 F M M 3 4 4 4 F M D D
-D D F 4 M 3 M 1 F 4 3 4 F 2 4 F F F 2 3 4 D D
+D D 4 3 2 F F F 4 2 3 4 M 4 F 1 M 3 M 4 F D D
+D C M F 4 4 4 3 M F F 0 F F M 3 4 4 4 F M D D
+D D F 4 M 3 M 1 F 4 M 4 3 2 4 F F F 2 3 4 D D
 D D D D D D D D D D D D D D D D D D D D D D D
 ```
 
 M is M0, F the fixed 16, 4 to 0 the code bits, C the cascode bias and D a dummy.
 
-- The cascode stays in the unit cell, and the cascode drain leaves on its own met3 track down the column to its steering pair under the array. XUC's track runs on to the mirror cascode gates (ncas).
-- PBIAS, PCAS and VIN are met2 buses along every row. An n-tap strip on VIN runs between adjacent columns and at the right edge, so no p-diffusion lies more than about 6 µm from a tap.
-- A dummy has its gate, both cascode nodes and every strip node on VIN, so LVS drops it as a shorted device.
+Each column has the same order from left to right:
+
+- the drain channel, a met1 VSS shield with a met2 VSS line at its outer side and one met2 drain track for each inner row over it;
+- the n-tap strip on VIN, with met1 along it;
+- the four strips under the gate plate, and the cascode above the last strip;
+- the PBIAS line over the gate contacts, the PCAS line over the cascode gate contacts, and a met2 VIN line.
+
+So every gate plate has the n-tap between it and the drains, and the VIN line parts PCAS from the next column's channel. Each cascode drain leaves on a met2 stub above the strips to its track, and no drain crosses a gate plate or a bias line. The PBIAS and PCAS lines run up out of the array to met3 buses with VIN buses on both sides and a met4 VIN cover over them. The n-well runs under the buses.
+
+The n-tap straps carry the unit source currents, and each one runs on to a met1 VIN rail above and below the array. The PBIAS, PCAS and VIN labels sit at the middle of their buses, so the port node of the extraction is at the centre of the array. M0's drain reaches the PBIAS line in metal. The first version of this cell tied it to a second gate contact, and I_R0 then ran through the gate poly to the line. That raised the M0 gates above the unit gates, and the extraction with resistance read I_R1/I_R0 0.013 to 0.018% high.
+
+XNDK stands in the well right of the array, beside its own n-tap strip. Its gate has a PBIAS line of its own up to the bus, with a VIN line beside it.
 
 ## Steering band
 
-The 47 steering pairs stand under their columns, one under each drain track. Their upper gates go up to the met2 buses B4 to B0 and VIN (the fixed units), their lower gates down to BB4 to BB0 and VSS. Between them run the nin and ndump buses, and a VSS tap strip runs below the band.
+Under the array the drain tracks cross the two rails and fan out, one jog for each row, to a slot under their column. Each slot has a steering pair, except the one of XUC, whose track runs on in met3 to the mirror cascode gates (ncas). From top to bottom the band holds a VSS track, the on-buses B4 to B0 and VIN, a VSS track, the nin bus, the pairs, the ndump bus, a VSS track, the off-buses BB4 to BB0 and VSS, and a VSS tap strip. So a VSS track lies between every code bus and nin or ndump. The gate stubs of the pairs cross nin and ndump in met1 under met2, and the drains cross the on-buses in met3.
 
 ## Mirror
 
-The two series levels of the unity mirror are separate rows, each with its twelve fingers in the order ABBA ABBA ABBA (A input, B output) and a dummy finger at each end. Every finger is linked by met1 to the same finger one level down, over the tap strip between the levels. The cascode row above holds the eight cascodes (W = 10, L = 1) in the order ABBA ABBA with a dummy at each end, and beside it XNCB, XNCA and the dump diode XND. A VSS tap strip runs along every row, and the mirror dummies have every terminal on VSS.
+The two series levels of the unity mirror are separate rows, each with its twelve fingers in the order ABBA ABBA ABBA (A input, B output) and a dummy finger at each end. The cascode row above holds the eight cascodes (W = 10, L = 1) in the order ABBA ABBA with a dummy at each end, and beside it XNCB, XNCA and the dump diode XND. Above the cascodes run the nin bus, a VSS track and the FB bus.
+
+The lowest sources of the active fingers have met1 along their contact rows and return on a met2 source bus of their own, joined to the VSS lines at both ends. They are not tied to the tap strip under them, so the extraction cannot route their current through the ideal substrate node. Every tap strip in the band, the mirror and the trees has met1 along it, and each strip in the band and the mirror is joined to the left and right VSS lines. The mirror dummies have every terminal on VSS.
 
 ## Resistor array
 
-The 92 units and two dummy strips stand in one row of 94 parallel strips at 3.33 µm pitch. The trim string fills the 30 outer strips on each side, every step as two mirrored pairs of its four parallel units. R0 (22 units) and R1 (10 units) share the 32 middle strips, with R1 interleaved through R0 and mirrored about the centre. R1, R0 and every trim step therefore have their centroid at the array centre, so R1 and R_tap share it at every trim code. The dummy strips have both ends on VSS.
+The 92 units and two dummy strips stand in one row of 94 parallel strips at 3.33 µm pitch. The trim string fills the 30 outer strips on each side, every step as two mirrored pairs of its four parallel units. R0 (22 units) and R1 (10 units) share the 32 middle strips, with R1 interleaved through R0 and mirrored about the centre, so R1 and R_tap share a centroid at every trim code.
 
-Each strip end rises on met1 to a met2 track in the channel above or below the array. The taps run on their own tracks to the right end, where met3 lines take them to the first level of the tree. The tree is four columns of tree pairs, one column a level, with T and TB of each level on met1 lines beside the column and a VSS tap strip beside every column.
+Each strip end rises on met1 to a track in the channel above or below the array. The series links of R0 and R1 are met2 tracks. The odd taps end in the upper channel and the even ones in the lower, each on a met3 track 1 µm wide, about 17 Ω over the full width at the kit's 0.047 Ω per square. The sense points follow the rules of the second drawing:
+
+- FB and VFB are labelled on the heads of R1, so the port nodes of the extraction are there. FB leaves the head on its own wire to the FB line of the spine and the mirror's FB bus, and VFB on its own wire to the cell edge.
+- R0's lower end has a met3 line 1.6 µm wide of its own to the VSS line of the spine. The VSS port is labelled where they meet, and nothing else returns through that line.
+- The dummy strips and the tree taps reach VSS on a separate met2 track.
+
+## Trim trees
+
+Both trees take the tap selected by T3 to T0 (TB3 to TB0 complement). At the right end of the array each tap track turns into a met3 line that runs to the first level of both trees, so the force current enters a tap at the same point where the sense tree reads it. The force tree grows to the left of the tap lines, its root is VTOP, and its wires are met2 to met4 0.8 µm wide with two cuts in every via. The sense tree grows to the right, its root is VTAP, and it carries no current. Both have a VSS tap strip beside every column, joined by met2 bars at both ends. The gate lines of every column run down to eight met2 trim lines under the trees, where T3 to T0 and TB3 to TB0 are labelled.
+
+## Checks in the script
+
+layout/ldo_core.py asserts, each time it runs:
+
+- the centroid of every PMOS group (M0, fixed 16, bits 4 to 0) at the array centre;
+- equal A and B centroids in each mirror level and in the cascode row;
+- the centroid of R_tap at the centroid of R1 for every trim code from 0000 to 1111, each trim unit weighted by its share (a sixteenth of a unit);
+- met1 along the whole of every tap strip, contacted to it, and leaving the strip or via'd up at both of its ends (37 strips).
 
 ## Ports and probe nets
 
-Every port is labelled on metal in the top cell: VIN, VSS, PBIAS, PCAS, nin and FB on the met3 column, B4 to B0 and BB4 to BB0 on their buses, T3 to T0 and TB3 to TB0 on the tree lines, VTOP and VFB on their tracks and VTAP on the tree output. These inner nets are labelled too, so benches can probe them on the extracted netlist and under a layout fault.
+Every port is labelled on metal in the top cell.
+
+| Port | Where |
+|---|---|
+| VIN, PBIAS, PCAS | met3 buses above the array, at the middle |
+| VSS | met3, where R0's line meets the spine |
+| FB, VFB | met1, on the heads of R1 |
+| B4 to B0, BB4 to BB0 | their met2 buses, left end |
+| T3 to T0, TB3 to TB0 | met2 trim lines, left end |
+| VTOP | force tree root |
+| VTAP | sense tree root |
+
+These inner nets are labelled too, so benches can probe them on the extracted netlist and under a layout fault.
 
 | Net | Where |
 |---|---|
 | nin | mirror input and gates, the steering nin bus |
 | ndump | the steering ndump bus and XND |
-| x1, x2 | the mirror level-2 drains (cascode sources) |
+| x1, x2 | the drains of the upper mirror level (cascode sources) |
 | ncas | the mirror cascode gates and the XUC drain |
-| tap0 to tap14 | the trim taps, on their tracks at the tree |
-
-The extraction also keeps the schematic names nca, ucs and s0_0 to s2_1, which carry no label.
+| tap0 to tap15 | the trim taps, at the top of their tree lines |
 
 ## Checks and results
 
-`signoff run signoff/ldo_core.toml --only drc,lvs,pex,faults` passes: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, and the extraction (capacitance only, 2,837 wire capacitors beside 835 devices). The planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) is caught by LVS.
+`signoff run signoff/ldo_core.toml -j 2` on commit 4a0e118 (2026-12-21, 21 min 47 s on two cores) reads SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, the extraction, the row accuracy_core, and the planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) caught by LVS. Magic finds 865 devices, 303 of them shorted dummies, and build/sim/ldo_core.spice keeps the other 562 with 2,590 wire capacitors. signoff notes that antenna and density rules are not run on this cell, and that the core bench holds six kit devices that are in no layout (the ideal servo's follower and the PCAS replica).
 
-The row accuracy_core runs benches/core.sp on the extracted netlist without its shorted dummies, with the servo and the error amplifier ideal. The clean-clone CI run of commit 362e42d (2026-12-20 17:06 UTC, `signoff run signoff/ldo_core.toml`, extracted layout, 30 fixed-seed samples a corner, verdict SIGNOFF PASS) gave:
+The row accuracy_core runs benches/core.sp on the extracted netlist without its shorted dummies, with the servo and the error amplifier ideal, 30 fixed-seed samples a corner. The limit is 3%.
 
 | Corner | Worst error (%) | Sample | Median of 30 (%) |
 |---|---|---|---|
-| tt | 0.197 | 22 | 0.063 |
-| ss_cold | 0.221 | 22 | 0.071 |
-| ss_hot | 0.185 | 22 | 0.055 |
-| ff_cold | 0.208 | 22 | 0.070 |
-| ff_hot | 0.178 | 22 | 0.053 |
+| tt | 0.209 | 16 | 0.057 |
+| ss_cold | 0.245 | 16 | 0.062 |
+| ss_hot | 0.166 | 16 | 0.053 |
+| ff_cold | 0.225 | 16 | 0.061 |
+| ff_hot | 0.159 | 16 | 0.057 |
 
-The limit is 3%.
+The worst sample reads between 0.17% and 0.25% low at every code, with steps at the bit boundaries, as unit mismatch gives. The extraction changes the device list, so a sample number draws other mismatch than on the first drawing.
+
+### Coupling of the bias lines
+
+From the capacitance extraction of commit 4a0e118:
+
+| Net | To VIN (fF) | To VSS (fF) | To the 47 unit drains (fF) | To PBIAS or PCAS (fF) |
+|---|---|---|---|---|
+| PBIAS | 861 | 47 | 27 | 216 |
+| PCAS | 408 | 7 | 2.5 | 216 |
+
+In the first drawing PBIAS took 163 fF from the drains alone. Most of what is left to VSS is metal over the n-well, which Magic counts to the substrate.
+
+### Wire resistance
+
+`make core-rc` runs the core bench at tt with nominal devices on Magic's extraction with resistance and on the same extraction with capacitance only, both with their dummies, and prints the shift of V_OUT at every code (tools/core_rc.py). It fails above 0.05%. Run on commit 4a0e118, 2026-12-21, extracted layout:
+
+| Code | V_OUT, C (V) | V_OUT, RC (V) | Shift (%) |
+|---|---|---|---|
+| 00000 | 1.999752 | 1.999842 | +0.0045 |
+| 01111 | 2.749468 | 2.749671 | +0.0074 |
+| 10000 | 2.799437 | 2.799636 | +0.0071 |
+| 11111 | 3.549113 | 3.549367 | +0.0072 |
+
+Over the 32 codes the shift lies between +0.0045% and +0.0074%, the largest at code 01111, against +0.065% at 00000 on the first drawing. The extraction with resistance raises R1 and R_tap alike, by 0.33 to 0.34% (the resistor heads), and I_R1/I_R0 moves by -0.001 to +0.006% over the codes. The extraction with resistance takes 36 s and the bench on it about 3 minutes.
+
+### Rejection
+
+With this core extracted in the regulator and every other block on its schematic, the psrr bench at 4.5 V, 2.5 mA and code 11111 (`signoff sim signoff/ldo.toml psrr --corner CORNER`, commit 4a0e118) reads:
+
+| Corner | PSRR at 100 kHz (dB) | I_R1 ripple (µA/V) | PSRR at code 00000 (dB) |
+|---|---|---|---|
+| tt | 45.3 | 0.089 | 53.0 |
+| ss_cold | 43.2 | 0.137 | 52.3 |
+| ss_hot | 40.6 | 0.162 | 48.6 |
+
+signoff labels these rows "schematic", because the other blocks are. On the same commit the schematic core reads 34.8 dB and 0.362 µA/V at ss_hot. The first drawing read 28.3 dB and 0.74 µA/V. Note that with the drawn core the ripple curve has a notch near 30 kHz, where two paths of opposite sign cancel, and the 100 kHz figure lies on its far side. The schematic core falls steadily instead. Both read 28 to 29 dB at 316 kHz. The other blocks change in parallel, so these figures are indicative.
 
 ## Simulation time
 
-The first core bench swept the codes in a DC sweep. On the extracted netlist it fell back on gmin stepping at 28 of its 32 points and took about 110 s a run. The bench now walks the codes in a transient driven by pulse sources, and both configurations simulate Magic's netlist without the 303 shorted dummies, which carry no current and add no capacitance between nets (make build/sim/ldo_core.spice, tools/strip_dummies.py). signoff holds that netlist against the schematic and against the capacitance that Magic finds. A run of the core bench takes about 15 s, and an operating point of the whole regulator with the extracted core 8.2 s against 8.5 s with the schematic core and 13.2 s with the dummies kept (tt, code 11111).
+Both configurations simulate Magic's netlist without its shorted dummies, which carry no current and add no capacitance between nets (make build/sim/ldo_core.spice, tools/strip_dummies.py). signoff holds that netlist against the schematic and against the capacitance that Magic finds. In the sign-off run above DRC took 18 s, LVS 7 s and the extraction 6 s, and the 150 runs of the core bench took 1,296 s on two cores. A single run at tt takes about 25 s.
