@@ -955,6 +955,10 @@ def draw_tree(top, prefix, root, w, length, sources, x_first, rows, step, width,
     middle = points["middle"][1]
     pitch = 1.6 if w > 2 else TRACK
     low = MET1 if count > 1 else LI               # a strapped pair has its own mcons
+    # The force tree keeps its outputs on met2, two via layers fewer than met4 on the way to
+    # the next level, and lands on its contact rows with four cuts.
+    output = MET2 if count > 1 else MET4
+    landing = 2 * count if count > 1 else 1
     inputs = ["tap%d" % j for j in range(TRIM_STEPS + 1)]
     sources = dict(sources)
     x = x_first
@@ -974,7 +978,7 @@ def draw_tree(top, prefix, root, w, length, sources, x_first, rows, step, width,
                 xs, ys = sources[net]
                 xc, yc = at(name)
                 wire(top, MET3, [(xs, ys), (xs, yc)], width)
-                via(top, xc, yc, low, MET2, count)
+                via(top, xc, yc, low, MET2, landing)
                 wire(top, MET2, [(xc, yc), (xs, yc)], width)
                 # Both trees land on a tap line at the same point, so its via is drawn alike.
                 via(top, xs, yc, MET2, MET3, 2 if level == 0 else count)
@@ -984,7 +988,9 @@ def draw_tree(top, prefix, root, w, length, sources, x_first, rows, step, width,
                 xo = x + w + 1.5 + k * pitch
             else:
                 xo = x - 1.5 - k * pitch
-            stub(top, [at("middle"), (xo, rows[k])], low, MET3, MET4, width, count)
+            via(top, *at("middle"), low, output, landing)
+            wire(top, output, [at("middle"), (xo, rows[k])], width)
+            via(top, xo, rows[k], output, MET3, count)
             sources[out] = (xo, rows[k])
             for name, gate in (("lower", "TB%d" % level), ("upper", "T%d" % level)):
                 via(top, *at(name), LI, MET1)
