@@ -65,6 +65,14 @@ VTB0 TB0 0 {vdd}
 XCORE VIN 0 PBIAS PCAS VTOP VTAP FB VFB B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0
 + T3 T2 T1 T0 TB3 TB2 TB1 TB0 ldo_core
 
+* OPERATING POINT
+* Starting values of the loops and the bias at code 00000, the bias from VIN. On Magic's
+* extraction with resistance (make core-rc) the operating point failed without them, after
+* gmin and source stepping had both given up.
+.nodeset v(VTAP)=1.2 v(FB)=1.2 v(VTOP)=1.21 v(fgate)=2.48 v(servo_int)=2.48
+.nodeset v(ea_out)=2.0 v(VFB)=2.0 v(ea_int)=18
+.nodeset v(PBIAS)={vdd-2.67} v(follower)={vdd-2.67} v(prc)={vdd-2.67} v(PCAS)={vdd-4.34}
+
 .control
 set num_threads=1
 save v(VFB) i(VR1) i(VR0)
