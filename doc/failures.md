@@ -89,10 +89,12 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 These come from the second drawing.
 
-- **PSRR fell to 28 dB with the first drawing.** Each unit drain ran in met3 over the gate plates of the units below it, and PBIAS took 163 fF from the drains (see Matching). The drains now leave in a channel of their own over a met1 VSS shield, and the bias lines run beside VIN. The psrr bench reads 40.6 dB and 0.162 µA/V at ss_hot with the drawn core (commit 4a0e118).
+- **PSRR fell to 28 dB with the first drawing.** Each unit drain ran in met3 over the gate plates of the units below it, and PBIAS took 163 fF from the drains (see Matching). The drains now leave in a channel of their own over a met1 VSS shield, and the bias lines run beside VIN. The psrr bench reads 40.5 dB and 0.163 µA/V at ss_hot with the drawn core (commit 0589047).
 - **The first arrangement of the second drawing left PBIAS beside VSS.** The drain channel with its VSS shield sat right next to the gate plates, and PBIAS took 74 fF to VSS and 24 fF to the drains. The n-tap strip now stands between the channel and the plates, with a VIN line between PCAS and the next channel, which gave 47 fF to VSS and 27 fF to the drains. Most of what is left to VSS is metal over the n-well, which Magic counts to the substrate.
 - **I_R1/I_R0 read 0.013 to 0.018% high on the extraction with resistance.** M0's drain was tied to a second contact on its own gate plate, so I_R0 reached the PBIAS line through the gate poly and raised the M0 gates above the unit gates. The drain now goes to the PBIAS line in metal, and the ratio moves by -0.001 to +0.006% (make core-rc).
 - **via2 longer than 0.2 µm at the tap lines.** The force tree lands on a tap line with two cuts and the sense tree with one, at the same point, and the cuts merged. Both trees now draw the same via there.
+- **The force tree's nets read 34 to 36 Ω between switch terminals.** Its outputs climbed to met4 and came back down at the next level, six via layers between two switches. They stay on met2 now, with four cuts onto the contact rows, and read 29 to 30 Ω (extraction with resistance). That is still more than a few ohms, and about 1 mV at 10 µA over the whole path.
+- **The operating point of the core bench failed on the extraction with resistance.** After the force tree outputs moved to met2, gmin stepping and source stepping both gave up on the 30,000-resistor netlist, with ngspice's trouble at an M0 body node, and the transient fallback stopped with a timestep too small. The previous version had converged only through dynamic gmin stepping. The bench now sets starting values for the two loops and the bias (the bias relative to VIN), and the same netlist converges by plain Newton.
 - **The stripped-netlist step refuses the extraction with resistance.** Magic splits VIN and VSS into pieces there, so no dummy has all its terminals on one net. make core-rc compares Magic's own netlists, dummies kept, with resistance and without.
 
 ## Operating point

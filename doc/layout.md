@@ -65,7 +65,7 @@ The lowest sources of the active fingers have met1 along their contact rows and 
 
 The 92 units and two dummy strips stand in one row of 94 parallel strips at 3.33 µm pitch. The trim string fills the 30 outer strips on each side, every step as two mirrored pairs of its four parallel units. R0 (22 units) and R1 (10 units) share the 32 middle strips, with R1 interleaved through R0 and mirrored about the centre, so R1 and R_tap share a centroid at every trim code.
 
-Each strip end rises on met1 to a track in the channel above or below the array. The series links of R0 and R1 are met2 tracks. The odd taps end in the upper channel and the even ones in the lower, each on a met3 track 1 µm wide, about 17 Ω over the full width at the kit's 0.047 Ω per square. The sense points follow the rules of the second drawing:
+Each strip end rises on met1 to a track in the channel above or below the array. The series links of R0 and R1 are met2 tracks. The odd taps end in the upper channel and the even ones in the lower, each on a met3 track 1 µm wide. In the extraction with resistance the heads on tap8 lie 21 to 32 Ω from the top of its tree line, so the nearest and the farthest unit differ by about 10 Ω. The sense points follow the rules of the second drawing:
 
 - FB and VFB are labelled on the heads of R1, so the port nodes of the extraction are there. FB leaves the head on its own wire to the FB line of the spine and the mirror's FB bus, and VFB on its own wire to the cell edge.
 - R0's lower end has a met3 line 1.6 µm wide of its own to the VSS line of the spine. The VSS port is labelled where they meet, and nothing else returns through that line.
@@ -73,7 +73,7 @@ Each strip end rises on met1 to a track in the channel above or below the array.
 
 ## Trim trees
 
-Both trees take the tap selected by T3 to T0 (TB3 to TB0 complement). At the right end of the array each tap track turns into a met3 line that runs to the first level of both trees, so the force current enters a tap at the same point where the sense tree reads it. The force tree grows to the left of the tap lines, its root is VTOP, and its wires are met2 to met4 0.8 µm wide with two cuts in every via. The sense tree grows to the right, its root is VTAP, and it carries no current. Both have a VSS tap strip beside every column, joined by met2 bars at both ends. The gate lines of every column run down to eight met2 trim lines under the trees, where T3 to T0 and TB3 to TB0 are labelled.
+Both trees take the tap selected by T3 to T0 (TB3 to TB0 complement). At the right end of the array each tap track turns into a met3 line that runs to the first level of both trees, so the force current enters a tap at the same point where the sense tree reads it. The force tree grows to the left of the tap lines and its root is VTOP. Its wires are met2 and met3, 0.8 µm wide, with two cuts in every via between them and four onto the contact rows of the switches. Between the terminals of its switches the extraction with resistance finds 29 to 30 Ω on each inner net and 14 Ω from the VTOP label. That is more than the few ohms aimed at, and about 1 mV at 10 µA over the whole path, against the 20 mV allowed for the tree. The sense tree grows to the right, its root is VTAP, and it carries no current. Both have a VSS tap strip beside every column, joined by met2 bars at both ends. The gate lines of every column run down to eight met2 trim lines under the trees, where T3 to T0 and TB3 to TB0 are labelled.
 
 ## Checks in the script
 
@@ -110,7 +110,7 @@ These inner nets are labelled too, so benches can probe them on the extracted ne
 
 ## Checks and results
 
-`signoff run signoff/ldo_core.toml -j 2` on commit 4a0e118 (2026-12-21, 21 min 47 s on two cores) reads SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, the extraction, the row accuracy_core, and the planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) caught by LVS. Magic finds 865 devices, 303 of them shorted dummies, and build/sim/ldo_core.spice keeps the other 562 with 2,590 wire capacitors. signoff notes that antenna and density rules are not run on this cell, and that the core bench holds six kit devices that are in no layout (the ideal servo's follower and the PCAS replica).
+`signoff run signoff/ldo_core.toml -j 2` on commit 0589047 (2026-12-21, 27 min 8 s on two cores of a shared machine) reads SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, the extraction, the row accuracy_core, and the planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) caught by LVS. Magic finds 865 devices, 303 of them shorted dummies, and build/sim/ldo_core.spice keeps the other 562 with 2,590 wire capacitors. signoff notes that antenna and density rules are not run on this cell, and that the core bench holds six kit devices that are in no layout (the ideal servo's follower and the PCAS replica).
 
 The row accuracy_core runs benches/core.sp on the extracted netlist without its shorted dummies, with the servo and the error amplifier ideal, 30 fixed-seed samples a corner. The limit is 3%.
 
@@ -122,11 +122,11 @@ The row accuracy_core runs benches/core.sp on the extracted netlist without its 
 | ff_cold | 0.225 | 16 | 0.061 |
 | ff_hot | 0.159 | 16 | 0.057 |
 
-The worst sample reads between 0.17% and 0.25% low at every code, with steps at the bit boundaries, as unit mismatch gives. The extraction changes the device list, so a sample number draws other mismatch than on the first drawing.
+The worst sample reads between 0.17% and 0.25% low at every code, with steps at the bit boundaries, as unit mismatch gives. The extraction changes the device list, so a sample number draws other mismatch than on the first drawing. Every run reaches its operating point by Newton, 74 of the 150 through dynamic gmin stepping, and none through the transient fallback.
 
 ### Coupling of the bias lines
 
-From the capacitance extraction of commit 4a0e118:
+From the capacitance extraction of commit 0589047:
 
 | Net | To VIN (fF) | To VSS (fF) | To the 47 unit drains (fF) | To PBIAS or PCAS (fF) |
 |---|---|---|---|---|
@@ -137,29 +137,29 @@ In the first drawing PBIAS took 163 fF from the drains alone. Most of what is le
 
 ### Wire resistance
 
-`make core-rc` runs the core bench at tt with nominal devices on Magic's extraction with resistance and on the same extraction with capacitance only, both with their dummies, and prints the shift of V_OUT at every code (tools/core_rc.py). It fails above 0.05%. Run on commit 4a0e118, 2026-12-21, extracted layout:
+`make core-rc` runs the core bench at tt with nominal devices on Magic's extraction with resistance and on the same extraction with capacitance only, both with their dummies, and prints the shift of V_OUT at every code (tools/core_rc.py). It fails above 0.05%. The core bench carries node sets for its loops and bias, because without them the operating point on the extraction with resistance failed on one version of this drawing. Run on commit 0589047, 2026-12-21, extracted layout:
 
 | Code | V_OUT, C (V) | V_OUT, RC (V) | Shift (%) |
 |---|---|---|---|
-| 00000 | 1.999752 | 1.999842 | +0.0045 |
-| 01111 | 2.749468 | 2.749671 | +0.0074 |
-| 10000 | 2.799437 | 2.799636 | +0.0071 |
-| 11111 | 3.549113 | 3.549367 | +0.0072 |
+| 00000 | 1.999752 | 1.999790 | +0.0019 |
+| 01111 | 2.749468 | 2.749500 | +0.0012 |
+| 10000 | 2.799437 | 2.799459 | +0.0008 |
+| 11111 | 3.549113 | 3.549106 | -0.0002 |
 
-Over the 32 codes the shift lies between +0.0045% and +0.0074%, the largest at code 01111, against +0.065% at 00000 on the first drawing. The extraction with resistance raises R1 and R_tap alike, by 0.33 to 0.34% (the resistor heads), and I_R1/I_R0 moves by -0.001 to +0.006% over the codes. The extraction with resistance takes 36 s and the bench on it about 3 minutes.
+Over the 32 codes the shift lies between -0.0002% and +0.0019%, against +0.065% at 00000 on the first drawing. The extraction with resistance raises R1 and R_tap alike, by 0.33 to 0.34% (the resistor heads), and I_R1/I_R0 moves by -0.005 to +0.002% over the codes. Runs of slightly different versions of this drawing read up to +0.0074%, so the last digit reflects how Magic lumps the network as much as the wires. The extraction with resistance takes 36 s and the bench on it about 3 minutes.
 
 ### Rejection
 
-With this core extracted in the regulator and every other block on its schematic, the psrr bench at 4.5 V, 2.5 mA and code 11111 (`signoff sim signoff/ldo.toml psrr --corner CORNER`, commit 4a0e118) reads:
+With this core extracted in the regulator and every other block on its schematic, the psrr bench at 4.5 V, 2.5 mA and code 11111 (`signoff sim signoff/ldo.toml psrr --corner CORNER`, commit 0589047) reads:
 
 | Corner | PSRR at 100 kHz (dB) | I_R1 ripple (µA/V) | PSRR at code 00000 (dB) |
 |---|---|---|---|
-| tt | 45.3 | 0.089 | 53.0 |
-| ss_cold | 43.2 | 0.137 | 52.3 |
-| ss_hot | 40.6 | 0.162 | 48.6 |
+| tt | 45.3 | 0.090 | 53.0 |
+| ss_cold | 43.1 | 0.140 | 52.2 |
+| ss_hot | 40.5 | 0.163 | 48.6 |
 
-signoff labels these rows "schematic", because the other blocks are. On the same commit the schematic core reads 34.8 dB and 0.362 µA/V at ss_hot. The first drawing read 28.3 dB and 0.74 µA/V. Note that with the drawn core the ripple curve has a notch near 30 kHz, where two paths of opposite sign cancel, and the 100 kHz figure lies on its far side. The schematic core falls steadily instead. Both read 28 to 29 dB at 316 kHz. The other blocks change in parallel, so these figures are indicative.
+signoff labels these rows "schematic", because the other blocks are. With the schematic core the same bench reads 34.8 dB and 0.362 µA/V at ss_hot, and the first drawing read 28.3 dB and 0.74 µA/V. Note that with the drawn core the ripple curve has a notch near 30 kHz, where two paths of opposite sign cancel, and the 100 kHz figure lies on its far side. The schematic core falls steadily instead. Both read 28 to 29 dB at 316 kHz. The other blocks change in parallel, so these figures are indicative.
 
 ## Simulation time
 
-Both configurations simulate Magic's netlist without its shorted dummies, which carry no current and add no capacitance between nets (make build/sim/ldo_core.spice, tools/strip_dummies.py). signoff holds that netlist against the schematic and against the capacitance that Magic finds. In the sign-off run above DRC took 18 s, LVS 7 s and the extraction 6 s, and the 150 runs of the core bench took 1,296 s on two cores. A single run at tt takes about 25 s.
+Both configurations simulate Magic's netlist without its shorted dummies, which carry no current and add no capacitance between nets (make build/sim/ldo_core.spice, tools/strip_dummies.py). signoff holds that netlist against the schematic and against the capacitance that Magic finds. In the sign-off run above DRC took 20 s, LVS 9 s and the extraction 8 s, and the 150 runs of the core bench took 1,615 s on two cores while other work shared the machine (1,296 s in a quieter run of the previous commit). A single run at tt takes about 22 s.
