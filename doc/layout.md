@@ -4,7 +4,7 @@ ldo_core (M0, the DAC, the NMOS mirror, R0, the trim string, R1 and both trim tr
 
 ![ldo_core](img/core_layout.png)
 
-This is the second drawing. Against the first it adds the current-carrying force tree, widens the units to 2.2 µm, and changes how currents return, how the bias lines are shielded and where the sense points sit. The rules behind it are in the architecture notes under "Drawn core".
+This is the second drawing. Against the first it adds the current-carrying force tree and widens the units to 2.2 µm. Every source current now returns in metal, the bias lines run beside VIN and away from the unit drains, and FB, VFB and the ground of R0 are taken at the resistor heads.
 
 The cell is 477.0 x 304.4 µm (145,200 µm²), against 97,800 µm² for the first drawing and about 50,000 µm² in the plan. From top to bottom it holds the bias buses, the PMOS unit array, the drain fan-out and the steering pairs, the mirror, and the resistor array with the force tree, the tap lines and the sense tree at its right end. The resistor row with both trees sets the width. The array is 409 µm wide, so about 115 µm beside the mirror is empty. A column of met3 lines on the left (VSS, nin, a VSS shield, FB and VIN) joins the blocks, and a second VSS line runs down the right side of the steering band and the mirror.
 
