@@ -39,13 +39,17 @@ VSTEP EAOUT hold dc 0 pwl(0 0 100n 0 100.1n 0.01 500n 0.01 500.1n 0.51 1u 0.51)
 XBUF VIN_BUFFER 0 EAOUT PGATE IB_BUF EN_H EN_HB RDY ldo_buffer
 XPASS VIN 0 vout_pass PGATE EN_HB IB_BUF SENSE ldo_pass
 
+* Bias current, for the source's share of the supply
+.csparam ibias_level={ibias}
+
 .control
 set num_threads=1
 op
 let supply = -i(VINB)
+let source = supply - ibias_level
 let shift = v(PGATE) - v(EAOUT)
 let pgate = v(PGATE) - v(VIN)
-write model_buffer_op.raw supply shift pgate
+write model_buffer_op.raw supply source shift pgate
 
 tran 0.05n 1u 0 0.2n
 let pgate = v(PGATE) - v(VIN)

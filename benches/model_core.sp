@@ -6,7 +6,7 @@ falloff-ldo core for the model: code map, R1, R_tap and the mirror lag
 .param dv=1.5 edge=5n up=3u down=6u
 
 * SUPPLIES
-VIN VIN 0 {vdd}
+VIN VIN 0 {vdd} ac 0
 VREF VREF 0 1.2
 
 * SERVO
@@ -69,6 +69,13 @@ alter VFBH acmag=1
 ac dec 5 1meg 10meg
 let fb_current = -i(VFBH)
 write model_core_fb.raw fb_current
+
+* I_R1 ripple from VIN at code 00000, with FB and VFB held
+alter VFBH acmag=0
+alter VIN acmag=1
+ac dec 10 10k 1meg
+let ripple = -i(VFBH) - i(VVFB)
+write model_core_ripple.raw ripple
 .endc
 
 .end

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize
+from scipy import integrate, optimize
 
 from ldomeas.errors import MeasurementError
 
@@ -43,14 +43,16 @@ def _response(frequency, response, band):
 def first_order_fit(frequency, response, band=None, zero=False):
     """Fit one pole, and a real zero of either sign if asked, to a complex response.
 
-    The fit is linear in gain, gain/zero and 1/pole, and is reweighted a few times so that it
-    minimises the relative error. It raises when the pole is not in the left half plane or when
-    the fit misses the data by more than a fifth.
+    The fit is linear in gain, gain/zero and 1/pole, and is reweighted until 1/pole settles, so
+    that it minimises the relative error. It raises when the pole is not in the left half plane or
+    when the fit misses the data by more than a fifth.
     """
     frequency, response = _response(frequency, response, band)
     omega = 2 * np.pi * frequency
     inverse_pole = 0.0
-    for _ in range(8):
+    # From a start with no pole, a response whose pole lies low in the band takes a few tens of passes.
+    for _ in range(100):
+        previous = inverse_pole
         weight = 1 / np.abs(response * (1 + 1j * omega * inverse_pole))
         # Unknowns: gain, 1/pole and, with a zero, gain/zero.
         real_rows = [np.ones_like(omega), omega * response.imag]
@@ -67,6 +69,8 @@ def first_order_fit(frequency, response, band=None, zero=False):
         solution, *_ = np.linalg.lstsq(matrix / norms, target, rcond=None)
         solution = solution / norms
         inverse_pole = solution[1]
+        if abs(inverse_pole - previous) <= 1e-9 * abs(inverse_pole):
+            break
     gain = solution[0]
     if not np.isfinite(inverse_pole) or inverse_pole <= 0 or gain == 0:
         raise MeasurementError("the response has no pole in the left half plane")
@@ -170,13 +174,27 @@ def settling_tail(time, signal, edge_time, end_time, window=10e-9, high=0.06, lo
     return share, tau_slow, float((stop - start) / np.log(4))
 
 
-def square_law_lag(time, current, edges, settle=100e-9):
-    """Time constant of a diode-loaded mirror stepped between settled currents.
+@dataclass
+class MirrorLag:
+    """Fitted lag of a stepped mirror, time constants in s and currents in A."""
 
-    A mirror gate of capacitance C charged through its own square-law gm follows
-    dI/dt = (I_in - I) / tau(I), with tau(I) = tau_ref * sqrt(I_ref / I). The input steps at each
-    edge to the level the current has settled to just before the next edge (or the end). Returns
-    (tau_ref, I_ref, rms error over the steps' span), with I_ref the highest settled level.
+    tau_high: float
+    current_high: float
+    exponent: float
+    tau_switch: float
+    tau_low: float
+    current_low: float
+    residual: float
+
+
+def mirror_lag(time, current, edges, settle=100e-9):
+    """Lag of a stepped diode-loaded mirror: a short switch lag, then the mirror gate.
+
+    The input steps at each edge to the level the current has settled to just before the next
+    edge (or the end). It passes a first-order lag tau_switch, and the mirror current then follows
+    dI/dt = (x - I) / tau(I), with tau(I) = tau_high * (I_high / I)^exponent. A gate charged through
+    a square-law gm has an exponent of 0.5; the fit leaves it free, so that the time constants at
+    the highest and lowest levels both come from the record. Returns a MirrorLag.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -198,42 +216,48 @@ def square_law_lag(time, current, edges, settle=100e-9):
     steps = np.abs(np.diff(levels))
     if np.any(steps < 0.05 * max(levels)):
         raise MeasurementError("the current does not step at every edge")
-    reference = max(levels)
+    high = max(levels)
     span = time >= edges[0]
+    shortest = min(b - a for a, b in zip(bounds, bounds[1:]))
 
-    def model(tau):
-        # With u = sqrt(I) the lag is du/dt = (I_in - u^2) / (2 tau sqrt(I_ref)), solved in closed form.
+    def model(tau_high, exponent, tau_switch):
         result = np.empty(np.count_nonzero(span))
-        u = np.sqrt(levels[0])
+        state = np.array([levels[0], levels[0]])
         for index, (start, stop) in enumerate(zip(bounds, bounds[1:])):
+            target = levels[index + 1]
+
+            def slope(t, y):
+                # The switch lag has a closed form; the mirror current is held positive.
+                x = target + (state[0] - target) * np.exp(-(t - start) / tau_switch)
+                i = max(y[0], 1e-3 * high)
+                return [(x - y[0]) / (tau_high * (high / i) ** exponent)]
+
             inside = (time[span] >= start) & ((time[span] < stop) | (stop == bounds[-1]))
-            c = np.sqrt(levels[index + 1])
-            k = c / (2 * tau * np.sqrt(reference))
-            elapsed = time[span][inside] - start
-            if abs(u - c) < 1e-12 * c:
-                values = np.full(len(elapsed), c)
-                end = c
-            elif u < c:
-                phase = np.arctanh(u / c)
-                values = c * np.tanh(k * elapsed + phase)
-                end = c * np.tanh(k * (stop - start) + phase)
-            else:
-                phase = 0.5 * np.log((u / c + 1) / (u / c - 1))
-                values = c / np.tanh(k * elapsed + phase)
-                end = c / np.tanh(k * (stop - start) + phase)
-            result[inside] = values**2
-            u = end
+            count = np.count_nonzero(inside)
+            moments = time[span][inside]
+            if moments[-1] < stop:
+                moments = np.append(moments, stop)
+            solution = integrate.solve_ivp(slope, (start, stop), [state[1]], t_eval=moments, rtol=1e-7,
+                                           atol=1e-7 * high, max_step=(stop - start) / 100)
+            if not solution.success:
+                raise MeasurementError(f"the mirror lag could not be integrated ({solution.message})")
+            result[inside] = solution.y[0][:count]
+            state = np.array([target + (state[0] - target) * np.exp(-(stop - start) / tau_switch), solution.y[0][-1]])
         return result
 
-    def error(log_tau):
-        return float(np.sqrt(np.mean((model(np.exp(log_tau)) - current[span]) ** 2)))
+    def residuals(unknowns):
+        return (model(np.exp(unknowns[0]), unknowns[1], np.exp(unknowns[2])) - current[span]) / high
 
-    shortest = min(b - a for a, b in zip(bounds, bounds[1:]))
-    result = optimize.minimize_scalar(error, bounds=(np.log(shortest / 1e4), np.log(shortest)), method="bounded")
-    tau = float(np.exp(result.x))
-    rms = error(result.x)
+    # Start from the square-law exponent, with a switch lag of a tenth of the mirror's
+    guess = [np.log(shortest / 20), 0.5, np.log(shortest / 200)]
+    lower = [np.log(shortest / 1e4), 0.0, np.log(shortest / 1e5)]
+    upper = [np.log(shortest), 1.5, np.log(shortest / 10)]
+    fit = optimize.least_squares(residuals, guess, bounds=(lower, upper), diff_step=1e-4, x_scale=[1, 0.1, 1])
+    tau_high, exponent, tau_switch = float(np.exp(fit.x[0])), float(fit.x[1]), float(np.exp(fit.x[2]))
+    rms = float(np.sqrt(np.mean(fit.fun**2)) * high)
     if not np.isfinite(rms) or rms > 0.05 * max(steps):
-        raise MeasurementError(f"a square-law lag misses the current by {rms:.3g} A rms")
-    if tau >= 0.5 * shortest:
+        raise MeasurementError(f"the mirror lag misses the current by {rms:.3g} A rms")
+    tau_low = tau_high * (high / min(levels)) ** exponent
+    if tau_low >= 0.5 * shortest:
         raise MeasurementError("the current does not settle between edges")
-    return tau, reference, rms
+    return MirrorLag(tau_high, high, exponent, tau_switch, tau_low, min(levels), rms)

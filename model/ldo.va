@@ -3,13 +3,15 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT);
-    inout VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT;
-    electrical VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT;
-    electrical FB, X, EAOUT, PGATE, MIRROR, GM, KICK;
+module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, VFB);
+    inout VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, VFB;
+    electrical VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, TRIM2, TRIM1, TRIM0, VOUT, VFB;
+    electrical FB, X, EAOUT, PGATE, SWITCH, MIRROR, RIPPLE, GM, KICK;
 
     // LOGIC PINS
-    parameter real logic_width = 0.05;            // tanh width of the VCCD/2 threshold, V
+    parameter real logic_width = 0.05;            // tanh width of the thresholds, V
+    parameter real vccd_on = 1.0;                 // VCCD detector of ldo_enable, 0.84 to 1.11 V over the corners
+    parameter real vin_on = 4.0;                  // VIN at which the reference branch carries its current
 
     // CODE MAP
     parameter real r1 = 50e3 from (0:inf);
@@ -17,48 +19,87 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     parameter real map_gain = 1.0;
     parameter real map_offset = 0.0;              // V
 
-    // MIRROR AND FEEDBACK NODE
-    parameter real tau_mirror = 200e-9 from (0:inf);   // gate time constant at i_mirror
+    // MIRROR LAG
+    parameter real tau_switch = 25e-9 from (0:inf);    // steering switches and unit drains
+    parameter real tau_mirror = 110e-9 from (0:inf);   // mirror gate at i_mirror
     parameter real i_mirror = 47e-6 from (0:inf);
+    parameter real mirror_exponent = 0.5 from [0:1.5];
+
+    // I_R1 RIPPLE FROM VIN
+    parameter real c_ripple = 0;                       // coupling capacitance below its pole
+    parameter real f_ripple = 300e3 from (0:inf);      // Hz
+    parameter real i_ripple = 16e-6 from (0:inf);      // I_R1 it was read at; it scales with the units in use
+
+    // FEEDBACK NODE
     parameter real c_ff = 3e-12 from [0:inf);
     parameter real c_fb = 0.1e-12 from (0:inf);      // FB to VSS
     parameter real c_gs = 0.4e-12 from [0:inf);      // FB to the amplifier's tail node
-    parameter real tail_follow = 0.5;                // tail node over FB, at fixed current
-    parameter real tail_slope = 10;                  // tail node rise per ampere of pass current, V/A
+
+    // CODE DEPENDENCE
+    // Parameters with a low and a high value were fitted at these two V_OUT.
+    parameter real vout_low = 2.0;
+    parameter real vout_high = 3.55;
+
+    // TAIL NODE
+    parameter real tail_follow_low = 0.5;            // tail node over FB, at fixed current
+    parameter real tail_follow_high = 0.5;
+    parameter real tail_slope_low = 10;              // tail node rise per ampere of pass current, V/A
+    parameter real tail_slope_high = 10;
 
     // ERROR AMPLIFIER
-    parameter real gm_per_amp = 15 from (0:inf);  // gm over tail current, 1/V
-    parameter real i_tail = 12e-6 from (0:inf);   // fixed part of the tail
-    parameter real copy_ratio = 0.5e-3;           // tail current per ampere of pass current
-    parameter real f_gm = 55e6 from (0:inf);      // pole of the transconductance, Hz
-    parameter real gm_zero_ratio = 0;             // pole over zero, -1 for an all-pass
-    parameter real r_out = 10e6 from (0:inf);
-    parameter real v_rest = -1.5;                 // EAOUT at no input, from VIN
-    parameter real c_eaout = 0.25e-12 from (0:inf);
+    parameter real gm_per_amp_low = 3 from (0:inf);  // gm over tail current, 1/V
+    parameter real gm_per_amp_high = 3 from (0:inf);
+    parameter real i_tail_low = 12e-6 from (0:inf);  // fixed part of the tail
+    parameter real i_tail_high = 12e-6 from (0:inf);
+    parameter real copy_ratio_low = 0.4e-3;          // tail current per ampere of pass current
+    parameter real copy_ratio_high = 0.4e-3;
+    parameter real f_gm_low = 55e6 from (0:inf);     // pole of the transconductance, Hz
+    parameter real f_gm_high = 55e6 from (0:inf);
+    parameter real gm_zero_ratio_low = 0;            // pole over zero, -1 for an all-pass
+    parameter real gm_zero_ratio_high = 0;
+    parameter real r_out_low = 30e6 from (0:inf);
+    parameter real r_out_high = 30e6 from (0:inf);
+    parameter real v_rest_low = -1.3;                // EAOUT at no input, from VIN
+    parameter real v_rest_high = -1.3;
+    parameter real c_eaout = 0.22e-12 from (0:inf);
     parameter real c_c = 0.9e-12 from (0:inf);
-    parameter real gm_cas = 0.8e-3 from (0:inf);
-    parameter real i_min = 140e-6 from [0:inf);   // minimum load inside the amplifier
+    parameter real gm_cas_low = 0.7e-3 from (0:inf);
+    parameter real gm_cas_high = 0.7e-3 from (0:inf);
+    parameter real i_min_low = 140e-6 from [0:inf);  // minimum load inside the amplifier
+    parameter real i_min_high = 140e-6 from [0:inf);
 
     // BUFFER
-    parameter real i_buffer = 110e-6 from (0:inf);
-    parameter real k_follower = 5e-3 from (0:inf);   // A/V^2
-    parameter real vt_follower = 0.8;
-    parameter real c_pgate = 1e-12 from (0:inf);
-    parameter real g_source = 20e-6 from [0:inf);    // output conductance of the buffer's source
-    parameter real v_source = 1.3;                   // VIN - PGATE at which the source gives i_buffer
-    parameter real v_headroom = 0.15 from (0:inf);   // saturation voltage of the buffer's source
-    parameter real g_kick = 0 from [0:inf);          // source current lost per volt of PGATE kick
-    parameter real tau_kick = 5e-9 from (0:inf);     // recovery of the source's gate
+    parameter real i_buffer_low = 110e-6 from (0:inf);
+    parameter real i_buffer_high = 110e-6 from (0:inf);
+    parameter real k_follower_low = 2e-3 from (0:inf);    // A/V^2
+    parameter real k_follower_high = 2e-3 from (0:inf);
+    parameter real vt_follower_low = 0.85;
+    parameter real vt_follower_high = 0.85;
+    parameter real c_pgate = 0.5e-12 from (0:inf);
+    parameter real g_source_low = 25e-6 from [0:inf);     // output conductance of the buffer's source
+    parameter real g_source_high = 25e-6 from [0:inf);
+    parameter real v_source_low = 1.3;                    // VIN - PGATE at which the source gives i_buffer
+    parameter real v_source_high = 1.3;
+    parameter real v_headroom = 0.15 from (0:inf);        // saturation voltage of the buffer's source
+    parameter real g_kick_low = 0 from [0:inf);           // source current lost per volt of PGATE kick
+    parameter real g_kick_high = 0 from [0:inf);
+    parameter real tau_kick_low = 4e-9 from (0:inf);      // recovery of the source's gate
+    parameter real tau_kick_high = 4e-9 from (0:inf);
 
     // PASS DEVICE
-    parameter real k_pass = 20e-3 from (0:inf);      // A/V^2
-    parameter real vt_pass = 0.8;
-    parameter real theta_pass = 0 from [0:inf);      // mobility reduction, 1/V
-    parameter real lambda_pass = 0.05 from [0:inf);  // 1/V
+    parameter real k_pass_low = 10e-3 from (0:inf);       // A/V^2
+    parameter real k_pass_high = 10e-3 from (0:inf);
+    parameter real vt_pass_low = 0.9;
+    parameter real vt_pass_high = 0.9;
+    parameter real theta_pass_low = 0.5 from [0:inf);     // mobility reduction, 1/V
+    parameter real theta_pass_high = 0.5 from [0:inf);
+    parameter real lambda_pass_low = 0.3 from [0:inf);    // 1/V
+    parameter real lambda_pass_high = 0.3 from [0:inf);
     parameter real c_out = 100e-12 from (0:inf);
 
-    // DISABLED STATE
+    // DISABLED STATE AND SINKS
     parameter real g_off = 1e-3 from (0:inf);        // pull-ups of EAOUT and PGATE, discharge of VOUT
+    parameter real v_compliance = 0.2 from (0:inf);  // a sink carries three quarters of its current here
 
     // Overdrive with a smooth knee, so that a device that turns off has no corner
     parameter real v_knee = 0.02 from (0:inf);
@@ -66,7 +107,10 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     // Currents of the state nodes are scaled to volts.
     localparam real scale = 1e6;
 
-    real enable, code, trim, r_tap_now, v_target, i_target, i_now, tau_now;
+    real enable, code, trim, r_tap_now, v_target, i_target, i_now, tau_now, position;
+    real tail_follow, tail_slope, gm_per_amp, i_tail, copy_ratio, f_gm, gm_zero_ratio, r_out, v_rest, gm_cas, i_min;
+    real i_buffer, k_follower, vt_follower, g_source, v_source, g_kick, tau_kick;
+    real k_pass, vt_pass, theta_pass, lambda_pass;
     real vd, i_pass, tail, i_amp, vov_pass, vov_follower;
 
     analog function real level;
@@ -81,9 +125,27 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         overdrive = 0.5 * (v + sqrt(v * v + 4 * knee * knee));
     endfunction
 
+    // Share of a sink's current left at drain voltage v; below VSS it falls to nothing.
+    analog function real sink;
+        input v, compliance;
+        real v, compliance;
+        sink = tanh(overdrive(v, 0.01 * compliance) / compliance);
+    endfunction
+
+    analog function real between;
+        input low, high, position;
+        real low, high, position;
+        between = low + position * (high - low);
+    endfunction
+
     analog begin
         // LOGIC
-        enable = level(V(EN, VSS), V(VCCD, VSS), logic_width);
+        // With VCCD absent every pin reads low, and the detector holds the regulator off. On a VIN
+        // ramp the bias is not valid until the reference branch conducts, and the amplifier holds
+        // the pass device off until then.
+        enable = level(V(EN, VSS), V(VCCD, VSS), logic_width)
+               * 0.5 * (1 + tanh((V(VCCD, VSS) - vccd_on) / logic_width))
+               * 0.5 * (1 + tanh((V(VIN, VSS) - vin_on) / logic_width));
         code = 16 * level(V(CODE4, VSS), V(VCCD, VSS), logic_width)
              + 8 * level(V(CODE3, VSS), V(VCCD, VSS), logic_width)
              + 4 * level(V(CODE2, VSS), V(VCCD, VSS), logic_width)
@@ -101,24 +163,62 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         i_target = enable * (v_target - V(VREF, VSS)) / r1;
 
         // MIRROR LAG
-        // The mirror gate charges through its own square-law gm, so its time constant falls as 1/sqrt(I).
+        // The mirror gate charges through its own gm, so its time constant falls with the current.
+        I(SWITCH, VSS) <+ (V(SWITCH, VSS) - scale * i_target) / tau_switch + ddt(V(SWITCH, VSS));
         i_now = V(MIRROR, VSS) / scale;
-        tau_now = tau_mirror * sqrt(i_mirror / overdrive(i_now, 0.5e-6));
-        I(MIRROR, VSS) <+ (V(MIRROR, VSS) - scale * i_target) / tau_now;
-        I(MIRROR, VSS) <+ ddt(V(MIRROR, VSS));
+        tau_now = tau_mirror * pow(i_mirror / overdrive(i_now, 0.5e-6), mirror_exponent);
+        I(MIRROR, VSS) <+ (V(MIRROR, VSS) - V(SWITCH, VSS)) / tau_now + ddt(V(MIRROR, VSS));
+
+        // I_R1 RIPPLE
+        // VIN reaches every unit through its own capacitances and PBIAS, so the ripple grows with the
+        // units steered into the mirror.
+        I(RIPPLE, VSS) <+ V(RIPPLE, VSS) + ddt(V(RIPPLE, VSS) / (2 * `M_PI * f_ripple) - scale * c_ripple * V(VIN, VSS));
+
+        // CODE DEPENDENCE
+        // Taken at the V_OUT that the mirror's current sets, so that a code step moves the
+        // parameters with I_R1 and not at the pins' edge; clamped to the fitted span.
+        position = (V(VREF, VSS) + i_now * r1 - vout_low) / (vout_high - vout_low);
+        position = overdrive(position, 0.01) - overdrive(position - 1, 0.01);
+        tail_follow = between(tail_follow_low, tail_follow_high, position);
+        tail_slope = between(tail_slope_low, tail_slope_high, position);
+        gm_per_amp = between(gm_per_amp_low, gm_per_amp_high, position);
+        i_tail = between(i_tail_low, i_tail_high, position);
+        copy_ratio = between(copy_ratio_low, copy_ratio_high, position);
+        f_gm = between(f_gm_low, f_gm_high, position);
+        gm_zero_ratio = between(gm_zero_ratio_low, gm_zero_ratio_high, position);
+        r_out = between(r_out_low, r_out_high, position);
+        v_rest = between(v_rest_low, v_rest_high, position);
+        gm_cas = between(gm_cas_low, gm_cas_high, position);
+        i_min = between(i_min_low, i_min_high, position);
+        i_buffer = between(i_buffer_low, i_buffer_high, position);
+        k_follower = between(k_follower_low, k_follower_high, position);
+        vt_follower = between(vt_follower_low, vt_follower_high, position);
+        g_source = between(g_source_low, g_source_high, position);
+        v_source = between(v_source_low, v_source_high, position);
+        g_kick = between(g_kick_low, g_kick_high, position);
+        tau_kick = between(tau_kick_low, tau_kick_high, position);
+        k_pass = between(k_pass_low, k_pass_high, position);
+        vt_pass = between(vt_pass_low, vt_pass_high, position);
+        theta_pass = between(theta_pass_low, theta_pass_high, position);
+        lambda_pass = between(lambda_pass_low, lambda_pass_high, position);
 
         // PASS DEVICE
         vov_pass = overdrive(V(VIN, PGATE) - vt_pass, v_knee);
         i_pass = k_pass * vov_pass * vov_pass / (1 + theta_pass * vov_pass)
                * (1 + lambda_pass * overdrive(V(VIN, VOUT), v_knee)) * tanh(V(VIN, VOUT) / 0.1);
         I(VIN, VOUT) <+ i_pass;
-        I(VOUT, VSS) <+ c_out * ddt(V(VOUT, VSS)) + enable * i_min + (1 - enable) * g_off * V(VOUT, VSS);
+        I(VOUT, VSS) <+ c_out * ddt(V(VOUT, VSS)) + enable * i_min * sink(V(VOUT, VSS), v_compliance)
+                      + (1 - enable) * g_off * V(VOUT, VSS);
 
         // FEEDBACK NODE
-        // The input device's gate sits on the tail node, which follows FB by half and rises with the
-        // tail's copy of the pass current, so a load step couples into FB.
-        I(VOUT, FB) <+ V(VOUT, FB) / r1 + c_ff * ddt(V(VOUT, FB));
-        I(FB, VSS) <+ c_fb * ddt(V(FB, VSS)) + i_now;
+        // R1 and C_ff hang from VFB, which the loop bench opens for its probe. Left unconnected,
+        // VFB is VOUT. The input device's gate sits on the tail node, which follows FB by about
+        // half and rises with the tail's copy of the pass current, so a load step couples into FB.
+        if (!$port_connected(VFB))
+            V(VFB, VOUT) <+ 0;
+        I(VFB, FB) <+ V(VFB, FB) / r1 + c_ff * ddt(V(VFB, FB));
+        I(FB, VSS) <+ (i_now + i_now / i_ripple * V(RIPPLE, VSS) / scale) * sink(V(FB, VSS), v_compliance);
+        I(FB, VSS) <+ c_fb * ddt(V(FB, VSS));
         I(FB, VSS) <+ c_gs * ddt(V(FB, VSS) - tail_follow * V(FB, VREF) - tail_slope * i_pass);
 
         // ERROR AMPLIFIER
@@ -126,8 +226,9 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         tail = enable * (i_tail + copy_ratio * i_pass);
         vd = V(FB, VREF);
         i_amp = tail * tanh(gm_per_amp * vd);
-        I(GM, VSS) <+ V(GM, VSS) - scale * i_amp;
-        I(GM, VSS) <+ ddt(V(GM, VSS)) / (2 * `M_PI * f_gm);
+        // The pole moves with the code, so it multiplies the conductance. Dividing the ddt by it
+        // needs an implicit equation, which stopped a start-up transient on a time step too small.
+        I(GM, VSS) <+ 2 * `M_PI * f_gm * (V(GM, VSS) - scale * i_amp) + ddt(V(GM, VSS));
         I(VSS, EAOUT) <+ gm_zero_ratio * i_amp + (1 - gm_zero_ratio) * V(GM, VSS) / scale;
 
         // CASCODE NODE

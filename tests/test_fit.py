@@ -5,7 +5,7 @@ import pytest
 from scipy import integrate
 
 from ldomeas.errors import MeasurementError, RawFileError
-from ldomeas.fit import first_order_fit, settling_tail, slew_rate, square_law_lag, step_time_constant
+from ldomeas.fit import first_order_fit, mirror_lag, settling_tail, slew_rate, step_time_constant
 from ldomeas.raw import read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -35,6 +35,14 @@ def test_single_pole_in_a_band_above_the_pole():
     frequency, pole, _ = first_order()
     fit = first_order_fit(frequency, pole, band=(3e6, 100e6))
     assert fit.pole_hz == pytest.approx(1e6, rel=1e-3)
+
+
+def test_pole_low_in_the_band():
+    # An amplifier's output impedance, 40 MOhm with its pole near 22 kHz, read from 1 kHz up
+    frequency = np.logspace(3, 7.5, 91)
+    fit = first_order_fit(frequency, 4e7 / (1 + 1j * frequency / 22e3), band=(1e3, 30e6))
+    assert fit.gain == pytest.approx(4e7, rel=1e-6)
+    assert fit.pole_hz == pytest.approx(22e3, rel=1e-6)
 
 
 def test_all_pass_gives_a_zero_in_the_right_half_plane():
@@ -134,33 +142,54 @@ def test_missing_step_file_fails(tmp_path):
 
 # MIRROR LAG
 
-def mirror(tau, levels=(16e-6, 47e-6, 16e-6), edges=(1e-6, 4e-6), stop=7e-6):
-    reference = max(levels)
+def mirror(tau, exponent=0.5, switch=1e-9, levels=(16e-6, 47e-6, 16e-6), edges=(1e-6, 4e-6), stop=7e-6):
+    """A stepped input through a switch lag and then a mirror whose time constant goes as I^-exponent."""
+    high = max(levels)
 
-    def slope(t, i):
+    def slope(t, state):
         target = levels[int(np.searchsorted(edges, t, side="right"))]
-        return (target - i) / (tau * np.sqrt(reference / i))
+        lagged, current = state
+        return [(target - lagged) / switch, (lagged - current) / (tau * (high / current) ** exponent)]
 
     time = np.linspace(0, stop, 3501)
-    solution = integrate.solve_ivp(slope, (0, stop), [levels[0]], t_eval=time, max_step=2e-9, rtol=1e-9, atol=1e-15)
-    return time, solution.y[0]
+    solution = integrate.solve_ivp(slope, (0, stop), [levels[0]] * 2, t_eval=time, max_step=5e-9, rtol=1e-9, atol=1e-15)
+    return time, solution.y[1]
 
 
-@pytest.mark.parametrize("tau", [120e-9, 280e-9])
-def test_mirror_lag_gives_its_time_constant(tau):
-    time, current = mirror(tau)
-    found, reference, rms = square_law_lag(time, current, [1e-6, 4e-6])
-    assert found == pytest.approx(tau, rel=0.01)
-    assert reference == pytest.approx(47e-6, rel=1e-3)
+@pytest.mark.parametrize("tau, exponent, switch", [(120e-9, 0.5, 1e-9), (100e-9, 0.62, 25e-9), (280e-9, 0.3, 10e-9)])
+def test_mirror_lag_gives_its_time_constants(tau, exponent, switch):
+    time, current = mirror(tau, exponent, switch)
+    lag = mirror_lag(time, current, [1e-6, 4e-6])
+    assert lag.tau_high == pytest.approx(tau, rel=0.02)
+    assert lag.exponent == pytest.approx(exponent, abs=0.02)
+    assert lag.tau_switch == pytest.approx(switch, rel=0.1, abs=1e-9)
+    assert lag.current_high == pytest.approx(47e-6, rel=1e-3)
+    assert lag.tau_low == pytest.approx(tau * (47 / 16) ** exponent, rel=0.03)
+
+
+def test_mirror_lag_stepping_down_first():
+    # The same mirror read from a high start, so that the levels are not taken in one order only
+    time, current = mirror(100e-9, 0.62, 25e-9, levels=(47e-6, 16e-6, 47e-6))
+    lag = mirror_lag(time, current, [1e-6, 4e-6])
+    assert lag.tau_high == pytest.approx(100e-9, rel=0.02)
+    assert lag.exponent == pytest.approx(0.62, abs=0.02)
+    assert lag.current_low == pytest.approx(16e-6, rel=1e-3)
 
 
 def test_mirror_that_does_not_step_fails():
     time, current = mirror(150e-9, levels=(16e-6, 16.2e-6, 16e-6))
     with pytest.raises(MeasurementError, match="does not step"):
-        square_law_lag(time, current, [1e-6, 4e-6])
+        mirror_lag(time, current, [1e-6, 4e-6])
 
 
 def test_mirror_that_does_not_settle_fails():
     time, current = mirror(3e-6)
     with pytest.raises(MeasurementError):
-        square_law_lag(time, current, [1e-6, 4e-6])
+        mirror_lag(time, current, [1e-6, 4e-6])
+
+
+def test_mirror_with_a_gap_in_its_record_fails():
+    time, current = mirror(120e-9)
+    current[1000] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        mirror_lag(time, current, [1e-6, 4e-6])

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -59,3 +60,75 @@ def test_wire_loads_come_from_the_top_netlist():
     loads = bench.wire_loads()
     assert loads["PGATE"] == pytest.approx(60e-15)
     assert loads["VOUT"] == pytest.approx(150e-15)
+
+
+# MODEL AGREEMENT
+
+@pytest.mark.parametrize("model, transistor, expected", [(9.0, 10.0, 10.0), (11.0, 10.0, 10.0), (14.0, 16.0, 12.5)])
+def test_undershoot_error_is_taken_over_the_transistors(model, transistor, expected):
+    # Taken over the model's dip, 9 against 10 would read 11.1%; doubled, 20%.
+    assert bench.undershoot_error_pct(model, transistor) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor", [(10.0, 0.0), (10.0, -3.0), (0.0, 10.0), (-2.0, 10.0)])
+def test_undershoot_error_without_a_dip_fails(model, transistor):
+    with pytest.raises(MeasurementError, match="no dip"):
+        bench.undershoot_error_pct(model, transistor)
+
+
+@pytest.mark.parametrize("errors, code, value", [({"00000": 5.2, "11111": 12.0}, "11111", 12.0),
+                                                 ({"00000": 12.0, "11111": 5.2}, "00000", 12.0),
+                                                 ({"11111": 5.2, "00000": 12.0}, "00000", 12.0)])
+def test_worse_code_in_either_order(errors, code, value):
+    assert bench.worst_error(errors) == (code, value)
+
+
+def test_no_code_compared_fails():
+    with pytest.raises(MeasurementError):
+        bench.worst_error({})
+
+
+# MODEL CARD
+
+def core_fit():
+    return {"r1": 50e3, "r_tap": 120e3, "map_gain": 1.0, "map_offset": 0.0, "tau_switch": 25e-9, "tau_mirror": 110e-9,
+            "i_mirror": 47e-6, "mirror_exponent": 0.6, "c_ripple": 70e-15, "f_ripple": 500e3, "i_ripple": 16e-6}
+
+
+def block_fit(scale):
+    names = bench.PAIRED + bench.AVERAGED
+    return {name: scale * (index + 1) for index, name in enumerate(names)}
+
+
+def test_card_keeps_each_code_on_its_own_side():
+    card = bench.parameters(core_fit(), {"00000": block_fit(1.0), "11111": block_fit(3.0)})
+    for index, name in enumerate(bench.PAIRED):
+        assert card[f"{name}_low"] == pytest.approx(index + 1)
+        assert card[f"{name}_high"] == pytest.approx(3 * (index + 1))
+    for index, name in enumerate(bench.AVERAGED):
+        assert card[name] == pytest.approx(2 * (len(bench.PAIRED) + index + 1))
+    assert (card["vout_low"], card["vout_high"]) == (2.0, 3.55)
+    assert card["mirror_exponent"] == 0.6
+
+
+def test_card_with_a_parameter_of_no_kind_fails():
+    low, high = block_fit(1.0), block_fit(2.0)
+    low["gm_stray"] = high["gm_stray"] = 1.0
+    with pytest.raises(MeasurementError, match="gm_stray"):
+        bench.parameters(core_fit(), {"00000": low, "11111": high})
+
+
+def verilog_parameters():
+    return re.findall(r"^\s*parameter real (\w+) =", (ROOT / "model/ldo.va").read_text(), re.MULTILINE)
+
+
+def test_card_names_are_parameters_of_the_model():
+    card = bench.parameters(core_fit(), {"00000": block_fit(1.0), "11111": block_fit(2.0)})
+    assert set(card) <= set(verilog_parameters())
+
+
+def test_every_paired_parameter_of_the_model_is_fitted_at_both_codes():
+    names = verilog_parameters()
+    low = {name[:-4] for name in names if name.endswith("_low") and name != "vout_low"}
+    high = {name[:-5] for name in names if name.endswith("_high") and name != "vout_high"}
+    assert low == high == set(bench.PAIRED)

@@ -14,18 +14,33 @@ sys.path.insert(0, str(ROOT))
 
 from ldomeas.cli import code_step  # noqa: E402
 from ldomeas.errors import MeasurementError  # noqa: E402
-from ldomeas.fit import first_order_fit, settling_tail, slew_rate, square_law_lag, step_time_constant  # noqa: E402
+from ldomeas.fit import first_order_fit, mirror_lag, settling_tail, slew_rate, step_time_constant  # noqa: E402
+from ldomeas.loop import margins, read_tian  # noqa: E402
 from ldomeas.raw import read_raw  # noqa: E402
-from ldomeas.transient import undershoot_mv  # noqa: E402
+from ldomeas.transient import settling_time, undershoot_mv  # noqa: E402
 
 OSDI = ROOT / "build/model/ldo.osdi"
 SOURCE = ROOT / "model/ldo.va"
 LOADS = {"0p5ma": 0.5e-3, "2p5ma": 2.5e-3}
+CODES = ("00000", "11111")  # burst codes, where the block benches run
 V_REF = 1.2
 KNEE = 0.02  # v_knee of the model
 BURST_STEP, BURST_RELEASE = 4e-6, 9e-6
 TAIL_SHARE = 1.2  # XMT over XMD in ldo_ea
 TIMEOUT = 900
+
+# Fitted at both codes and interpolated in V_OUT by the model; the capacitances are averaged.
+PAIRED = ("tail_follow", "tail_slope", "gm_per_amp", "i_tail", "copy_ratio", "f_gm", "gm_zero_ratio", "r_out",
+          "v_rest", "gm_cas", "i_min", "i_buffer", "k_follower", "vt_follower", "g_source", "v_source", "g_kick",
+          "tau_kick", "k_pass", "vt_pass", "theta_pass", "lambda_pass")
+AVERAGED = ("c_ff", "c_fb", "c_gs", "c_eaout", "c_c", "c_pgate", "c_out")
+
+# Comparisons beside the transistors: code 11111 at 2.5 mA, VIN 4.5 V for the rejection
+COMPARE_LOAD = 2.5e-3
+PSRR_VIN = 4.5
+PSRR_FREQUENCY = 100e3
+STARTUP_EDGE = 1e-6
+STARTUP_LOAD = 1e-3
 
 
 # SIMULATION
@@ -149,17 +164,24 @@ def core_bench(folder):
     low, high = settled(3e-6), settled(6e-6)
     r1 = float(np.median(np.real(step.vector("r1"))))
     r_tap = V_REF / float(np.median(np.real(step.vector("string"))))
-    tau, reference, _ = square_law_lag(time, mirror, [3e-6, 6e-6])
+    lag = mirror_lag(time, mirror, [3e-6, 6e-6])
     fb = plot(folder, "model_core_fb.raw")
     c_fb = capacitance(np.real(fb.scale), fb.vector("fb_current"), 1e6, 10e6)
+
+    # I_R1 ripple from VIN, a capacitance with a pole, in the units at code 00000
+    ripple = plot(folder, "model_core_ripple.raw")
+    frequency = np.real(ripple.scale)
+    coupling = first_order_fit(frequency, ripple.vector("ripple") / (2j * np.pi * frequency), band=(1e4, 1e6))
 
     # Map V_REF*(1 + gain*(16 + code)/10*R1/R_tap) + offset through codes 00000 and 11111
     ratio = r1 / r_tap
     vout = V_REF + np.array([low, high]) * r1
     gain = (vout[1] - vout[0]) / (V_REF * 3.1 * ratio)
     offset = vout[0] - V_REF * (1 + gain * 1.6 * ratio)
-    return {"r1": r1, "r_tap": r_tap, "map_gain": gain, "map_offset": offset, "tau_mirror": tau,
-            "i_mirror": reference, "ir1": (low, high), "c_fb_core": c_fb, "i_r0": V_REF / r_tap}
+    return {"r1": r1, "r_tap": r_tap, "map_gain": gain, "map_offset": offset, "tau_switch": lag.tau_switch,
+            "tau_mirror": lag.tau_high, "i_mirror": lag.current_high, "mirror_exponent": lag.exponent,
+            "tau_mirror_low": lag.tau_low, "ir1": (low, high), "c_fb_core": c_fb, "i_r0": V_REF / r_tap,
+            "c_ripple": coupling.gain, "f_ripple": coupling.pole_hz, "i_ripple": low}
 
 
 def ea_bench(folder, vout, ir1, ibias):
@@ -206,7 +228,7 @@ def buffer_bench(folder, vout, ir1, ibias, imin):
     eaout = np.real(step.vector("eaout"))
     if abs(pgate[0] - scalar(op, "pgate")) > 1e-3:
         raise MeasurementError("model_buffer: the transient does not start from the operating point")
-    source = scalar(op, "supply") - ibias
+    source = scalar(op, "source")
     if source <= 0:
         raise MeasurementError("model_buffer: the source current is not positive")
     settled = lambda wave, start, end: np.interp(end, time, wave) - np.interp(start, time, wave)
@@ -242,9 +264,10 @@ def pass_bench(folder, vout, ir1, ibias, imin):
 
 # PARAMETERS
 
-def parameters(core, ea, buffer, passing, wires, ibias):
+def block_parameters(core, ea, buffer, passing, wires, ibias):
+    """Parameters of the amplifier, buffer and pass device from their benches at one code."""
     low, high = ea["0p5ma"], ea["2p5ma"]
-    card = {key: core[key] for key in ("r1", "r_tap", "map_gain", "map_offset", "tau_mirror", "i_mirror")}
+    card = {}
 
     # Feedback node: the amplifier's input capacitance is mostly the input device's gate to the tail
     # node, which follows FB by about half and rises with the load. The bench leaves EAOUT free, so
@@ -318,10 +341,30 @@ def parameters(core, ea, buffer, passing, wires, ibias):
     card["k_pass"] = k_at / (1 + card["lambda_pass"] * vsd)
     card["c_out"] = float(np.mean([p["c_out"] for p in points])) + wires["VOUT"]
 
+    return card
+
+
+def parameters(core, blocks):
+    """The model card from the core bench and the block parameters at each burst code."""
+    card = {key: core[key] for key in ("r1", "r_tap", "map_gain", "map_offset", "tau_switch", "tau_mirror",
+                                       "i_mirror", "mirror_exponent", "c_ripple", "f_ripple", "i_ripple")}
+    low, high = blocks[CODES[0]], blocks[CODES[1]]
+    for name in AVERAGED:
+        card[name] = (low[name] + high[name]) / 2
+    card["vout_low"], card["vout_high"] = code_vout(CODES[0]), code_vout(CODES[1])
+    for name in PAIRED:
+        card[f"{name}_low"], card[f"{name}_high"] = low[name], high[name]
+    missing = set(low) - set(AVERAGED) - set(PAIRED)
+    if missing:
+        raise MeasurementError(f"block parameters {', '.join(sorted(missing))} are neither paired nor averaged")
     for name, value in card.items():
         if not np.isfinite(value):
             raise MeasurementError(f"model parameter {name} is not finite")
     return card
+
+
+def code_vout(code):
+    return 2.0 + 0.05 * int(code, 2)
 
 
 def model_card(card):
@@ -330,33 +373,69 @@ def model_card(card):
 
 # STIMULUS DECKS
 
-def stimulus(deck, code=None):
-    """Netlist and tran line of a whole-circuit deck, with its top netlist left to the caller."""
+def netlist(deck, code=None, replace=None):
+    """Netlist lines of a bench deck without its title, includes and control, and its control text.
+
+    `code` sets .param code, and `replace` maps the name of a source to the lines that stand in its place.
+    """
     text = (ROOT / "benches" / deck).read_text()
-    netlist, control = re.split(r"^\.control\s*$", text, maxsplit=1, flags=re.MULTILINE)
-    lines = [line for line in netlist.splitlines()[1:] if not line.lower().startswith(".include")]
-    if code is not None:
-        lines = [f".param code={int(code == '11111')}" if re.match(r"\.param code=", line) else line for line in lines]
+    body, control = re.split(r"^\.control\s*$", text, maxsplit=1, flags=re.MULTILINE)
+    replace = dict(replace or {})
+    lines = []
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if line.lower().startswith(".include"):
+            continue
+        if code is not None and re.match(r"\.param code=", line):
+            line = f".param code={int(code == '11111')}"
+        if words and words[0] in replace:
+            lines += replace.pop(words[0])
+        else:
+            lines.append(line)
+    if replace:
+        raise MeasurementError(f"benches/{deck} has no source {', '.join(replace)}")
+    return lines, control
+
+
+def stimulus(deck, code=None, replace=None):
+    """Netlist and tran line of a whole-circuit deck, with its top netlist left to the caller."""
+    lines, control = netlist(deck, code, replace)
     tran = [line for line in control.splitlines() if line.strip().startswith("tran ")]
     if len(tran) < 1 or not any(line.startswith("XDUT ") for line in lines):
         raise MeasurementError(f"benches/{deck} has no XDUT line or no tran")
     return lines, tran[0].strip()
 
 
-def whole_circuit(folder, name, deck, code, card, saves):
-    lines, tran = stimulus(deck, code)
+def run_deck(folder, name, lines, card, control, vfb=False, top=True):
+    """Run a whole-circuit netlist on the transistors (card None) or on the model with `card`."""
     if card is None:
-        body = [f".include {ROOT / 'spice/ldo.spice'}"] + lines
+        body = ([f".include {ROOT / 'spice/ldo.spice'}"] if top else []) + lines
         setup = []
     else:
-        body = [re.sub(r"^XDUT (.*) ldo\s*$", r"NDUT \1 ldo_model", line) for line in lines] + [model_card(card)]
+        instance = r"NDUT \1 VFB ldo_model" if vfb else r"NDUT \1 ldo_model"
+        body = [re.sub(r"^XDUT (.*) ldo\s*$", instance, line) for line in lines] + [model_card(card)]
+        if not any(line.startswith("NDUT ") for line in body):
+            raise MeasurementError(f"{name}: no XDUT line to put the model in")
         setup = [f"pre_osdi {OSDI}"]
-    control = [".control", *setup, "set num_threads=1", f"save {' '.join(saves)}", tran,
-               f"write {name}.raw {' '.join(saves)}", ".endc", ".end"]
-    simulate(folder, name, f"falloff-ldo model bench: {name}", "\n".join(body + control))
+    simulate(folder, name, f"falloff-ldo model bench: {name}", "\n".join(body + [".control", *setup, "set num_threads=1", *control, ".endc", ".end"]))
+
+
+def whole_circuit(folder, name, deck, code, card, saves, replace=None, tran=None):
+    lines, deck_tran = stimulus(deck, code, replace)
+    control = [f"save {' '.join(saves)}", tran or deck_tran, f"write {name}.raw {' '.join(saves)}"]
+    run_deck(folder, name, lines, card, control)
     result = plot(folder, f"{name}.raw")
     return [np.real(result.scale)] + [np.real(result.vector(save[2:-1])) for save in saves]
 
+
+def regulating(folder, name, target):
+    """VOUT of an operating point written to NAME_op.raw, which must lie within 3% of `target`."""
+    vout = scalar(plot(folder, f"{name}_op.raw"), "v(VOUT)")
+    if abs(vout / target - 1) > 0.03:
+        raise MeasurementError(f"{name}: VOUT is {vout:.4f} V, not in regulation at {target:.2f} V")
+
+
+# COMPARISONS
 
 def burst(folder, name, code, card):
     time, vout = whole_circuit(folder, name, "burst.sp", code, card, ["v(VOUT)"])
@@ -367,6 +446,91 @@ def codestep(folder, name, card):
     time, vout, code = whole_circuit(folder, name, "codestep.sp", None, card, ["v(VOUT)", "v(CODE0)"])
     step = code_step(time, vout, code, 3.55, 2.0)
     return max(step["settle_up"], step["settle_down"]), step
+
+
+def undershoot_error_pct(model_mv, transistor_mv):
+    """Error of the model's undershoot in % of the transistors' undershoot."""
+    if transistor_mv <= 0 or model_mv <= 0:
+        raise MeasurementError(f"an undershoot of {transistor_mv:.3f} mV (transistors) or {model_mv:.3f} mV (model) "
+                               "is no dip to compare")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+def worst_error(errors):
+    """Code and error of the worse code, from a map of code to error."""
+    if not errors:
+        raise MeasurementError("no code was compared")
+    code = max(errors, key=lambda key: errors[key])
+    return code, errors[code]
+
+
+# Both runs of a Tian probe at VFB; the operating point of the first AC run is kept for the check
+TIAN_CONTROL = """alter @vprb_vfb[acmag] = 1
+alter @iprb_vfb[acmag] = 0
+ac dec 20 10k 2g
+set voltage_plot = $curplot
+setplot previous
+write NAME_op.raw v(VOUT)
+setplot $voltage_plot
+alter @vprb_vfb[acmag] = 0
+alter @iprb_vfb[acmag] = 1
+ac dec 20 10k 2g
+let tian_vx_v = {$voltage_plot}.v(VFB)
+let tian_vy_v = {$voltage_plot}.v(VOUT)
+let tian_ip_v = {$voltage_plot}.i(vprb_vfb)
+let tian_vx_i = v(VFB)
+let tian_vy_i = v(VOUT)
+let tian_ip_i = i(vprb_vfb)
+write NAME.raw tian_vx_v tian_vy_v tian_ip_v tian_vx_i tian_vy_i tian_ip_i"""
+
+
+def loop(folder, name, card):
+    """Crossover (Hz) and phase margin (deg) at VFB, code 11111 at 2.5 mA."""
+    probe = ["VPRB_VFB VFB VOUT dc 0 ac 0", "IPRB_VFB 0 VOUT dc 0 ac 0", ".option keepopinfo"]
+    if card is None:
+        # The loop bench places the leaf cells itself, with VFB apart from VOUT.
+        replace = {f"VC{bit}": [f"VC{bit} C{bit}_SRC 0 {{vccd}}"] for bit in range(5)}
+        replace["ILOAD"] = [f"ILOAD VOUT 0 {COMPARE_LOAD:g}"]
+        lines, _ = netlist("loop.sp", replace=replace)
+        lines += [".option keepopinfo"]
+    else:
+        lines, _ = stimulus("burst.sp", "11111", {"ILOAD": [f"ILOAD VOUT 0 {COMPARE_LOAD:g}"] + probe})
+    run_deck(folder, name, lines, card, TIAN_CONTROL.replace("NAME", name).splitlines(), vfb=True, top=False)
+    regulating(folder, name, code_vout("11111"))
+    found = margins(*read_tian(folder / f"{name}.raw"))
+    return found.crossover, found.phase_margin
+
+
+def rejection(folder, name, card):
+    """PSRR in dB at 100 kHz, code 11111, 2.5 mA, VIN 4.5 V."""
+    replace = {"VIN": [f"VIN VIN_SRC 0 {PSRR_VIN:g} ac 1"], "ILOAD": [f"ILOAD VOUT 0 {COMPARE_LOAD:g}", ".option keepopinfo"]}
+    lines, _ = stimulus("burst.sp", "11111", replace)
+    control = [f"ac lin 1 {PSRR_FREQUENCY:g} {PSRR_FREQUENCY:g}", f"write {name}.raw v(VOUT) v(VIN)",
+               "setplot previous", f"write {name}_op.raw v(VOUT)"]
+    run_deck(folder, name, lines, card, control)
+    regulating(folder, name, code_vout("11111"))
+    result = plot(folder, f"{name}.raw")
+    return float(-20 * np.log10(np.abs(result.vector("v(VOUT)")[0] / result.vector("v(VIN)")[0])))
+
+
+def rising_edge(time, wave):
+    """First time at which a logic waveform rises through half its swing."""
+    level = (wave.min() + wave.max()) / 2
+    above = np.nonzero(wave > level)[0]
+    if wave.max() - wave.min() < 0.5 or len(above) == 0 or above[0] == 0:
+        raise MeasurementError("the enable does not rise")
+    i = above[0]
+    return time[i - 1] + (level - wave[i - 1]) / (wave[i] - wave[i - 1]) * (time[i] - time[i - 1])
+
+
+def startup(folder, name, card):
+    """Time from EN to VOUT within 1% of its target at code 11111 and 1 mA."""
+    replace = {"VEN": [f"VEN EN_SRC 0 PWL(0 0 {STARTUP_EDGE:g} 0 {STARTUP_EDGE + 5e-9:g} {{vccd}})"],
+               # A load that fades out below 0.2 V, as in the function bench, so VOUT is not pulled below VSS
+               "ILOAD": [f"BLOAD VOUT 0 I = {STARTUP_LOAD:g} * tanh(max(v(VOUT), 0) / 0.2)"]}
+    time, vout, enable = whole_circuit(folder, name, "burst.sp", "11111", card, ["v(VOUT)", "v(EN)"], replace,
+                                       tran="tran 5n 30u 0 20n")
+    return settling_time(time, vout, rising_edge(time, enable), code_vout("11111"))
 
 
 # MAIN
@@ -381,55 +545,73 @@ def check_setup():
         raise MeasurementError(f"{OSDI} is older than {SOURCE}; run make model")
 
 
-def fit(folder, code):
-    """Block benches at the corner, then the model card; every block bench runs at `code`."""
-    vout = 2.0 + 0.05 * int(code, 2)
+def fit(folder):
+    """Core bench, then the block benches at both burst codes, each in a folder of its own; the model card."""
     core = core_bench(folder)
-    ir1 = core["ir1"][int(code == "11111")]
-    ea = ea_bench(folder, vout, ir1, core["i_r0"])
-    imin = float(np.mean([found["i_min"] for found in ea.values()]))
-    buffer = buffer_bench(folder, vout, ir1, core["i_r0"], imin)
-    passing = pass_bench(folder, vout, ir1, core["i_r0"], imin)
-    card = parameters(core, ea, buffer, passing, wire_loads(), core["i_r0"])
+    wires = wire_loads()
+    blocks = {}
+    for index, code in enumerate(CODES):
+        place = folder / f"fit_c{code}"
+        place.mkdir(exist_ok=True)
+        vout, ir1 = code_vout(code), core["ir1"][index]
+        ea = ea_bench(place, vout, ir1, core["i_r0"])
+        imin = float(np.mean([found["i_min"] for found in ea.values()]))
+        buffer = buffer_bench(place, vout, ir1, core["i_r0"], imin)
+        passing = pass_bench(place, vout, ir1, core["i_r0"], imin)
+        blocks[code] = block_parameters(core, ea, buffer, passing, wires, core["i_r0"])
+    card = parameters(core, blocks)
     (folder / "ldo_model.spice").write_text(model_card(card) + "\n")
     for name, value in card.items():
         print(f"# {name} {value:.6g}")
+    print(f"# mirror time constant at {core['ir1'][0] * 1e6:.2f} uA: {core['tau_mirror_low'] * 1e9:.2f} ns")
     return card
 
 
-def run(arguments):
+def run():
     check_setup()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    card = fit(folder, arguments.code)
+    card = fit(folder)
 
-    model_dip = burst(folder, "burst_model", arguments.code, card)
-    transistor_dip = burst(folder, "burst_transistor", arguments.code, None)
+    dips, errors = {}, {}
+    for code in CODES:
+        dips[code] = (burst(folder, f"burst_c{code}_transistor", code, None), burst(folder, f"burst_c{code}_model", code, card))
+        errors[code] = undershoot_error_pct(dips[code][1], dips[code][0])
+    worst_code, worst = worst_error(errors)
     model_settle, model_step = codestep(folder, "codestep_model", card)
     transistor_settle, transistor_step = codestep(folder, "codestep_transistor", None)
-    if transistor_dip <= 0:
-        raise MeasurementError("the transistors show no undershoot to compare with")
+    loops = {"transistor": loop(folder, "loop_transistor", None), "model": loop(folder, "loop_model", card)}
+    rejections = {"transistor": rejection(folder, "psrr_transistor", None), "model": rejection(folder, "psrr_model", card)}
+    startups = {"transistor": startup(folder, "startup_transistor", None), "model": startup(folder, "startup_model", card)}
 
-    beta = card["c_ff"] / (card["c_ff"] + card["c_fb"] + card["c_gs"] * (1 - card["tail_follow"]))
-    print(f"burst_code = {int(arguments.code, 2)}")
-    print(f"beta = {beta:.4f}")
+    print(f"mirror_exponent = {card['mirror_exponent']:.4f}")
     print(f"tau_mirror_ns = {card['tau_mirror'] * 1e9:.2f}")
-    print(f"undershoot_transistor_mv = {transistor_dip:.3f}")
-    print(f"undershoot_model_mv = {model_dip:.3f}")
-    print(f"undershoot_error_pct = {100 * abs(model_dip - transistor_dip) / transistor_dip:.3f}")
+    for code in CODES:
+        print(f"undershoot_transistor_c{code}_mv = {dips[code][0]:.3f}")
+        print(f"undershoot_model_c{code}_mv = {dips[code][1]:.3f}")
+        print(f"undershoot_error_c{code}_pct = {errors[code]:.3f}")
+    print(f"worst_code = {int(worst_code, 2)}")
+    print(f"undershoot_error_pct = {worst:.3f}")
     print(f"settle_up_transistor_us = {transistor_step['settle_up'] * 1e6:.4f}")
     print(f"settle_up_model_us = {model_step['settle_up'] * 1e6:.4f}")
     print(f"settle_down_transistor_us = {transistor_step['settle_down'] * 1e6:.4f}")
     print(f"settle_down_model_us = {model_step['settle_down'] * 1e6:.4f}")
     print(f"settle_transistor_us = {transistor_settle * 1e6:.4f}")
     print(f"settle_model_us = {model_settle * 1e6:.4f}")
+    for side in ("transistor", "model"):
+        print(f"fc_{side}_mhz = {loops[side][0] / 1e6:.4f}")
+        print(f"pm_{side}_deg = {loops[side][1]:.3f}")
+    for side in ("transistor", "model"):
+        print(f"psrr_{side}_db = {rejections[side]:.3f}")
+    for side in ("transistor", "model"):
+        print(f"startup_{side}_us = {startups[side] * 1e6:.4f}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model bench: block fits, then the Verilog-A model against the transistors")
-    parser.add_argument("--code", choices=("00000", "11111"), default="11111", help="code of the write burst")
-    arguments = parser.parse_args(argv)
+    parser = argparse.ArgumentParser(description="model bench: block fits at both burst codes, then the Verilog-A "
+                                                 "model against the transistors")
+    parser.parse_args(argv)
     try:
-        run(arguments)
+        run()
     except MeasurementError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

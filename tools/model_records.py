@@ -17,7 +17,6 @@ from ldomeas.errors import MeasurementError  # noqa: E402
 from ldomeas.patterns import burst_figures, edge_settling, walk, worst  # noqa: E402
 
 CODES = range(32)
-FIT_CODE = "11111"  # block benches at the burst code, as in the model bench
 VCCD_EDGE = 5e-9  # code pin edges, as in benches/codestep.sp
 LOAD_EDGE = 100e-9
 
@@ -99,7 +98,7 @@ def model_run(folder, name, card, start, changes, stop, bursts=None):
 
 def fitted_card(folder):
     bench.check_setup()
-    return bench.fit(folder, FIT_CODE)
+    return bench.fit(folder)
 
 
 # CODE MAP
