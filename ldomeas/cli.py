@@ -193,6 +193,9 @@ def burst_command(arguments):
     for code in ("00000", "11111"):
         time, vout = _transient(folder, f"burst_c{code}.raw", "vout")
         dips.append(undershoot_mv(time, vout, arguments.step, after=arguments.release - arguments.step))
+        # A load step always pulls VOUT down, so no dip means a broken run or a wrong window.
+        if dips[-1] <= 0:
+            raise MeasurementError(f"burst_c{code}.raw: the undershoot is {dips[-1]:.3f} mV, no dip")
         ring = _ringing_mv(time, vout, arguments.step + 0.3e-6, arguments.release, 10e6)
 
         # The release is read as an undershoot of the inverted output.
@@ -224,8 +227,18 @@ def buffer_command(arguments):
     time, pgate = _transient(folder, "model_buffer_step.raw", "pgate")
     tau = step_time_constant(time, pgate, arguments.small, arguments.large - 10e-9)
     slew = slew_rate(time, pgate, arguments.large, arguments.end)
+
+    # The source's current lifts PGATE, and the model takes its gate slew from it.
+    path = folder / "model_buffer_op.raw"
+    plots = read_raw(path)
+    if len(plots) != 1:
+        raise MeasurementError(f"{path.name} holds {len(plots)} plots, one operating point expected")
+    source = float(np.real(plots[0].vector("source")[0]))
+    if source <= 0:
+        raise MeasurementError(f"{path.name}: the buffer's source carries {source:.3g} A")
     print(f"pole_mhz = {1e-6 / (2 * np.pi * tau):.4f}")
     print(f"slew_v_per_us = {abs(slew) * 1e-6:.4f}")
+    print(f"slew_current_ua = {source * 1e6:.3f}")
 
 
 def codestep_command(arguments):

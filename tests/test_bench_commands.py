@@ -60,12 +60,17 @@ def test_burst_sees_ringing_above_10_mhz(tmp_path, capsys):
     assert result["ring_c11111_mv"] < 0.5
 
 
-def test_burst_overshoot_is_no_undershoot(tmp_path, capsys):
-    time, vout = dip(-80.0)
-    write_transient(tmp_path / "burst_c00000.raw", time, vout=vout)
-    write_transient(tmp_path / "burst_c11111.raw", time, vout=vout)
-    assert main(["burst", "--dir", str(tmp_path)]) == 0
-    assert figures(capsys)["undershoot_mv"] == pytest.approx(0.0, abs=0.5)
+# An overshoot, or VOUT held at 0 V by a regulator that never started, which reads exactly zero
+@pytest.mark.parametrize("low, high", [((-80.0, 2.0), (100.0, 3.55)), ((100.0, 2.0), (-80.0, 3.55)),
+                                       ((0.0, 0.0), (100.0, 3.55)), ((100.0, 2.0), (0.0, 0.0))])
+def test_burst_without_a_dip_at_either_code_fails(tmp_path, capsys, low, high):
+    for code, (depth, level) in (("00000", low), ("11111", high)):
+        time, vout = dip(depth, level)
+        write_transient(tmp_path / f"burst_c{code}.raw", time, vout=vout)
+    assert main(["burst", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "no dip" in captured.err
 
 
 def test_burst_without_its_second_code_fails(tmp_path, capsys):
@@ -188,7 +193,8 @@ def code_walk(errors, wrong_bit_at=None):
     time = np.linspace(0, 65e-6, 65001)
     code = np.clip(np.floor((time - 1e-6) / 2e-6), 0, 31).astype(int)
     vout = (2.0 + 0.05 * code) * (1 + np.array([errors.get(k, 0.0) for k in range(32)])[code])
-    vectors = {"vout": vout, "vam_r1": 4.7e-6 * np.ones_like(time), "vam_r0": 1e-6 * np.ones_like(time)}
+    # I_R1 = (16 + code) / 10 x I_R0, so the ratio is 4.7 at code 11111 alone.
+    vectors = {"vout": vout, "vam_r1": (16 + code) * 1e-7, "vam_r0": 1e-6 * np.ones_like(time)}
     for bit in (4, 3, 2, 1, 0):
         level = ((code >> bit) & 1) * 5.0
         if wrong_bit_at is not None and bit == 0:
@@ -208,6 +214,15 @@ def test_accuracy_reports_the_worst_code_in_either_order(tmp_path, capsys, first
     assert result["worst_code"] == (27 if second == -0.008 else 5)
     assert result["ratio_11111"] == pytest.approx(4.7, rel=1e-6)
     assert result["drift_max_mv"] < 1e-6
+
+
+def test_accuracy_ratio_is_read_at_code_11111(tmp_path, capsys):
+    # The ratio reads 4.6 one code early and 1.6 at 00000, and the last code is lifted to 4.9.
+    time, vectors = code_walk({})
+    vectors["vam_r1"] = np.where(vectors["vam_r1"] > 4.65e-6, 4.9e-6, vectors["vam_r1"])
+    write_transient(tmp_path / "accuracy.raw", time, **vectors)
+    assert main(["accuracy", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["ratio_11111"] == pytest.approx(4.9, rel=1e-6)
 
 
 def test_accuracy_with_a_wrong_level_shifter_fails(tmp_path, capsys):
@@ -288,7 +303,7 @@ def test_staircase_without_its_file_fails(tmp_path, capsys):
     assert main(["staircase", "--dir", str(tmp_path)]) == 1
 
 
-def buffer_steps(path, tau=0.6366e-9, slew=200e6, small=0.01, large=0.5):
+def buffer_steps(path, tau=0.6366e-9, slew=200e6, small=0.01, large=0.5, source=110e-6, supply=120e-6):
     time = np.linspace(0, 1e-6, 20001)
     pgate = np.full_like(time, -1.3)
     after = time >= 100e-9
@@ -296,6 +311,9 @@ def buffer_steps(path, tau=0.6366e-9, slew=200e6, small=0.01, large=0.5):
     ramp = time >= 500e-9
     pgate[ramp] += np.minimum(slew * (time[ramp] - 500e-9), large)
     write_transient(path / "model_buffer_step.raw", time, pgate=pgate)
+    if source is not None:
+        write_transient(path / "model_buffer_op.raw", np.array([0.0, 1.0]), supply=np.full(2, supply),
+                        source=np.full(2, source), pgate=np.full(2, -1.3))
 
 
 def test_buffer_pole_and_slew(tmp_path, capsys):
@@ -304,8 +322,22 @@ def test_buffer_pole_and_slew(tmp_path, capsys):
     found = figures(capsys)
     assert found["pole_mhz"] == pytest.approx(250, rel=0.01)
     assert found["slew_v_per_us"] == pytest.approx(200, rel=0.02)
+    assert found["slew_current_ua"] == pytest.approx(110, rel=1e-6)
+
+
+def test_buffer_slew_current_is_the_source_not_the_supply(tmp_path, capsys):
+    buffer_steps(tmp_path, source=11e-6, supply=21e-6)
+    assert main(["buffer", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["slew_current_ua"] == pytest.approx(11, rel=1e-6)
 
 
 def test_buffer_without_small_step_fails(tmp_path):
     buffer_steps(tmp_path, small=0.0)
     assert main(["buffer", "--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("source", [None, 0.0, -5e-6])
+def test_buffer_without_a_source_current_fails(tmp_path, capsys, source):
+    buffer_steps(tmp_path, source=source)
+    assert main(["buffer", "--dir", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
