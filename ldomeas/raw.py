@@ -169,6 +169,12 @@ def _ascii_values(data, position, count, points, is_complex, path):
             f"({points} points of {count} variables)"
         )
 
+    # ngspice closes every point with an empty line. A file cut inside its last value can still
+    # hold the right count of fields, and a cut exponent still reads as a number, so a missing
+    # close is taken as a cut.
+    if points and not data[position:end].replace(b"\r", b"").endswith(b"\n\n"):
+        raise RawFileError(f"{path}: the last point is not closed by an empty line, so the file is cut short")
+
     dtype = complex if is_complex else float
     values = np.empty((points, count), dtype=dtype)
     for point in range(points):

@@ -48,8 +48,8 @@ def top_netlist():
     return elements(lines[start + 1:end], lambda node: node.upper())
 
 
-def bench_netlist(deck):
-    lines = joined_lines((ROOT / "benches" / deck).read_text())
+def bench_netlist(deck, text=None):
+    lines = joined_lines((ROOT / "benches" / deck).read_text() if text is None else text)
     cut = next(i for i, line in enumerate(lines) if line.lower().startswith(".control"))
     opened = OPENED[deck]
 
@@ -66,11 +66,22 @@ def test_bench_wires_the_leaves_as_the_top_netlist(deck):
     assert bench_netlist(deck) == top_netlist()
 
 
+def differences(bench, top):
+    return {name for name in set(bench) | set(top) if bench.get(name) != top.get(name)}
+
+
+# Slips written into a copy of a deck: the element moved, the line edited and its edit
+SLIPS = [
+    ("XEA", r"^(XEA VIN 0 VREF) FB (\S+) ", r"\1 \2 FB "),
+    ("XCORE", r"^\+ T3 T2 T1 T0 TB3 TB2 TB1 TB0", "+ T2 T3 T1 T0 TB3 TB2 TB1 TB0"),
+    ("CW_FB", r"^(CW_FB FB 0) 30f", r"\1 40f"),
+    ("XBUFFER", r"^(XBUFFER VIN 0 EAOUT PGATE) IB_BUF ", r"\1 IB_EA "),
+]
+
+
 @pytest.mark.parametrize("deck", sorted(OPENED))
-def test_a_moved_wire_is_seen(deck):
-    bench = bench_netlist(deck)
-    name = "XEA"
-    nodes = list(bench[name])
-    nodes[3], nodes[4] = nodes[4], nodes[3]
-    bench[name] = tuple(nodes)
-    assert bench != top_netlist()
+@pytest.mark.parametrize("name, pattern, replacement", SLIPS)
+def test_a_moved_wire_in_the_deck_is_seen(deck, name, pattern, replacement):
+    text, count = re.subn(pattern, replacement, (ROOT / "benches" / deck).read_text(), flags=re.MULTILINE)
+    assert count == 1, f"benches/{deck} no longer holds the line that the slip edits"
+    assert differences(bench_netlist(deck, text), top_netlist()) == {name}

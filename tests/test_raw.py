@@ -89,6 +89,16 @@ def test_truncated(tmp_path, source, keep):
         read_raw(path)
 
 
+@pytest.mark.parametrize("source", [BINARY, ASCII, CASES / "tian_rc_loop.raw.txt", CASES / "slew_step.raw.txt"])
+@pytest.mark.parametrize("cut", range(1, 11))
+def test_cut_inside_the_last_value(tmp_path, source, cut):
+    # Cut by 3 bytes, an ascii file ends in 'e-0', which still reads as a number.
+    path = tmp_path / "cut.raw"
+    path.write_bytes(source.read_bytes()[:-cut])
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
 @pytest.mark.parametrize("source", [BINARY, ASCII])
 @pytest.mark.parametrize("old, new", [(b"No. Points: 38", b"No. Points: 39"), (b"No. Points: 38", b"No. Points: 37"),
                                       (b"No. Variables: 4", b"No. Variables: 5"), (b"No. Variables: 4", b"No. Variables: 3")])
