@@ -9,7 +9,7 @@ CROSSINGS_RUN := build/signoff/crossings
 CORNERS_JOBS ?= 2
 CROSSINGS_COMMAND := signoff run $(CROSSINGS) -j $(CORNERS_JOBS) --out $(CROSSINGS_RUN)
 
-.PHONY: test pytest signoff gds model typical corners map bursts dr4 clean
+.PHONY: test pytest signoff gds model typical corners map bursts cards dr4 clean
 
 # CI entry: known-answer tests of the measurements, the drawn core, then the whole sign-off
 test: pytest signoff
@@ -68,21 +68,38 @@ corners: gds build/sim/ldo_core.spice
 # Records of the model alone, outside CI, at tt and at ss_hot, the corner of the slowest code step.
 # Each corner fits the model from the model bench's block benches, then runs the whole record on it.
 # A run that fails, or a record with a missing value, fails the target.
+# SIM_FLAGS=--schematic runs them on the schematic core, with no layout built, while the drawn
+# core does not match its schematic.
 RECORDS := model/records.toml
 RECORD_CORNERS := tt,ss_hot
 RECORD_JOBS ?= 2
+SIM_FLAGS ?=
+CORE_BUILD := $(if $(findstring --schematic,$(SIM_FLAGS)),,gds build/sim/ldo_core.spice)
 
-map: gds build/sim/ldo_core.spice model
+map: $(CORE_BUILD) model
 	rm -rf build/map build/signoff/ldo.sim.codestep
-	signoff sim $(RECORDS) map --corner $(RECORD_CORNERS) -j $(RECORD_JOBS)
-	status=0; signoff sim $(CONFIG) codestep --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) || status=$$?; \
+	signoff sim $(RECORDS) map --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) $(SIM_FLAGS)
+	status=0; signoff sim $(CONFIG) codestep --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) $(SIM_FLAGS) || status=$$?; \
 	if [ $$status -gt 1 ]; then echo "map: the transistor codestep run failed"; exit 1; fi
 	$(PYTHON) tools/model_records.py map-report --out build/map --corners $(RECORD_CORNERS)
 
-bursts: gds build/sim/ldo_core.spice model
+bursts: $(CORE_BUILD) model
 	rm -rf build/bursts
-	signoff sim $(RECORDS) bursts --corner $(RECORD_CORNERS) -j $(RECORD_JOBS)
+	signoff sim $(RECORDS) bursts --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) $(SIM_FLAGS)
 	$(PYTHON) tools/model_records.py bursts-report --out build/bursts --corners $(RECORD_CORNERS)
+
+# Fitted model cards of every corner (model/cards), written from the model bench's runs, and the
+# model's defaults from the tt card. A missed model_agreement still writes its card, which records
+# the error; a run that gave no card fails the target.
+CARD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CARD_RUNS := build/signoff/ldo.sim.model/spec/model
+
+cards: $(CORE_BUILD) model
+	rm -rf $(CARD_RUNS)
+	status=0; signoff sim $(CONFIG) model --corner $(CARD_CORNERS) -j $(RECORD_JOBS) $(SIM_FLAGS) || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "cards: the model bench failed"; exit 1; fi
+	$(PYTHON) tools/model_cards.py $(CARD_RUNS) model/cards --corners $(CARD_CORNERS)
+	$(MAKE) model
 
 # Loop bench with C_ff doubled and with Cc halved
 dr4: gds build/sim/ldo_core.spice

@@ -14,88 +14,88 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     parameter real vin_on = 4.0;                  // VIN at which the reference branch carries its current
 
     // CODE MAP
-    parameter real r1 = 50e3 from (0:inf);
-    parameter real r_tap = 120e3 from (0:inf);    // at trim 1000
-    parameter real map_gain = 1.0;
-    parameter real map_offset = 0.0;              // V
+    parameter real r1 = 49953.9 from (0:inf);
+    parameter real r_tap = 119890 from (0:inf);   // at trim 1000
+    parameter real map_gain = 0.999865;
+    parameter real map_offset = 4.61851e-05;      // V
 
     // MIRROR LAG
-    parameter real tau_switch = 25e-9 from (0:inf);    // steering switches and unit drains
-    parameter real tau_mirror = 110e-9 from (0:inf);   // mirror gate at i_mirror
-    parameter real i_mirror = 47e-6 from (0:inf);
-    parameter real mirror_exponent = 0.5 from [0:1.5];
+    parameter real tau_switch = 2.68855e-08 from (0:inf); // steering switches and unit drains
+    parameter real tau_mirror = 1.06158e-07 from (0:inf); // mirror gate at i_mirror
+    parameter real i_mirror = 4.70377e-05 from (0:inf);
+    parameter real mirror_exponent = 0.618675 from [0:1.5];
 
     // I_R1 RIPPLE FROM VIN
-    parameter real c_ripple = 0;                       // coupling capacitance below its pole
-    parameter real f_ripple = 300e3 from (0:inf);      // Hz
-    parameter real i_ripple = 16e-6 from (0:inf);      // I_R1 it was read at; it scales with the units in use
+    parameter real c_ripple = 6.93496e-14;             // coupling capacitance below its pole
+    parameter real f_ripple = 504710 from (0:inf);     // Hz
+    parameter real i_ripple = 1.60134e-05 from (0:inf); // I_R1 it was read at; it scales with the units in use
 
     // FEEDBACK NODE
-    parameter real c_ff = 3e-12 from [0:inf);
-    parameter real c_fb = 0.1e-12 from (0:inf);      // FB to VSS
-    parameter real c_gs = 0.4e-12 from [0:inf);      // FB to the amplifier's tail node
+    parameter real c_ff = 3.03309e-12 from [0:inf);
+    parameter real c_fb = 1.12929e-13 from (0:inf);  // FB to VSS
+    parameter real c_gs = 3.86221e-13 from [0:inf);  // FB to the amplifier's tail node
 
     // CODE DEPENDENCE
     // Parameters with a low and a high value were fitted at these two V_OUT.
-    parameter real vout_low = 2.0;
+    parameter real vout_low = 2;
     parameter real vout_high = 3.55;
 
     // TAIL NODE
-    parameter real tail_follow_low = 0.5;            // tail node over FB, at fixed current
-    parameter real tail_follow_high = 0.5;
-    parameter real tail_slope_low = 10;              // tail node rise per ampere of pass current, V/A
-    parameter real tail_slope_high = 10;
+    parameter real tail_follow_low = 0.460279;       // tail node over FB, at fixed current
+    parameter real tail_follow_high = 0.463091;
+    parameter real tail_slope_low = 10.062;          // tail node rise per ampere of pass current, V/A
+    parameter real tail_slope_high = 9.64759;
 
     // ERROR AMPLIFIER
-    parameter real gm_per_amp_low = 3 from (0:inf);  // gm over tail current, 1/V
-    parameter real gm_per_amp_high = 3 from (0:inf);
-    parameter real i_tail_low = 12e-6 from (0:inf);  // fixed part of the tail
-    parameter real i_tail_high = 12e-6 from (0:inf);
-    parameter real copy_ratio_low = 0.4e-3;          // tail current per ampere of pass current
-    parameter real copy_ratio_high = 0.4e-3;
-    parameter real f_gm_low = 55e6 from (0:inf);     // pole of the transconductance, Hz
-    parameter real f_gm_high = 55e6 from (0:inf);
-    parameter real gm_zero_ratio_low = 0;            // pole over zero, -1 for an all-pass
-    parameter real gm_zero_ratio_high = 0;
-    parameter real r_out_low = 30e6 from (0:inf);
-    parameter real r_out_high = 30e6 from (0:inf);
-    parameter real v_rest_low = -1.3;                // EAOUT at no input, from VIN
-    parameter real v_rest_high = -1.3;
-    parameter real c_eaout = 0.22e-12 from (0:inf);
-    parameter real c_c = 0.9e-12 from (0:inf);
-    parameter real gm_cas_low = 0.7e-3 from (0:inf);
-    parameter real gm_cas_high = 0.7e-3 from (0:inf);
-    parameter real i_min_low = 140e-6 from [0:inf);  // minimum load inside the amplifier
-    parameter real i_min_high = 140e-6 from [0:inf);
+    parameter real gm_per_amp_low = 3.08852 from (0:inf); // gm over tail current, 1/V
+    parameter real gm_per_amp_high = 3.04452 from (0:inf);
+    parameter real i_tail_low = 1.4294e-05 from (0:inf); // fixed part of the tail
+    parameter real i_tail_high = 1.46992e-05 from (0:inf);
+    parameter real copy_ratio_low = 0.00042116;      // tail current per ampere of pass current
+    parameter real copy_ratio_high = 0.000407055;
+    parameter real f_gm_low = 5.42521e+07 from (0:inf); // pole of the transconductance, Hz
+    parameter real f_gm_high = 5.41678e+07 from (0:inf);
+    parameter real gm_zero_ratio_low = -0.935974;    // pole over zero, -1 for an all-pass
+    parameter real gm_zero_ratio_high = -0.927522;
+    parameter real r_out_low = 3.14016e+07 from (0:inf);
+    parameter real r_out_high = 3.08215e+07 from (0:inf);
+    parameter real v_rest_low = -1.30345;            // EAOUT at no input, from VIN
+    parameter real v_rest_high = -1.31201;
+    parameter real c_eaout = 2.21769e-13 from (0:inf);
+    parameter real c_c = 8.95415e-13 from (0:inf);
+    parameter real gm_cas_low = 0.000728456 from (0:inf);
+    parameter real gm_cas_high = 0.000725375 from (0:inf);
+    parameter real i_min_low = 0.000140359 from [0:inf); // minimum load inside the amplifier
+    parameter real i_min_high = 0.000141659 from [0:inf);
 
     // BUFFER
-    parameter real i_buffer_low = 110e-6 from (0:inf);
-    parameter real i_buffer_high = 110e-6 from (0:inf);
-    parameter real k_follower_low = 2e-3 from (0:inf);    // A/V^2
-    parameter real k_follower_high = 2e-3 from (0:inf);
-    parameter real vt_follower_low = 0.85;
-    parameter real vt_follower_high = 0.85;
-    parameter real c_pgate = 0.5e-12 from (0:inf);
-    parameter real g_source_low = 25e-6 from [0:inf);     // output conductance of the buffer's source
-    parameter real g_source_high = 25e-6 from [0:inf);
-    parameter real v_source_low = 1.3;                    // VIN - PGATE at which the source gives i_buffer
-    parameter real v_source_high = 1.3;
+    parameter real i_buffer_low = 0.000110451 from (0:inf);
+    parameter real i_buffer_high = 0.00011093 from (0:inf);
+    parameter real k_follower_low = 0.00183602 from (0:inf); // A/V^2
+    parameter real k_follower_high = 0.00184438 from (0:inf);
+    parameter real vt_follower_low = 0.847182;
+    parameter real vt_follower_high = 0.848832;
+    parameter real c_pgate = 4.94801e-13 from (0:inf);
+    parameter real g_source_low = 2.58111e-05 from [0:inf); // output conductance of the buffer's source
+    parameter real g_source_high = 2.57611e-05 from [0:inf);
+    parameter real v_source_low = 1.32226;                // VIN - PGATE at which the source gives i_buffer
+    parameter real v_source_high = 1.37875;
     parameter real v_headroom = 0.15 from (0:inf);        // saturation voltage of the buffer's source
-    parameter real g_kick_low = 0 from [0:inf);           // source current lost per volt of PGATE kick
-    parameter real g_kick_high = 0 from [0:inf);
-    parameter real tau_kick_low = 4e-9 from (0:inf);      // recovery of the source's gate
-    parameter real tau_kick_high = 4e-9 from (0:inf);
+    parameter real g_kick_low = 0.000137151 from [0:inf); // source current lost per volt of PGATE kick
+    parameter real g_kick_high = 0.000139492 from [0:inf);
+    parameter real tau_kick_low = 3.87328e-09 from (0:inf); // recovery of the source's gate
+    parameter real tau_kick_high = 3.8781e-09 from (0:inf);
 
     // PASS DEVICE
-    parameter real k_pass_low = 10e-3 from (0:inf);       // A/V^2
-    parameter real k_pass_high = 10e-3 from (0:inf);
-    parameter real vt_pass_low = 0.9;
-    parameter real vt_pass_high = 0.9;
-    parameter real theta_pass_low = 0.5 from [0:inf);     // mobility reduction, 1/V
-    parameter real theta_pass_high = 0.5 from [0:inf);
-    parameter real lambda_pass_low = 0.3 from [0:inf);    // 1/V
-    parameter real lambda_pass_high = 0.3 from [0:inf);
-    parameter real c_out = 100e-12 from (0:inf);
+    parameter real k_pass_low = 0.00930719 from (0:inf);  // A/V^2
+    parameter real k_pass_high = 0.0116497 from (0:inf);
+    parameter real vt_pass_low = 0.896332;
+    parameter real vt_pass_high = 0.926655;
+    parameter real theta_pass_low = 0.466322 from [0:inf); // mobility reduction, 1/V
+    parameter real theta_pass_high = 0.66292 from [0:inf);
+    parameter real lambda_pass_low = 0.282373 from [0:inf); // 1/V
+    parameter real lambda_pass_high = 0.302936 from [0:inf);
+    parameter real c_out = 1.02505e-10 from (0:inf);
 
     // DISABLED STATE AND SINKS
     parameter real g_off = 1e-3 from (0:inf);        // pull-ups of EAOUT and PGATE, discharge of VOUT
