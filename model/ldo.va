@@ -107,7 +107,7 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     // Currents of the state nodes are scaled to volts.
     localparam real scale = 1e6;
 
-    real enable, code, trim, r_tap_now, v_target, i_target, i_now, tau_now, position;
+    real enable, code, trim, r_tap_now, v_target, i_target, i_now, tau_now, i_ripple_now, position;
     real tail_follow, tail_slope, gm_per_amp, i_tail, copy_ratio, f_gm, gm_zero_ratio, r_out, v_rest, gm_cas, i_min;
     real i_buffer, k_follower, vt_follower, g_source, v_source, g_kick, tau_kick;
     real k_pass, vt_pass, theta_pass, lambda_pass;
@@ -171,8 +171,10 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
 
         // I_R1 RIPPLE
         // VIN reaches every unit through its own capacitances and PBIAS, so the ripple grows with the
-        // units steered into the mirror.
-        I(RIPPLE, VSS) <+ V(RIPPLE, VSS) + ddt(V(RIPPLE, VSS) / (2 * `M_PI * f_ripple) - scale * c_ripple * V(VIN, VSS));
+        // units steered into the mirror. RIPPLE holds VIN high-passed at f_ripple, in volts. Written as
+        // a current scaled up to volts, it stopped a long burst pattern on a time step too small.
+        I(RIPPLE, VSS) <+ ddt(V(RIPPLE, VSS) - V(VIN, VSS)) + 2 * `M_PI * f_ripple * V(RIPPLE, VSS);
+        i_ripple_now = i_now / i_ripple * c_ripple * 2 * `M_PI * f_ripple * V(RIPPLE, VSS);
 
         // CODE DEPENDENCE
         // Taken at the V_OUT that the mirror's current sets, so that a code step moves the
@@ -217,7 +219,7 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         if (!$port_connected(VFB))
             V(VFB, VOUT) <+ 0;
         I(VFB, FB) <+ V(VFB, FB) / r1 + c_ff * ddt(V(VFB, FB));
-        I(FB, VSS) <+ (i_now + i_now / i_ripple * V(RIPPLE, VSS) / scale) * sink(V(FB, VSS), v_compliance);
+        I(FB, VSS) <+ (i_now + i_ripple_now) * sink(V(FB, VSS), v_compliance);
         I(FB, VSS) <+ c_fb * ddt(V(FB, VSS));
         I(FB, VSS) <+ c_gs * ddt(V(FB, VSS) - tail_follow * V(FB, VREF) - tail_slope * i_pass);
 
