@@ -112,6 +112,14 @@ Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on 
 - **The model bench could not fit the buffer with its source at a tenth.** Its fit takes the small step as a fast pole plus the slow tail of the source's kicked gate, and with a weak source the step is one slower pole, which the fit refused as a tail of 101%. The bench now takes such a step as one pole with no kick, and at tt with the planted fault it fits 11.2 µA of source current.
 - **The model's core bench stepped the code with a behavioural source whose edges were not breakpoints.** A 20 ns time step spanned each 5 ns edge (2.9856 to 3.0056 µs), so the mirror lag was fitted to an edge blurred by up to one step. The code is now a pulse source.
 
+- **A card fitted at code 11111 alone read the burst at 00000 15.7% low at tt.** The model of commit 9ee2f2a, on the 11111 values of the tt card, read 12.62 mV against the transistors' 14.98 mV, and 6.1% low at 11111. The pass device's law was fitted at V_SD 1.45 V, and its channel-length term (λ 0.30/V at tt) carried to the 3.0 V of code 00000 put the current factor at 1.91 against 1.44 and gm about 15% high. Fitted at 00000 itself, k_pass is 9.31 mA/V² against 11.65 and θ 0.47 against 0.66 (tt). A single law with a threshold that falls with V_SD still missed gm by 2% and gds by up to 20% at the four points. The block benches now run at both burst codes and the model interpolates their parameters in V_OUT. At tt the error at 00000 fell to 5.2% (model bench, schematic netlists, commit e01bb7d).
+- **The model's code step settled 4 to 9% late, latest going down.** Its mirror lag was one square-law lag started at the code edge. The core's mirror current starts 20 to 40 ns after the edge (the steering switches and unit drains) and then settles faster than one lag would, and its time constant falls with the current as I^-0.6, not I^-0.5. Fitted with a square-law exponent, the mirror current crossed 1% of its step at 704 and 952 ns against 604 and 812 ns (tt). The lag now has a switch lag of its own and a free exponent, fitted over both edges, and crosses at 564 and 832 ns. The code step now settles within 2.1% of the transistors at every corner.
+- **The model's start-up from EN stopped on a time step too small at 5 µs.** The amplifier's pole, now interpolated with the code, divided the ddt of its node, and OpenVAF then solves that derivative as an implicit equation, whose unknown decayed into solver noise long after the start-up. The pole multiplies the node's conductance instead.
+- **The amplifier's output impedance fit missed by 25% at ff_cold, code 00000, 2.5 mA.** The reweighted first-order fit stopped after eight passes, and with the pole near 20 kHz, low in its band, it had not converged. The fit now runs until 1/pole settles.
+- **The model sat half on with VCCD absent, pulled VOUT below VSS, and followed VIN up to 5 V on a VIN ramp.** Its pins were read against VCCD/2, which is 0 V with VCCD absent. The minimum load had no compliance, so at half enable it sank half its current against the discharge switch. On a VIN ramp the saturated loop left the pass device on. The enable now needs VCCD above the detector's 1.0 V and VIN above 4.0 V, where the reference branch conducts, and both sinks fade out below 0.2 V of drain voltage (tests/test_model_states.py).
+- **The write-burst pattern at ss_hot stopped on a time step too small at 2.047 ms, at a code change from 10000 to 11101.** The ripple path was first a node holding the ripple current scaled up to volts, whose ddt carried VIN with a coefficient of 7e-8. The same step alone ran, and the pattern ran with the ripple set to zero. The node now holds VIN high-passed at the ripple's pole, in volts, with unit coefficients in its ddt, and the pattern runs.
+- **The model read PSRR 74 dB against 35.4 dB at tt.** At 100 kHz the transistors' rejection is set by the ripple of I_R1 (0.35 µA/V at tt, 4.5 V, code 11111, so 17.5 mV/V at VOUT), and the model had no path from VIN to I_R1. The core bench now measures the core's own ripple path (its servo ideal), a capacitance of 68 to 76 fF with a pole at 0.34 to 0.68 MHz at code 00000, and the model scales it with the units steered into the mirror. The model then reads 41.6 to 45.6 dB. A bench of the reference path with the real servo and FB held showed a response with more than one pole (its phase past -200° at 316 kHz), which a first-order term cannot carry, so the servo's share stays out of the model.
+
 ## Crossed corners
 
 - **The servo lost its follower headroom at ss with low R and C, 125 °C and VIN 4.5 V.** Low R raises I_R0 = V_REF/R_tap to about 11.5 µA, and at ss and 125 °C the M0 diode (ten stacks of four 2 µm by 20 µm PMOS) then needs V_SG of about 3.15 V, so PBIAS sits near 1.35 V. The servo follower between PBIAS and VTOP had 9 mV across it at trim 0000 (VTOP 1.33 V, FGATE at VIN, VTAP 1.135 V against V_REF) and 89 mV at trim 1000, so the servo loop opened at trim 0000 (loop gain below -100 dB) and PSRR at trim 1000 fell to 17.2 dB, with the follower in triode passing the ripple of PBIAS on to I_R0 (corners run of make corners, extracted core). Every locked corner and every other crossing has the headroom. The mend is a shorter M0 diode drop, for instance M0 units at a lower current density or a follower that is not stacked under M0, which changes the drawn core, and it is listed in signoff/pending (headroom_ss_low_r_hot).

@@ -1,67 +1,109 @@
 # Verilog-A model
 
-model/ldo.va is a continuous-time model of the whole regulator with the pins of the subcircuit ldo. OpenVAF compiles it without events (`make model`, into build/model/ldo.osdi), so code and enable are read through smooth thresholds at VCCD/2 and every state is a node. The model bench (`signoff sim signoff/ldo.toml model`) takes its parameters from block benches at the corner it runs at, then runs the write burst and the code step on the model and on the transistors. The same fits feed the model's own records, the code-transition map and the write-burst patterns (`make map`, `make bursts`).
+model/ldo.va is a continuous-time model of the whole regulator with the pins of the subcircuit ldo. OpenVAF compiles it without events (`make model`, into build/model/ldo.osdi), so code and enable are read through smooth thresholds and every state is a node. The model bench (`signoff sim signoff/ldo.toml model`) fits its parameters from block benches at the corner it runs at, at both burst codes, then runs the write burst, the code step, the loop at VFB, the rejection and the start-up on the model and on the transistors. The same fits feed the model's own records, the code-transition map and the write-burst patterns (`make map`, `make bursts`), and the fitted card of every corner is committed in model/cards.
+
+A sixteenth pin, VFB, is the top of R1 and C_ff. It may be left off the instance, and the model then ties it to VOUT. A loop bench connects it and opens it with its Tian probe, as it opens the transistors' VFB.
 
 ## Equations
 
-- Code map: V_OUT = V_REF·(1 + gain·(16 + code)/10·R1/R_tap) + offset, with R_tap moved 1.25 kΩ a trim step from its value at 1000. The mirror sinks the matching I_R1 from FB behind a first-order lag whose time constant falls as 1/sqrt(I), as a diode-loaded square-law gate does.
-- FB node: R1 and C_ff from VOUT, C_FB to VSS, and the input device's gate capacitance to the amplifier's tail node. The tail node follows FB by about half and rises with the tail's copy of the pass current, so a load step couples into FB.
+- Code map: V_OUT = V_REF·(1 + gain·(16 + code)/10·R1/R_tap) + offset, with R_tap moved 1.25 kΩ a trim step from its value at 1000.
+- Mirror lag: the target I_R1 passes a first-order lag of the steering switches and unit drains (tau_switch), then the mirror's own lag, whose time constant goes as I^-n (tau_mirror at i_mirror, exponent n). Both are fitted over an up and a down step, so the time constants at 16 µA and at 47 µA both come from the core.
+- I_R1 ripple: VIN reaches the mirror's current through a capacitance with a pole, read at code 00000 and scaled with the units steered into the mirror.
+- FB node: R1 and C_ff from VFB, C_FB to VSS, and the input device's gate capacitance to the amplifier's tail node. The tail node follows FB by about half and rises with the tail's copy of the pass current, so a load step couples into FB.
 - Error amplifier: a transconductance into EAOUT, limited by the tail current through a tanh, with one pole and a zero (a near all-pass, its pole at 40 to 72 MHz over the corners), an output resistance and C_EAOUT. The tail is a fixed part and a share of the pass current, and gm follows it. Cc works into the cascode node, of conductance gm_cas, which conveys its current to EAOUT.
 - Buffer: a square-law follower from EAOUT to PGATE, whose source gives i_buffer with its output conductance and saturates near VIN. The slew is i_buffer over C_PGATE. PGATE kicks the gate of the source through its drain capacitance, and that kick decays with its own time constant.
 - Pass device: a square law with mobility reduction and channel-length modulation, into C_OUT, the load and the minimum load inside ldo_ea.
-- EN low pulls EAOUT and PGATE to VIN and discharges VOUT.
+- Enable: EN read against VCCD/2, and held off while VCCD is below the detector's 1.0 V or VIN below the 4.0 V at which the reference branch conducts. Disabled, the model pulls EAOUT and PGATE to VIN and discharges VOUT.
+- Sinks: the mirror and the minimum load fade out below 0.2 V of drain voltage, so they cannot pull FB or VOUT below VSS.
+
+Parameters that move with the code have a low and a high value, fitted at V_OUT 2.0 V (code 00000) and 3.55 V (code 11111). The model interpolates them in the V_OUT that the mirror's current sets, so that a code step moves them with I_R1 and not at the pins' edge, and holds them at the fitted values outside that span. The pass device moves most: at tt k_pass is 9.31 mA/V² at 00000 and 11.65 mA/V² at 11111, because its channel-length modulation is not linear over V_SD of 1.45 to 3.0 V.
 
 ## Parameters
 
-Each block bench is a plain deck in benches/ and runs at the code of the burst (VOUT 3.55 V at 11111). The bias currents of the amplifier and the buffer are the I_R0 of the core bench, and the estimated wire loads of spice/ldo.spice are added to C_FB, C_EAOUT, C_PGATE and C_OUT.
+The core bench runs once. The amplifier, buffer and pass benches run at code 00000 (VOUT 2.0 V, I_R1 16 µA) and at code 11111 (3.55 V, 47 µA), each in a folder of its own. The bias currents of the amplifier and the buffer are the I_R0 of the core bench, and the estimated wire loads of spice/ldo.spice are added to C_FB, C_EAOUT, C_PGATE and C_OUT.
 
 | Bench | Analysis | Parameters |
 |---|---|---|
-| model_core.sp | core with ideal servo and error amplifier, FB held, code 00000 to 11111 and back, AC at FB | R1, R_tap, map gain and offset, mirror lag, core share of C_FB |
+| model_core.sp | core with ideal servo and error amplifier, FB held, code 00000 to 11111 and back, AC at FB and from VIN | R1, R_tap, map gain and offset, mirror lag, I_R1 ripple, core share of C_FB |
 | model_ea.sp | ldo_ea loaded by the buffer and the pass device at 0.5 and 2.5 mA, AC from FB, from VOUT, into the tail node and into EAOUT | gm and its pole and zero, tail, output resistance and rest level, C_EAOUT, Cc and gm_cas, C_ff, gate capacitance to the tail node and its follow and rise, minimum load |
 | model_buffer.sp | steps of EAOUT of 10 mV and 0.5 V at 2.5 mA | i_buffer, follower law, source conductance, kick, C_PGATE |
 | model_pass.sp | ldo_pass driven by the buffer into ldo_cout at 0.5 and 2.5 mA, AC at PGATE and VOUT | k, V_T, mobility reduction, λ, C_OUT |
 
-The fits are in ldomeas/fit.py: a first-order fit of a complex response (pole, and a zero of either sign), the slew and the 20 to 80% time constant of a step, the slow tail of a step, and the square-law lag of a stepped mirror.
+Every parameter of the amplifier, buffer and pass benches is fitted at both codes, except the capacitances (C_ff, C_FB, C_gs, C_EAOUT, Cc, C_PGATE, C_OUT), which move by less than 1% and are averaged. The fits are in ldomeas/fit.py: a first-order fit of a complex response (pole, and a zero of either sign), the slew and the 20 to 80% time constant of a step, the slow tail of a step, and the lag of a stepped mirror.
+
+## Fitted cards
+
+`make cards` runs the model bench at the five corners, two at a time, and tools/model_cards.py writes the card of each corner to model/cards/CORNER.spice, with the netlists it was fitted on, its model_agreement and its code step in the comment lines at its head. It also sets the defaults of model/ldo.va to the tt card. A card is used as
+
+```
+.include model/cards/tt.spice
+NDUT VIN VCCD VSS VREF EN CODE4 CODE3 CODE2 CODE1 CODE0 TRIM3 TRIM2 TRIM1 TRIM0 VOUT ldo_model
+```
+
+with `pre_osdi build/model/ldo.osdi` in the control section. The committed cards were fitted on the schematic of every cell (`make cards SIM_FLAGS=--schematic` on commit e01bb7d, circuits as in 9ee2f2a), because the drawn core did not match its schematic on that commit. They must be written again once the circuits change.
 
 ## Results
 
-The figures come from `signoff sim signoff/ldo.toml model --corner C` at each corner on commit 6809a83, five runs at once, and the clean-clone CI run of commit 0fd5fb7 read the same error at every corner. Each compares the transistors (extracted ldo_core, the other blocks on their schematics) with the model, its parameters from the same corner. The burst runs at code 11111, which the burst bench finds deeper than 00000 at every corner, and the undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges). The settling is the worse of 00000 to 11111 and back at 0.5 mA, to within 1% of the target. The bench takes about 2 minutes a corner, about 100 s of it in the two transistor runs (122 s median in the CI run of commit 362e42d).
+The figures come from `signoff sim signoff/ldo.toml model --corner C --schematic` at every corner, run by `make cards SIM_FLAGS=--schematic` on commit e01bb7d (the circuits as in 9ee2f2a). Each compares the transistors (every block on its schematic, as signoff labels the row) with the model at the same corner. The undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges), and model_agreement is the worse of the two codes.
 
-| Corner | Transistors (mV) | Model (mV) | Error (%) | Settling, transistors (µs) | Settling, model (µs) |
-|---|---|---|---|---|---|
-| tt | 15.92 | 14.93 | 6.2 | 1.073 | 1.145 |
-| ss_cold | 14.23 | 13.55 | 4.8 | 1.100 | 1.148 |
-| ss_hot | 24.61 | 23.57 | 4.2 | 1.475 | 1.565 |
-| ff_cold | 10.68 | 9.80 | 8.2 | 0.788 | 0.856 |
-| ff_hot | 19.05 | 17.86 | 6.2 | 1.139 | 1.239 |
+| Corner | 00000, transistors (mV) | 00000, model (mV) | 00000, error (%) | 11111, transistors (mV) | 11111, model (mV) | 11111, error (%) | model_agreement (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 14.98 | 14.20 | 5.20 | 15.79 | 14.84 | 5.98 | 5.98 |
+| ss_cold | 13.05 | 12.55 | 3.86 | 14.09 | 13.43 | 4.70 | 4.70 |
+| ss_hot | 22.27 | 21.51 | 3.42 | 24.37 | 23.38 | 4.09 | 4.09 |
+| ff_cold | 10.23 | 9.53 | 6.80 | 10.56 | 9.73 | 7.90 | 7.90 |
+| ff_hot | 18.24 | 17.27 | 5.28 | 18.89 | 17.77 | 5.91 | 5.91 |
 
-The CI run of commit 362e42d read the same undershoots to 0.01 mV and model_agreement from 4.18 to 8.13%. In that run the core bench of the model stepped the code with a behavioural source whose edges a time step spanned, and the fitted mirror lag came out about 5% shorter, so the model settled within 4% of the transistors. With a pulse source (doc/failures.md, Model) it settles 4 to 9% later than the transistors, latest at ff_hot and ff_cold on the step back to 00000.
+The model reads the burst 3.4 to 7.9% low at both codes and every corner, worst at 11111. From 11111 to 00000 its undershoot falls 2.0 to 8.0%, the transistors' 3.1 to 8.6%. The shape of the dip follows the transistors' at both codes, and the model recovers a little later once the load ramp ends.
 
-The model starts a code step 50 to 100 ns before the transistors, because it has no level shifters or steering switches. In the burst it reads 4 to 8% low at every corner. Its EAOUT moves about 2% more than the transistors' in the first 30 ns of the ramp, and its FB deviates less from β times the VOUT dip early in the ramp, by 0.3 mV at tt (model bench on the schematic core, commit dcdc090). The Model section of the design failures lists what was found and mended on the way.
+The code step is 00000 to 11111 and back at 0.5 mA, settling to within 1% of the target.
 
-The planted fault buffer_source_tenth (the buffer's source drawn 22 µm wide in place of 220 µm) moves the model's buffer through its block bench. At tt the fitted source current falls from 111 µA to 11.2 µA, the kick of the source's gate is no longer seen (the small step is then one pole), and the gate slew i_buffer/C_PGATE from about 220 to 27 V/µs. The write burst barely moves (15.71 mV on the transistors, model 5.6% low), because the follower pulls PGATE down on a load step and the source only lifts it on a release. The row pgate_pole (the PGATE pole of the buffer bench, at least 100 MHz) fails at every corner (64 to 92 MHz against 237 to 318 MHz), and the loop bench reads a phase margin of 37.3° at tt. The row is read at 2.5 mA, the heavier load. A copy of the buffer bench at 0.5 mA, run by `signoff sim` at every corner without the fault, reads 250 to 344 MHz.
+| Corner | Up, transistors (µs) | Up, model (µs) | Down, transistors (µs) | Down, model (µs) |
+|---|---|---|---|---|
+| tt | 0.850 | 0.839 | 1.049 | 1.058 |
+| ss_cold | 0.922 | 0.917 | 1.082 | 1.083 |
+| ss_hot | 1.156 | 1.143 | 1.450 | 1.458 |
+| ff_cold | 0.633 | 0.622 | 0.772 | 0.773 |
+| ff_hot | 0.847 | 0.830 | 1.113 | 1.122 |
+
+The bench also prints, beside the transistors' figures, the loop at VFB (code 11111, 2.5 mA, the loop bench's Tian probe), the PSRR at 100 kHz (code 11111, 2.5 mA, VIN 4.5 V) and the start-up from EN (code 11111, 1 mA, to within 1% of 3.55 V). These are printed and gate nothing.
+
+| Corner | Crossover, transistors (MHz) | Crossover, model (MHz) | Margin, transistors (°) | Margin, model (°) | PSRR, transistors (dB) | PSRR, model (dB) | Start-up, transistors (µs) | Start-up, model (µs) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.53 | 7.64 | 69.1 | 70.1 | 35.4 | 43.8 | 8.25 | 1.02 |
+| ss_cold | 7.34 | 7.39 | 70.7 | 71.8 | 33.6 | 42.9 | 7.18 | 1.08 |
+| ss_hot | 5.49 | 5.52 | 70.8 | 71.6 | 34.8 | 41.6 | 12.43 | 1.38 |
+| ff_cold | 10.30 | 10.65 | 66.8 | 67.9 | 35.6 | 45.6 | 4.24 | 0.75 |
+| ff_hot | 7.68 | 7.86 | 66.9 | 67.8 | 37.6 | 44.6 | 9.34 | 1.03 |
+
+- The loop agrees within 3.4% in crossover and 1.1° in margin at every corner.
+- The model's PSRR is 6.7 to 10.0 dB better. At 100 kHz the transistors' rejection is set by the ripple of I_R1, most of which comes through the servo. The model carries only the core's own ripple path, from the core bench with its servo ideal.
+- The model starts up 3.5 to 11.1 µs sooner. It has no bias start-up, no kick and release of the reference branch, no settling of PBIAS, no RDY hold and no soft start, so its VOUT rises as soon as the mirror's lag lets it, and its start-up time is no estimate of the transistors'.
+
+The bench takes 214 to 244 s of simulation a corner (two runs at a time on a shared machine), 190 to 219 s of it in the transistors' runs (two bursts, the code step, the loop case, the rejection and the start-up) and 18 to 29 s in the block benches at both codes. With one burst code and no loop, rejection or start-up it took 87 s at tt on commit 9ee2f2a.
+
+The planted fault buffer_source_tenth (the buffer's source drawn 22 µm wide in place of 220 µm) moves the model's buffer through its block bench. The buffer bench prints the current of the buffer's source as buffer.slew_current_ua, the current that the model takes as i_buffer for its gate slew, and the row buffer_slew holds it at 55 µA or more, half of the 110 µA that the quiescent budget gives the source. Clean, it reads 109.0 to 111.7 µA at the five corners, and with the fault 11.15 µA at tt, where pgate_pole also falls from 277.8 to 78.7 MHz (`signoff sim signoff/ldo.toml buffer --corner tt --schematic`, with and without the patch in a copy of the tree). A fault names one row, so the patch stands twice in signoff/ldo.toml, as buffer_source_tenth for buffer_slew and as buffer_source_tenth_pole for pgate_pole.
 
 ## Code-transition map
 
-The model alone runs the settling of every code change at 0.5 mA, at tt and at ss_hot, the corner of the slowest code step in the model bench (Results, above). `make map` runs it on two cores in under 3 minutes. Every figure in this section is a model figure unless its column says transistors.
+The model alone runs the settling of every code change at 0.5 mA, at tt and at ss_hot, the corner of the slowest code step in the model bench (Results, above). `make map` runs it on two cores in about 3 minutes. Every figure in this section is a model figure unless its column says transistors.
 
-- Each corner fits the model once from the model bench's block benches at that corner (on the schematic cells with the extracted ldo_core, as signoff supplies them), then runs 32 transients on that card, one for each start code. A transient holds its start code for 4 µs, then steps out to every other code and back to the start code, 4 µs a hold.
+- Each corner fits the model once from the model bench's block benches at that corner, at both burst codes, then runs 32 transients on that card, one for each start code. A transient holds its start code for 4 µs, then steps out to every other code and back to the start code, 4 µs a hold.
 - A cell is the time from the code pins' crossing of VCCD/2 to VOUT's last exit from a band of 1% of the new code's target (2.0 V + 50 mV x code), the code_change row's definition. The pins, sources and 0.5 mA load are those of the codestep bench.
 - Every hold must end inside its band and with VOUT moving less than a tenth of the band over its last microsecond, or the run fails. The steps back to the start code read the same as the cells of the other transients to 0.1 ns.
 - The map is written to build/map/code_map_tt.csv and code_map_ss_hot.csv (rows are the start code, columns the new code, µs).
 - The transistors' code step is the codestep bench, run by the same target at the same corner through `signoff sim` on the same netlists. Its settle_us is the worse of its two steps.
 
-The figures are from `make map` on commit 6809a83.
+The figures are from `make map SIM_FLAGS=--schematic` on commit e01bb7d, every cell on its schematic for the fits and for the transistors' code step.
 
 | Corner | Worst cell (µs) | Worst cell, from and to | Median cell (µs) | 00000 to 11111, model (µs) | 00000 to 11111, transistors (µs) | 11111 to 00000, model (µs) | 11111 to 00000, transistors (µs) | codestep.settle_us, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.145 | 11111 to 00000 | 0.760 | 0.904 | 0.879 | 1.145 | 1.073 | 1.073 |
-| ss_hot | 1.565 | 11111 to 00000 | 1.038 | 1.235 | 1.204 | 1.565 | 1.475 | 1.475 |
+| tt | 1.058 | 11111 to 00000 | 0.713 | 0.839 | 0.850 | 1.058 | 1.049 | 1.049 |
+| ss_hot | 1.458 | 11111 to 00000 | 0.974 | 1.143 | 1.156 | 1.458 | 1.450 | 1.450 |
 
-The slowest cells are the large falls to low codes. They end in the narrowest band (20 mV at 00000), and the mirror's lag is longest there, because its time constant grows as 1/sqrt(I_R1). Single steps are the fastest cells, with medians of 0.27 µs up and 0.25 µs down at tt.
+The slowest cells are the large falls to low codes. They end in the narrowest band (20 mV at 00000), and the mirror's lag is longest there, because its time constant grows as I_R1^-0.6. Single steps are the fastest cells, with medians of 0.27 µs up and 0.26 µs down at tt.
 
-The model settles 2.6 to 6.7% later than the transistors on both steps at both corners. On an earlier commit (9c1fd68) the transistors' code step at ss_hot read 1.608 µs up, because its operating point came from ngspice's 10 µs transient fallback and VOUT was still 17 mV low when the code stepped. The configurations now give the fallback 40 µs, and the step reads 1.204 µs up and 1.475 µs down.
+The model settles 1.1 to 1.3% sooner than the transistors going up and 0.6 to 0.9% later going down, at both corners. On an earlier commit (9c1fd68) the transistors' code step at ss_hot read 1.608 µs up, because its operating point came from ngspice's 10 µs transient fallback and VOUT was still 17 mV low when the code stepped. The configurations now give the fallback 40 µs.
 
 ![Code map at tt](img/code_map_tt.png)
 
@@ -69,7 +111,7 @@ The model settles 2.6 to 6.7% later than the transistors on both steps at both c
 
 ## Write-burst patterns
 
-`make bursts` runs 1,000 write bursts on the model at tt and at ss_hot, as one transient of 14.7 ms at each corner, with the model fitted at that corner as for the map. It takes under 4 minutes on two cores. Every figure in this section is a model figure.
+`make bursts` runs 1,000 write bursts on the model at tt and at ss_hot, as one transient of 14.7 ms at each corner, with the model fitted at that corner as for the map. It takes about 5 minutes on two cores. Every figure in this section is a model figure.
 
 - Each burst steps the load from 0.5 to 2.5 mA and back with 100 ns edges, as in the burst bench. Its length is drawn uniformly from 0.5 to 10 µs and the gap from the last release to its step from 6 to 13 µs, by numpy's default_rng with seed 1, so both corners run the same pattern.
 - Each burst has its own code, drawn uniformly from 00000 to 11111 and applied 5 µs ahead of its step, which is more than three times the slowest cell of the map. The run fails if VOUT still moves when the load steps (by more than 0.01% of the target over the last 1.25 µs).
@@ -77,18 +119,18 @@ The model settles 2.6 to 6.7% later than the transistors on both steps at both c
 - The settling after a step is read up to the release, and after a release up to the next code change. The 1% band of code_change is wider than the model's dip at every code, so these are read to within 0.1% of the code's target, around the level that VOUT holds at the close of the window. An edge whose window closes with VOUT still moving would count as unsettled.
 - Each burst's figures go to build/bursts/bursts_tt.csv and bursts_ss_hot.csv.
 
-The figures are from `make bursts` on commit 6809a83. Bursts are numbered from 0 in the order of the pattern.
+The figures are from `make bursts SIM_FLAGS=--schematic` on commit e01bb7d. Bursts are numbered from 0 in the order of the pattern.
 
 | Corner | Figure | Worst | Burst and code of the worst | Bursts within 0.1% of the worst | Edges not settled |
 |---|---|---|---|---|---|
-| tt | undershoot | 14.93 mV | 764, 11111 | 37, every burst at 11111 | |
-| tt | settling after a step | 0.132 µs | 908, 00000 | 22, every burst at 00000 | 0 |
+| tt | undershoot | 14.858 mV | 62, 11111 | 1, and the other 36 bursts at 11111 read 14.843 mV | |
+| tt | settling after a step | 0.133 µs | 908, 00000 | 22, every burst at 00000 | 0 |
 | tt | settling after a release | 0.134 µs | 252, 00000 | 22, every burst at 00000 | 0 |
-| ss_hot | undershoot | 23.57 mV | 631, 11111 | 37, every burst at 11111 | |
-| ss_hot | settling after a step | 0.155 µs | 668, 00000 | 21 of the 22 bursts at 00000 | 0 |
-| ss_hot | settling after a release | 0.158 µs | 361, 00000 | 22, every burst at 00000 | 0 |
+| ss_hot | undershoot | 23.376 mV | 631, 11111 | 37, every burst at 11111 | |
+| ss_hot | settling after a step | 0.156 µs | 668, 00000 | 21 of the 22 bursts at 00000 | 0 |
+| ss_hot | settling after a release | 0.157 µs | 361, 00000 | 22, every burst at 00000 | 0 |
 
-The pattern does not move these figures. The undershoot follows the code alone, from 12.73 mV at 00000 to 14.93 mV at 11111 at tt (19.14 to 23.58 mV at ss_hot), figures of the same pattern on commit 9c1fd68, and the bursts of one code agree within 0.033 mV, so the worst burst of each figure is only one of many that tie within the solver's noise. Every gap is at least 6 µs and every burst at least 0.5 µs long, against about 0.16 µs of settling, so no edge meets the recovery from the one before. The model reads the write burst 4 to 8% below the transistors at every corner (Results, above).
+The pattern does not move these figures. The undershoot follows the code alone, from 14.204 mV at 00000 to 14.843 mV at 11111 at tt (21.514 to 23.376 mV at ss_hot), the figures of the model bench at both codes, and the bursts of one code agree within 0.015 mV, so the worst burst of each figure is only one of many that tie within the solver's noise. Every gap is at least 6 µs and every burst at least 0.5 µs long, against about 0.16 µs of settling, so no edge meets the recovery from the one before. The model reads the write burst 3.4 to 7.9% below the transistors at every corner and both codes (Results, above).
 
 ![Deepest undershoot of the pattern](img/bursts_worst.png)
 
