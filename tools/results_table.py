@@ -3,7 +3,9 @@
 
 import argparse
 import csv
+import re
 import statistics
+import sys
 import tomllib
 from pathlib import Path
 
@@ -17,15 +19,35 @@ def rows(config):
     return found
 
 
-def main():
+def extracted_cells(path):
+    """Cells that a run's cells.spice took from an extraction, by signoff's header lines."""
+    text = Path(path).read_text()
+    names = re.findall(r"^\* (\w+), extracted by the project$", text, re.M)
+    if not re.search(r"^\* The cells of bench ", text, re.M):
+        raise ValueError(f"{path} has no cells header from signoff")
+    return names
+
+
+def netlist_label(label, extracted):
+    if not extracted:
+        return label
+    return f"{label} ({', '.join(extracted)} extracted)"
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("config", help="configuration name, ldo or ldo_core")
     parser.add_argument("values", help="values.csv of the run")
     parser.add_argument("--run", required=True, help="how the run is named in the table, e.g. 'signoff run, 2026-12-20'")
-    parser.add_argument("--netlist", help="what the Netlist column says in place of signoff's label")
+    parser.add_argument("--cells", required=True, help="a cells.spice of the same run, which names the extracted cells")
     parser.add_argument("--spread", action="store_true", help="min, typical (tt, median of its samples) and max")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
 
+    try:
+        extracted = extracted_cells(arguments.cells)
+    except (OSError, ValueError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
     values = {}
     with open(arguments.values) as handle:
         for record in csv.DictReader(handle):
@@ -33,11 +55,12 @@ def main():
                 value = float(record["value"])
             except ValueError:
                 continue
-            values.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
+            label = netlist_label(record["netlist"], extracted)
+            values.setdefault(record["row"], []).append((value, record["where"], label))
 
     if arguments.spread:
         spread(arguments, values)
-        return
+        return 0
     print("| Row | Limit | Worst | Where | Netlist | Run | Status |")
     print("|---|---|---|---|---|---|---|")
     for row in rows(arguments.config):
@@ -57,7 +80,8 @@ def main():
         worst, where, netlist = pick(measured, key=lambda item: item[0])
         met = worst <= row["max"] if "max" in row else worst >= row["min"]
         status = "met" if met else "missed"
-        print(f"| {row['name']} | {limit.strip()} | {worst:.4g} {unit} | {where} | {arguments.netlist or netlist} | {arguments.run} | {status} |")
+        print(f"| {row['name']} | {limit.strip()} | {worst:.4g} {unit} | {where} | {netlist} | {arguments.run} | {status} |")
+    return 0
 
 
 def spread(arguments, values):
@@ -78,8 +102,8 @@ def spread(arguments, values):
         met = worst <= row["max"] if "max" in row else worst >= row["min"]
         typ = f"{statistics.median(typical):.4g}" if typical else ""
         print(f"| {row['name']} | {limit} | {min(figures):.4g} | {typ} | {max(figures):.4g} | {unit} | {where} | "
-              f"{arguments.netlist or netlist} | {'met' if met else 'missed'} |")
+              f"{netlist} | {'met' if met else 'missed'} |")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
