@@ -42,9 +42,34 @@ XDUT VIN VCCD 0 VREF EN CODE4 CODE3 CODE2 CODE1 CODE0 TRIM3 TRIM2 TRIM1 TRIM0 VO
 .control
 set num_threads=1
 
+* HEADROOM LIST
+* The follower and every device biased from PBIAS or PCAS, read as V_DS - V_dsat by
+* python3 -m ldomeas. A stack of four unit devices is one long device, whose inner three run
+* in triode by design, so each stack is read at its drain-end device. Devices that an
+* extracted cell renames read empty, and the measurement says so.
+set headroom_p = ( xdut.xservo.xtail xdut.xservo.xload xdut.xcore.xuc.xd xdut.xcore.xuck xdut.xcore.xndk xdut.xbias.xrefd xdut.xbias.xprc )
+set headroom_m0 = ( xdut.xcore.xm0_1.xd xdut.xcore.xm0_2.xd xdut.xcore.xm0_3.xd xdut.xcore.xm0_4.xd xdut.xcore.xm0_5.xd xdut.xcore.xm0_6.xd xdut.xcore.xm0_7.xd xdut.xcore.xm0_8.xd xdut.xcore.xm0_9.xd xdut.xcore.xm0_10.xd )
+set headroom_fixed = ( xdut.xcore.xuf_1 xdut.xcore.xuf_2 xdut.xcore.xuf_3 xdut.xcore.xuf_4 xdut.xcore.xuf_5 xdut.xcore.xuf_6 xdut.xcore.xuf_7 xdut.xcore.xuf_8 xdut.xcore.xuf_9 xdut.xcore.xuf_10 xdut.xcore.xuf_11 xdut.xcore.xuf_12 xdut.xcore.xuf_13 xdut.xcore.xuf_14 xdut.xcore.xuf_15 xdut.xcore.xuf_16 )
+set headroom_bit4 = ( xdut.xcore.xu4_1 xdut.xcore.xu4_2 xdut.xcore.xu4_3 xdut.xcore.xu4_4 xdut.xcore.xu4_5 xdut.xcore.xu4_6 xdut.xcore.xu4_7 xdut.xcore.xu4_8 xdut.xcore.xu4_9 xdut.xcore.xu4_10 xdut.xcore.xu4_11 xdut.xcore.xu4_12 xdut.xcore.xu4_13 xdut.xcore.xu4_14 xdut.xcore.xu4_15 xdut.xcore.xu4_16 )
+set headroom_low = ( xdut.xcore.xu3_1 xdut.xcore.xu3_2 xdut.xcore.xu3_3 xdut.xcore.xu3_4 xdut.xcore.xu3_5 xdut.xcore.xu3_6 xdut.xcore.xu3_7 xdut.xcore.xu3_8 xdut.xcore.xu2_1 xdut.xcore.xu2_2 xdut.xcore.xu2_3 xdut.xcore.xu2_4 xdut.xcore.xu1_1 xdut.xcore.xu1_2 xdut.xcore.xu0_1 )
+set headroom_n = ( xdut.xservo.xfol xdut.xbias.xpcs )
+
 * CODE 11111
 * A circuit that is not regulating rejects the ripple trivially, so no figure is given then.
+save v(VOUT)
+foreach device $headroom_p $headroom_m0
+  save @m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+end
+foreach unit $headroom_fixed $headroom_bit4 $headroom_low
+  save @m.{$unit}.xs.xd.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$unit}.xs.xd.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.{$unit}.xk.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$unit}.xk.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+end
+foreach device $headroom_n
+  save @m.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+end
 op
+print all > headroom_c11111.txt
+delete all
 let vout_c11111_v = v(VOUT)
 echo "vout_c11111_v = $&vout_c11111_v"
 set regulating = 0
@@ -72,7 +97,20 @@ alter vc3 dc=0
 alter vc2 dc=0
 alter vc1 dc=0
 alter vc0 dc=0
+save v(VOUT)
+foreach device $headroom_p $headroom_m0
+  save @m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+end
+foreach unit $headroom_fixed $headroom_bit4 $headroom_low
+  save @m.{$unit}.xs.xd.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$unit}.xs.xd.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.{$unit}.xk.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$unit}.xk.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+end
+foreach device $headroom_n
+  save @m.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+end
 op
+print all > headroom_c00000.txt
+delete all
 let vout_c00000_v = v(VOUT)
 echo "vout_c00000_v = $&vout_c00000_v"
 set regulating = 0

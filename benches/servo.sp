@@ -85,12 +85,37 @@ XBIAS vin 0 pbias pcas en enb iea ibu fgate ldo_bias
 set num_threads=1
 let ir0_low = 1
 
+* HEADROOM LIST
+* The follower and every device biased from PBIAS or PCAS, read as V_DS - V_dsat by
+* python3 -m ldomeas. A stack of four unit devices is one long device, whose inner three run
+* in triode by design, so each stack is read at its drain-end device. Devices that an
+* extracted cell renames read empty, and the measurement says so.
+set headroom_p = ( xservo.xtail xservo.xload xcore.xuc.xd xcore.xuck xcore.xndk xbias.xrefd xbias.xprc )
+set headroom_m0 = ( xcore.xm0_1.xd xcore.xm0_2.xd xcore.xm0_3.xd xcore.xm0_4.xd xcore.xm0_5.xd xcore.xm0_6.xd xcore.xm0_7.xd xcore.xm0_8.xd xcore.xm0_9.xd xcore.xm0_10.xd )
+set headroom_fixed = ( xcore.xuf_1 xcore.xuf_2 xcore.xuf_3 xcore.xuf_4 xcore.xuf_5 xcore.xuf_6 xcore.xuf_7 xcore.xuf_8 xcore.xuf_9 xcore.xuf_10 xcore.xuf_11 xcore.xuf_12 xcore.xuf_13 xcore.xuf_14 xcore.xuf_15 xcore.xuf_16 )
+set headroom_bit4 = ( xcore.xu4_1 xcore.xu4_2 xcore.xu4_3 xcore.xu4_4 xcore.xu4_5 xcore.xu4_6 xcore.xu4_7 xcore.xu4_8 xcore.xu4_9 xcore.xu4_10 xcore.xu4_11 xcore.xu4_12 xcore.xu4_13 xcore.xu4_14 xcore.xu4_15 xcore.xu4_16 )
+set headroom_low = ( xcore.xu3_1 xcore.xu3_2 xcore.xu3_3 xcore.xu3_4 xcore.xu3_5 xcore.xu3_6 xcore.xu3_7 xcore.xu3_8 xcore.xu2_1 xcore.xu2_2 xcore.xu2_3 xcore.xu2_4 xcore.xu1_1 xcore.xu1_2 xcore.xu0_1 )
+set headroom_n = ( xservo.xfol xbias.xpcs )
+
 * LOOP GAIN AT EACH TRIM
 foreach trim_code 0000 1000 1111
   alterparam trim = $trim_code
   reset
+  save i(vir0)
+  foreach device $headroom_p $headroom_m0
+    save @m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  end
+  foreach unit $headroom_fixed $headroom_bit4 $headroom_low
+    save @m.{$unit}.xs.xd.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$unit}.xs.xd.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    save @m.{$unit}.xk.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.{$unit}.xk.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  end
+  foreach device $headroom_n
+    save @m.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.{$device}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  end
   op
+  print all > headroom_t{$trim_code}.txt
   let ir0_op = i(vir0)
+  delete all
   if ir0_op < 5e-6
     echo "error: servo did not start at trim $trim_code, I_R0 = $&ir0_op"
     let ir0_low = 0

@@ -9,6 +9,7 @@ from scipy import signal as filters
 
 from ldomeas.errors import MeasurementError
 from ldomeas.fit import slew_rate, step_time_constant
+from ldomeas.headroom import report as headroom_report
 from ldomeas.loop import margins, read_tian
 from ldomeas.raw import read_raw
 from ldomeas.transient import settling_time, step_excursion_mv, undershoot_mv
@@ -122,6 +123,24 @@ def servo_command(arguments):
         print(_case_line(f"servo t{key[0]}", loop, gain_margin))
     print(f"pm_deg = {min(loop.phase_margin for loop, _ in results.values()):.3f}")
     print(f"fc_khz = {min(loop.crossover for loop, _ in results.values()) / 1e3:.4f}")
+    _print_headroom(folder, [(f"t{trim}", f"headroom_t{trim}.txt") for (trim,) in expected])
+
+
+def _print_headroom(folder, cases):
+    lowest = []
+    for label, name in cases:
+        lines, margin = headroom_report(label, folder / name)
+        print("\n".join(lines))
+        if margin is not None:
+            print(f"headroom_{label}_v = {margin:.4f}")
+            lowest.append(margin)
+    if lowest:
+        print(f"headroom_v = {min(lowest):.4f}")
+
+
+def psrr_command(arguments):
+    folder = _folder(arguments.dir)
+    _print_headroom(folder, [(f"c{code}", f"headroom_c{code}.txt") for code in ("11111", "00000")])
 
 
 def _transient(folder, name, *vectors):
@@ -149,31 +168,65 @@ def _window(time, wave, end):
     return time[keep], wave[keep]
 
 
+START_RECORDS = (("en", "00000"), ("en", "11111"), ("ramp", "00000"), ("ramp", "11111"))
+START_TARGETS = {"00000": 2.0, "11111": 3.55}
+
+
+def startup_record(time, vout, start, target, kick, unit):
+    """Settling time, peak over target in %, and the unit current at the kick's release over its final value.
+
+    The record must end settled; the kick is read as a logic wave and must fall after `start`
+    and stay low to the end. The final unit current is the mean of the last 200 ns.
+    """
+    settle = settling_time(time, vout, start, target)
+    after = time >= start
+    peak = 100 * (vout[after].max() / target - 1)
+
+    falls = [edge for edge in _crossings(time, kick, rising=False) if edge > start]
+    level = (kick.min() + kick.max()) / 2
+    if not falls or kick[-1] > level:
+        raise MeasurementError("the start-up kick does not release")
+    final = np.abs(_average(time, unit, time[-1] - 200e-9, time[-1]))
+    if final == 0:
+        raise MeasurementError("the unit current is zero at the end of the record")
+    release = abs(np.interp(falls[-1], time, unit)) / final
+    return settle, peak, release, len(falls)
+
+
 def function_command(arguments):
     folder = _folder(arguments.dir)
+    results = {}
+    for start_kind, code in START_RECORDS:
+        name = f"function_{start_kind}_c{code}.raw"
+        time, vout, enable, supply, kick, unit = _transient(folder, name, "vout", "en", "vin", "xdut.xbias.su", "vunit")
+        if start_kind == "en":
+            edges = _crossings(time, enable, rising=True)
+            if len(edges) != 1:
+                raise MeasurementError(f"{name}: EN rises {len(edges)} times, once expected")
+            start = edges[0]
+        else:
+            moving = np.nonzero(supply > supply[0] + 1e-4 * np.ptp(supply))[0]
+            if len(moving) == 0 or moving[0] == 0:
+                raise MeasurementError(f"{name}: VIN does not ramp up from zero")
+            start = time[moving[0] - 1]
+        if code == "00000" and start_kind == "en":
+            keep = time <= arguments.first_code_change
+            time, vout, kick, unit = time[keep], vout[keep], kick[keep], unit[keep]
+        try:
+            results[(start_kind, code)] = startup_record(time, vout, start, START_TARGETS[code], kick, unit)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from error
 
-    time, vout, enable = _transient(folder, "function_en.raw", "vout", "en")
-    edges = _crossings(time, enable, rising=True)
-    if len(edges) != 1:
-        raise MeasurementError(f"function_en.raw: EN rises {len(edges)} times, once expected")
-    time, vout = _window(time, vout, arguments.first_code_change)
-    from_enable = settling_time(time, vout, edges[0], arguments.target)
-    peak_enable = 100 * (vout.max() / arguments.target - 1)
-
-    time, vout, supply = _transient(folder, "function_ramp.raw", "vout", "vin")
-    moving = np.nonzero(supply > supply[0] + 1e-4 * np.ptp(supply))[0]
-    if len(moving) == 0 or moving[0] == 0:
-        raise MeasurementError("function_ramp.raw: VIN does not ramp up from zero")
-    start = time[moving[0] - 1]
-    from_ramp = settling_time(time, vout, start, arguments.target)
-
-    peak_ramp = 100 * (vout.max() / arguments.target - 1)
-    print(f"startup_en_us = {from_enable * 1e6:.4f}")
-    print(f"startup_ramp_us = {from_ramp * 1e6:.4f}")
-    print(f"startup_us = {max(from_enable, from_ramp) * 1e6:.4f}")
-    print(f"startup_peak_en_pct = {peak_enable:.4f}")
-    print(f"startup_peak_ramp_pct = {peak_ramp:.4f}")
-    print(f"startup_peak_pct = {max(peak_enable, peak_ramp):.4f}")
+    for (start_kind, code), (settle, peak, release, releases) in results.items():
+        print(f"startup_{start_kind}_c{code}_us = {settle * 1e6:.4f}")
+        print(f"startup_peak_{start_kind}_c{code}_pct = {peak:.4f}")
+        print(f"release_{start_kind}_c{code} = {release:.4f}")
+        print(f"releases_{start_kind}_c{code} = {releases}")
+    values = list(results.values())
+    print(f"startup_us = {max(value[0] for value in values) * 1e6:.4f}")
+    print(f"startup_peak_pct = {max(value[1] for value in values):.4f}")
+    print(f"release_min = {min(value[2] for value in values):.4f}")
+    print(f"release_max = {max(value[2] for value in values):.4f}")
 
 
 def _ringing_mv(time, wave, start, end, corner):
@@ -331,10 +384,13 @@ def main(argv=None):
     servo.add_argument("--trims", default="0000,1000,1111", help="trim codes run")
     servo.set_defaults(run=servo_command)
 
-    function = commands.add_parser("function", help="start-up time from EN and from a VIN ramp")
+    psrr = commands.add_parser("psrr", help="headroom of the reference branch at the psrr bench's operating points")
+    psrr.add_argument("--dir", help="folder of the headroom files (default $SIGNOFF_DIR)")
+    psrr.set_defaults(run=psrr_command)
+
+    function = commands.add_parser("function", help="start-up at codes 00000 and 11111 from EN and from a VIN ramp")
     function.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
-    function.add_argument("--target", type=float, default=2.0, help="VOUT of the start-up code, V")
-    function.add_argument("--first-code-change", type=float, default=21e-6, help="end of the start-up record, s")
+    function.add_argument("--first-code-change", type=float, default=22e-6, help="end of the start-up at 00000 from EN, s")
     function.set_defaults(run=function_command)
 
     burst = commands.add_parser("burst", help="undershoot and ringing of the write burst")

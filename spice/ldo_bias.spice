@@ -5,13 +5,12 @@ XOFFP PBIAS EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=
 XOFFC PCAS EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, carries no current when on
 XOFFN nb EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, carries no current when on
 XOFFM nbc EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, carries no current when on
-XOFFS sn EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, carries no current when on
 
 * NMOS REFERENCE
-XREFA refa PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; one DAC unit, 1 uA
-XREFB refb PBIAS refa VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XREFC refc PBIAS refb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XREFD nbc PBIAS refc VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
+XREFA refa PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; one DAC unit, 1 uA
+XREFB refb PBIAS refa VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XREFC refc PBIAS refb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XREFD nbc PBIAS refc VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
 XNDC nbc nbc nb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode diode
 XNDB nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink diode
 
@@ -22,34 +21,73 @@ XBUB bub nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=8 nf=10 ad=5.8 as=5.8 pd
 XBUC IB_BUF nbc bub VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 x XNDC
 
 * CASCODE GATE
-* A unit replica and a cascode replica in series set PCAS, so that the DAC units
-* see the same source-drain voltage as the M0 diode.
-XPCS PCAS nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, no cascode because PCAS falls to 0.6 V at ss_cold
-XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; DAC unit replica
-XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack, diode
-XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four unit cascodes wide, so PCAS sits higher and the unit cascodes get headroom
+* A diode-connected unit replica puts prc at PBIAS, and a resistor drops PCAS about 0.9 V below
+* it. The unit stacks then sit near 0.85 V above PBIAS with their cascodes' headroom split evenly.
+* A PMOS diode drop is at least |V_T|, which left the cascodes and XPCS in triode at ss, low R,
+* 125 C and 4.5 V. The drop is V_REF times a resistor ratio, so it holds over process and temperature.
+XPCS PCAS nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, matched to XNDB
+XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; DAC unit replica
+XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack, diode
+XRPC1 prc rpc1 VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; 900 kOhm in all, 7.5 R_tap
+XRPC2 rpc1 rpc2 VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; part of the PCAS drop
+XRPC3 rpc2 rpc3 VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; part of the PCAS drop
+XRPC4 rpc3 PCAS VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; part of the PCAS drop
+
+* UNIT COPY
+XSNA sna PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; one DAC unit, 1 uA
+XSNB snb PBIAS sna VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XSNC snc PBIAS snb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XSNE det PBIAS snc VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+
+* STRING CURRENT COPY
+* A tenth of the follower at its current density, into ten times R_tap, carries a tenth of the
+* string current wherever FGATE sits. It loads FGATE with its gate only.
+XFR rd FGATE rr VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a tenth of XFOL
+XRR1 rr rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; 1.2 MOhm in all, ten times R_tap at trim 1000
+XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; part of the copy's load
+XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; part of the copy's load
+XRR4 rr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; part of the copy's load
+XRD rd rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 1 uA
+XRM rn rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 into the NMOS diode
+XRN rn rn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode
+XRNA det rn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.35 of the copy, always on
+XRNB det rn rnb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.3 more while the kick runs
+* The mirror counts equal devices, because the model bins of sky130 follow the total width and a
+* ratio of widths across bins is not a ratio of currents. The sinks are short, because in triode
+* their channel loads det, and 150 fF of it let the unit current run 30% past the threshold at
+* ff_cold before det tripped. The switch sits below them,
+* so that the edges of kb do not couple into det. It opens on kb, a stage ahead of su, so that
+* the coupling of kb back into det cannot flip the release over again.
+XRNS rnb kb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hysteresis switch
 
 * START-UP
-* SU rises through the weak pull-up, lifts the follower gate and pulls PBIAS
-* down until a unit copy carries current, then the sense sink holds SU low.
-* The PBIAS pull-down is needed because I_R0 alone slews the unit gates at
-* about 0.5 V/us, which a 10 us VIN ramp cancels.
-XSUP1 VIN EN_HB sup1 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1.4 uA
-XSUP2 sup1 EN_HB sup2 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
-XSUP3 sup2 EN_HB su VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
-XSNA sna PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; one DAC unit, 1 uA
-XSNB snb PBIAS sna VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XSNC snc PBIAS snb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XSNE sn PBIAS snc VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XSND sn sn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small node, so the release is quick
-* A large sense gate on SN delayed the release by about 0.2 us, and at ff_cold
-* the kick then left PBIAS 0.2 V below its operating point.
-XSENSE su sn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA at full current, releases near half of it
-XSUOFF su EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
-XLIFT VIN su FGATE VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the string limits the lift to about 10 uA
-XKICK PBIAS su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 40 uA, slews the unit gates
+* The kick runs while 0.65 of the string current copy outweighs the unit copy on det, and stops once
+* the unit copy passes it. The lift holds the string current near 1.1 times its final value, and
+* det takes a few hundred ns to trip, so the unit current is then close to its final value and
+* PBIAS has a short open-loop tail to settle. Once released, 0.35 of the copy opposes the unit copy,
+* which then holds det high with about twice the current it needs, so the kick never returns in
+* regulation. Both currents are zero before the start, and det then rests low, which starts the
+* kick both at the enable and on a VIN ramp with EN high.
+XDSET det EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; det low while disabled
+* The first inverter trips near 1 V, so det has little to swing. Its input current difference is a
+* fraction of a microampere, and every 10 fF on det delays the release by about 0.1 us.
+XDIP kb det VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, sets the low threshold
+XDIN kb det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on det
+XDBP db kb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter
+XDBN db kb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter
+XSUP1 sup db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NOR of db and EN_HB
+XSUP2 su EN_HB sup VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NOR of db and EN_HB
+XSUN su db VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NOR of db and EN_HB
+XSUOFF su EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NOR of db and EN_HB
+XLIFT VIN su FGATE VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weaker than the servo output stage, which takes FGATE over once biased
+* The kick current is set by a resistor, about 10 uA near the final PBIAS, so that a late release
+* cannot carry PBIAS far past its operating point. The resistor sits below the switch, to keep
+* its capacitance off PBIAS.
+XKICK PBIAS su kk VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+XRK1 kk rk1 VSS sky130_fd_pr__res_high_po w=0.35 l=90 ; 180 kOhm in all
+XRK2 rk1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=90 ; part of the kick resistor
 * PCAS comes down with PBIAS, so the DAC units turn on during the kick. Left to
 * XPCS, it fell only after PBIAS had settled, the units' channel charge pulled
 * PBIAS 0.1 to 0.2 V low, and VOUT overshot by 12 to 25% at enable.

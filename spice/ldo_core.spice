@@ -283,13 +283,14 @@ XF3_0H f2_1 T3 VTOP VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2
 * UNIT STACK
 * 1 uA. Four 20 um devices in series, because current mismatch at a fixed current falls as 1/L
 * and the models stop at L = 20 um. The PBIAS time constant C/gm grows as sqrt(W) L^1.5 and the
-* overdrive as sqrt(L/W). W = 2.2 um lowers the M0 drop for the reference branch at ss, low R,
-* 125 C and 4.5 V, for about 5% on the start-up time constant.
+* overdrive as sqrt(L/W). W = 2.3 um lowers the M0 drop, so that the follower keeps 0.1 V over its
+* V_dsat at ss, low R, 125 C, 4.5 V and trim 0000. 2.2 um left it 0.07 V with the follower at half
+* its V_dsat. The start-up time constant grows 7% against 2 um.
 .subckt ldo_core_stack VIN PBIAS D
-XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; V_ov about 1.3 V at 1 uA
-XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
-XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; unit stack
+XA a PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; V_ov about 1.3 V at 1 uA
+XB b PBIAS a VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XC c PBIAS b VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
+XD D PBIAS c VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
 .ends ldo_core_stack
 
 * DAC UNIT

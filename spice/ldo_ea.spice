@@ -60,10 +60,13 @@ XMB VOUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=33.6 L=2 nf=1 ad=9.744 as=9.
 * The pull-up gates sit at VSS; switched with the enable, the inner nodes of
 * the stack kicked to -10 V and the transient stopped at ss_hot. XOKN is off
 * while disabled, so the stack draws nothing then.
-XOKU1 VIN VSS ok1 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, about 1.4 uA
+* The pull-up spans 1.7 times over the corners while the sink follows 1/R, so the sink is sized
+* for 1.7 times the pull-up at ff, high R, -40 C and 5.5 V, where three pull-up devices left 1.05.
+XOKU1 VIN VSS ok1 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, about 1 uA
 XOKU2 ok1 VSS ok2 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
-XOKU3 ok2 VSS OK VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
-XOKN OK VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 uA at full bias, trips near half
+XOKU3 ok2 VSS ok3 VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XOKU4 ok3 VSS OK VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up stack
+XOKN OK VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA at full bias, trips near a fifth
 XOKD OK EN_H VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; OK at VIN while disabled
 XRDP RDY OK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, few uA when on
 XRDN RDY OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter pull-down

@@ -136,49 +136,112 @@ def test_codestep_that_never_settles_fails(tmp_path, capsys):
 
 # START-UP
 
-def start_up(edge, delay, tau):
-    time = np.linspace(0, 21e-6, 21001)
-    vout = 2.0 * (1 - np.exp(-np.clip(time - edge - delay, 0, None) / tau))
-    return time, vout
+RECORDS = (("en", "00000"), ("en", "11111"), ("ramp", "00000"), ("ramp", "11111"))
+TARGETS = {"00000": 2.0, "11111": 3.55}
 
 
-@pytest.mark.parametrize("en_tau, ramp_tau", [(1e-6, 2e-6), (2e-6, 1e-6)])
-def test_function_reports_the_slower_start(tmp_path, capsys, en_tau, ramp_tau):
-    time, vout = start_up(1e-6, 0.2e-6, en_tau)
-    enable = np.interp(time, [0, 1e-6, 1.005e-6, 21e-6], [0, 0, 1.8, 1.8])
-    write_transient(tmp_path / "function_en.raw", time, vout=vout, en=enable)
-    time, vout = start_up(1e-6, 3e-6, ramp_tau)
-    supply = np.interp(time, [0, 1e-6, 11e-6, 21e-6], [0, 0, 5.0, 5.0])
-    write_transient(tmp_path / "function_ramp.raw", time, vout=vout, vin=supply)
+def start_up(path, start_kind, code, delay=0.2e-6, tau=1e-6, bump=0.0, release_fraction=0.9, kick_again=False):
+    """VOUT that rises to its target `delay` after the start with `tau`, plus a bump of `bump` x target at 10 us.
+
+    The unit current rises from the start as 1 - exp(-t / 1 us), and the kick falls when it reaches
+    `release_fraction` of its final value.
+    """
+    end = 42e-6 if (start_kind, code) == ("en", "00000") else 22e-6
+    time = np.linspace(0, end, int(end / 5e-9) + 1)
+    target = TARGETS[code]
+    vout = target * (1 - np.exp(-np.clip(time - 1e-6 - delay, 0, None) / tau))
+    vout += bump * target * np.exp(-(((time - 10e-6) / 0.1e-6) ** 2))
+    unit = -1e-6 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
+    release = 1e-6 - 1e-6 * np.log(1 - release_fraction)
+    kick = np.where((time > 1e-6) & (time < release), 5.0, 0.0)
+    if kick_again:
+        kick = np.where(time > 20e-6, 5.0, kick)
+    if start_kind == "en":
+        enable = np.interp(time, [0, 1e-6, 1.005e-6, end], [0, 0, 1.8, 1.8])
+        supply = np.full(len(time), 5.0)
+    else:
+        enable = np.full(len(time), 1.8)
+        supply = np.interp(time, [0, 1e-6, 11e-6, end], [0, 0, 5.0, 5.0])
+    vectors = {"vout": vout, "en": enable, "vin": supply, "xdut.xbias.su": kick, "vunit": unit}
+    write_transient(path / f"function_{start_kind}_c{code}.raw", time, **vectors)
+
+
+def start_ups(path, changes=None):
+    for start_kind, code in RECORDS:
+        start_up(path, start_kind, code, **(changes or {}).get((start_kind, code), {}))
+
+
+def test_function_known_answers(tmp_path, capsys):
+    start_ups(tmp_path)
     assert main(["function", "--dir", str(tmp_path)]) == 0
     result = figures(capsys)
-    assert result["startup_en_us"] == pytest.approx(0.2 - 0.0025 + en_tau * 1e6 * np.log(100), abs=0.01)
-    assert result["startup_ramp_us"] == pytest.approx(3.0 + ramp_tau * 1e6 * np.log(100), abs=0.01)
-    assert result["startup_us"] == pytest.approx(max(result["startup_en_us"], result["startup_ramp_us"]))
-    assert result["startup_peak_pct"] == pytest.approx(0.0, abs=1e-6)
+    for start_kind, code in RECORDS:
+        assert result[f"startup_{start_kind}_c{code}_us"] == pytest.approx(0.2 + np.log(100), abs=0.01)
+        assert result[f"release_{start_kind}_c{code}"] == pytest.approx(0.9, abs=0.002)
+        assert result[f"startup_peak_{start_kind}_c{code}_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["startup_us"] == pytest.approx(0.2 + np.log(100), abs=0.01)
 
 
-@pytest.mark.parametrize("en_bump, ramp_bump", [(0.4, 0.1), (0.1, 0.4)])
-def test_function_reports_the_higher_start_up_peak(tmp_path, capsys, en_bump, ramp_bump):
-    time, vout = start_up(1e-6, 0.2e-6, 1e-6)
-    bump = np.exp(-(((time - 10e-6) / 0.1e-6) ** 2))
-    enable = np.interp(time, [0, 1e-6, 1.005e-6, 21e-6], [0, 0, 1.8, 1.8])
-    write_transient(tmp_path / "function_en.raw", time, vout=vout + en_bump * bump, en=enable)
-    supply = np.interp(time, [0, 1e-6, 11e-6, 21e-6], [0, 0, 5.0, 5.0])
-    write_transient(tmp_path / "function_ramp.raw", time, vout=vout + ramp_bump * bump, vin=supply)
+@pytest.mark.parametrize("slow", RECORDS)
+def test_function_reports_the_slowest_of_four(tmp_path, capsys, slow):
+    start_ups(tmp_path, {slow: {"tau": 2e-6}, RECORDS[(RECORDS.index(slow) + 1) % 4]: {"tau": 1.5e-6}})
     assert main(["function", "--dir", str(tmp_path)]) == 0
     result = figures(capsys)
-    assert result["startup_peak_en_pct"] == pytest.approx(50 * en_bump, abs=0.5)
-    assert result["startup_peak_ramp_pct"] == pytest.approx(50 * ramp_bump, abs=0.5)
-    assert result["startup_peak_pct"] == pytest.approx(20.0, abs=0.5)
+    assert result["startup_us"] == pytest.approx(0.2 + 2 * np.log(100), abs=0.01)
+    assert result[f"startup_{slow[0]}_c{slow[1]}_us"] == pytest.approx(result["startup_us"])
 
 
-def test_function_without_the_ramp_run_fails(tmp_path, capsys):
-    time, vout = start_up(1e-6, 0.2e-6, 1e-6)
-    enable = np.interp(time, [0, 1e-6, 1.005e-6, 21e-6], [0, 0, 1.8, 1.8])
-    write_transient(tmp_path / "function_en.raw", time, vout=vout, en=enable)
+@pytest.mark.parametrize("high, low", [(("en", "11111"), ("ramp", "00000")), (("ramp", "00000"), ("en", "11111"))])
+def test_function_reports_the_higher_peak_in_either_order(tmp_path, capsys, high, low):
+    start_ups(tmp_path, {high: {"bump": 0.04}, low: {"bump": 0.02}})
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["startup_peak_pct"] == pytest.approx(4.0, abs=0.05)
+    assert result[f"startup_peak_{low[0]}_c{low[1]}_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_function_peak_is_over_the_code_target(tmp_path, capsys):
+    # A record at 11111 that peaks at 2.2 V is 38% under its target, not 10% over 2.0 V.
+    start_ups(tmp_path, {("en", "11111"): {"bump": -0.38}})
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["startup_peak_en_c11111_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.5, 0.98), (0.98, 0.5)])
+def test_function_release_extremes_in_either_order(tmp_path, capsys, early, late):
+    start_ups(tmp_path, {("en", "00000"): {"release_fraction": early}, ("ramp", "11111"): {"release_fraction": late}})
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys)
+    assert result["release_min"] == pytest.approx(min(early, late, 0.9), abs=0.002)
+    assert result["release_max"] == pytest.approx(max(early, late, 0.9), abs=0.002)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({("ramp", "11111"): {"kick_again": True}}, "does not release"),
+    ({("en", "11111"): {"tau": 6e-6}}, "end of the record"),
+])
+def test_function_failures(tmp_path, capsys, changes, message):
+    start_ups(tmp_path, changes)
     assert main(["function", "--dir", str(tmp_path)]) == 1
-    assert " = " not in capsys.readouterr().out
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert message in captured.err
+
+
+def test_function_without_a_record_fails(tmp_path, capsys):
+    start_ups(tmp_path)
+    (tmp_path / "function_ramp_c11111.raw").unlink()
+    assert main(["function", "--dir", str(tmp_path)]) == 1
+    assert "function_ramp_c11111.raw" in capsys.readouterr().err
+
+
+def test_function_garbled_record_fails(tmp_path, capsys):
+    start_ups(tmp_path)
+    path = tmp_path / "function_en_c11111.raw"
+    path.write_bytes(path.read_bytes()[: len(path.read_bytes()) // 2])
+    assert main(["function", "--dir", str(tmp_path)]) == 1
+    assert "function_en_c11111.raw" in capsys.readouterr().err
 
 
 # ACCURACY

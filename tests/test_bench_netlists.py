@@ -74,3 +74,45 @@ def test_a_moved_wire_is_seen(deck):
     nodes[3], nodes[4] = nodes[4], nodes[3]
     bench[name] = tuple(nodes)
     assert bench != top_netlist()
+
+
+# METER COPIES
+# Benches read a detector's or a unit's current from nominal copies of its devices outside the
+# regulator. Each copy must keep the size of the device that it stands for.
+
+SIZE = re.compile(r"\b(W|L|nf|m)=([0-9.]+)")
+METERS = {
+    "function.sp": {"XUA": ("ldo_core.spice", "XA"), "XUB": ("ldo_core.spice", "XB"),
+                    "XUC": ("ldo_core.spice", "XC"), "XUD": ("ldo_core.spice", "XD")},
+    "detect.sp": {"XUA": ("ldo_bias.spice", "XSNA"), "XUB": ("ldo_bias.spice", "XSNB"),
+                  "XUC": ("ldo_bias.spice", "XSNC"), "XUD": ("ldo_bias.spice", "XSNE"),
+                  "XCOPY": ("ldo_bias.spice", "XRNA"),
+                  "XOKN": ("ldo_ea.spice", "XOKN"), "XOKU1": ("ldo_ea.spice", "XOKU1"),
+                  "XOKU2": ("ldo_ea.spice", "XOKU2"), "XOKU3": ("ldo_ea.spice", "XOKU3"),
+                  "XOKU4": ("ldo_ea.spice", "XOKU4")},
+}
+
+
+def device_sizes(path):
+    sizes = {}
+    for line in joined_lines(path.read_text()):
+        words = line.split()
+        if words[0].upper().startswith("X") and "fet_g5v0d10v5" in line:
+            sizes.setdefault(words[0].upper(), dict(SIZE.findall(line)))
+    return sizes
+
+
+@pytest.mark.parametrize("bench", sorted(METERS))
+def test_meter_copies_keep_their_sizes(bench):
+    copies = device_sizes(ROOT / "benches" / bench)
+    for copy, (cell, original) in METERS[bench].items():
+        assert copy in copies, f"{bench} has no {copy}"
+        wanted = device_sizes(ROOT / "spice" / cell)[original]
+        assert copies[copy] == wanted, f"{bench} {copy} is {copies[copy]}, {cell} {original} is {wanted}"
+
+
+def test_a_changed_copy_is_seen(tmp_path):
+    text = (ROOT / "benches" / "detect.sp").read_text().replace("XOKN okn_drain okn_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5", "XOKN okn_drain okn_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=3")
+    changed = tmp_path / "detect.sp"
+    changed.write_text(text)
+    assert device_sizes(changed)["XOKN"] != device_sizes(ROOT / "spice" / "ldo_ea.spice")["XOKN"]

@@ -228,6 +228,8 @@ def servo_folder(folder, changes=None):
     changes = changes or {}
     for trim in ("0000", "1000", "1111"):
         write_tian(folder / f"tian_servo_t{trim}.raw", *loop_gain(*changes.get(trim, (300e3, 70.0, 15.0))))
+        follower = "@m.xservo.xfol.msky130_fd_pr__nfet_g5v0d10v5"
+        (folder / f"headroom_t{trim}.txt").write_text(f"{follower}[vds] = 3.0e-01\n{follower}[vdsat] = 1.0e-01\n")
     return folder
 
 
@@ -236,9 +238,17 @@ def test_servo_lowest_in_both_orders(tmp_path, capsys, first, second):
     changes = {first: (250e3, 48.0, 15.0), second: (200e3, 55.0, 15.0)}
     status, figures, _ = run(["servo", "--dir", str(servo_folder(tmp_path, changes))], capsys)
     assert status == 0
-    assert figures == pytest.approx({"pm_deg": 48, "fc_khz": 200}, abs=1e-3)
+    assert figures == pytest.approx({"pm_deg": 48, "fc_khz": 200, "headroom_t0000_v": 0.2, "headroom_t1000_v": 0.2,
+                                     "headroom_t1111_v": 0.2, "headroom_v": 0.2}, abs=1e-3)
 
 
 def test_servo_missing_trim(tmp_path, capsys):
     (servo_folder(tmp_path) / "tian_servo_t1000.raw").unlink()
     assert_fails(["servo", "--dir", str(tmp_path)], capsys, "tian_servo_t1000.raw")
+
+
+def test_servo_missing_headroom(tmp_path, capsys):
+    (servo_folder(tmp_path) / "headroom_t1111.txt").unlink()
+    status, _, captured = run(["servo", "--dir", str(tmp_path)], capsys)
+    assert status != 0
+    assert "headroom_t1111.txt" in captured.err
