@@ -49,23 +49,29 @@ XRR1 rr rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; 1.2 MOhm in all, ten ti
 XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; part of the copy's load
 XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; part of the copy's load
 XRR4 rr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; part of the copy's load
-XRD rd rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 1 uA
-XRM rn rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 into the NMOS diode
+* The copy's diode and mirror have the W/L of a unit stack, so that its drain, like the follower's,
+* sits one unit V_SG below VIN. A copy that could not starve held the kick on at ss, low R, 125 C on
+* a VIN ramp: the kick had pulled PBIAS to the follower's source, the servo drove FGATE high, and
+* the copy read 1.5 times the string current against a starved follower. Single devices keep the
+* gate capacitance on rd small, since four in series delayed the copy and the kick released at a
+* third of the unit current.
+XCD rd rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.58 L=20 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 ; diode, W/L of the 2.3/80 unit
+XCM rn rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.58 L=20 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 ; 1:1 into the NMOS diode
 XRN rn rn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode
 XRNA det rn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.35 of the copy, always on
 XRNB det rn rnb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.3 more while the kick runs
 * The mirror counts equal devices, because the model bins of sky130 follow the total width and a
 * ratio of widths across bins is not a ratio of currents. The sinks are short, because in triode
 * their channel loads det, and 150 fF of it let the unit current run 30% past the threshold at
-* ff_cold before det tripped. The switch sits below them,
-* so that the edges of kb do not couple into det. It opens on kb, a stage ahead of su, so that
-* the coupling of kb back into det cannot flip the release over again.
+* ff_cold before det tripped. The switch sits below them, so that the edges of kb do not couple
+* into det, and opens on kb, a stage ahead of su, so that the coupling of kb back into det cannot
+* flip the release over again.
 XRNS rnb kb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hysteresis switch
 
 * START-UP
 * The kick runs while 0.65 of the string current copy outweighs the unit copy on det, and stops once
-* the unit copy passes it. The lift holds the string current near 1.1 times its final value, and
-* det takes a few hundred ns to trip, so the unit current is then close to its final value and
+* the unit copy passes it. The servo holds the string current near its final value during the kick,
+* and det takes a few hundred ns to trip, so the unit current is then close to its final value and
 * PBIAS has a short open-loop tail to settle. Once released, 0.35 of the copy opposes the unit copy,
 * which then holds det high with about twice the current it needs, so the kick never returns in
 * regulation. Both currents are zero before the start, and det then rests low, which starts the
@@ -81,8 +87,10 @@ XSUP1 sup db VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58
 XSUP2 su EN_HB sup VIN sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NOR of db and EN_HB
 XSUN su db VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NOR of db and EN_HB
 XSUOFF su EN_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NOR of db and EN_HB
-XLIFT VIN su FGATE VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weaker than the servo output stage, which takes FGATE over once biased
-* The kick current is set by a resistor, about 10 uA near the final PBIAS, so that a late release
+* The lift only starts the follower. At L = 1 um it held VTOP at 1.8 V against the servo at ff_hot,
+* the string current copy ran 1.5 times high, and the kick released with the units 25% over.
+XLIFT VIN su FGATE VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weaker than XGAIN, so the servo takes FGATE over once biased
+* The kick current is set by a resistor, 8 to 18 uA near the final PBIAS, so that a late release
 * cannot carry PBIAS far past its operating point. The resistor sits below the switch, to keep
 * its capacitance off PBIAS.
 XKICK PBIAS su kk VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
