@@ -176,7 +176,7 @@ def startup_record(time, vout, start, target, kick, unit):
     """Settling time, peak over target in %, and the unit current at the kick's release over its final value.
 
     The record must end settled; the kick is read as a logic wave and must fall after `start`
-    and stay low to the end. The final unit current is the mean of the last 200 ns.
+    and stay low to the end. The unit current is a mean over 200 ns, at the end and at the release.
     """
     settle = settling_time(time, vout, start, target)
     after = time >= start
@@ -189,7 +189,10 @@ def startup_record(time, vout, start, target, kick, unit):
     final = np.abs(_average(time, unit, time[-1] - 200e-9, time[-1]))
     if final == 0:
         raise MeasurementError("the unit current is zero at the end of the record")
-    release = abs(np.interp(falls[-1], time, unit)) / final
+    # The meter's current carries the gate's displacement current, which alternates from point to
+    # point while PBIAS moves, so it is averaged over 200 ns around the release.
+    window = (max(falls[-1] - 100e-9, time[0]), min(falls[-1] + 100e-9, time[-1]))
+    release = abs(_average(time, unit, *window)) / final
     return settle, peak, release, len(falls)
 
 

@@ -21,19 +21,20 @@ XBUB bub nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=8 nf=10 ad=5.8 as=5.8 pd
 XBUC IB_BUF nbc bub VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 10 x XNDC
 
 * CASCODE GATE
-* A diode-connected unit replica puts prc at PBIAS, and a resistor drops PCAS about 0.9 V below
-* it. The unit stacks then sit near 0.85 V above PBIAS with their cascodes' headroom split evenly.
-* A PMOS diode drop is at least |V_T|, which left the cascodes and XPCS in triode at ss, low R,
-* 125 C and 4.5 V. The drop is V_REF times a resistor ratio, so it holds over process and temperature.
+* A diode-connected unit replica puts prc at PBIAS, and a resistor drops PCAS about 0.75 V below
+* it, which splits the headroom between the unit stacks and their cascodes and leaves XUCK out of
+* triode at ss_hot and at ff, 125 C, 4.5 V. A PMOS diode drop is at least |V_T|, which left the
+* cascodes and XPCS in triode at ss, low R, 125 C and 4.5 V. The drop is V_REF times a resistor
+* ratio, so it holds over process and temperature. It costs about 1.8 dB of PSRR at tt against the
+* diode (36.0 against 37.8 dB at 4.5 V), which the psrr row can afford.
 XPCS PCAS nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, matched to XNDB
 XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; DAC unit replica
 XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
 XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack
 XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; unit stack, diode
-XRPC1 prc rpc1 VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; 900 kOhm in all, 7.5 R_tap
-XRPC2 rpc1 rpc2 VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; part of the PCAS drop
-XRPC3 rpc2 rpc3 VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; part of the PCAS drop
-XRPC4 rpc3 PCAS VSS sky130_fd_pr__res_high_po w=0.35 l=225 ; part of the PCAS drop
+XRPC1 prc rpc1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 ; 750 kOhm in all, 6.25 R_tap
+XRPC2 rpc1 rpc2 VSS sky130_fd_pr__res_high_po w=0.35 l=250 ; part of the PCAS drop
+XRPC3 rpc2 PCAS VSS sky130_fd_pr__res_high_po w=0.35 l=250 ; part of the PCAS drop
 
 * UNIT COPY
 XSNA sna PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; one DAC unit, 1 uA
@@ -59,7 +60,7 @@ XCD rd rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.58 L=20 nf=1 ad=0.1682 as=0.1
 XCM rn rd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.58 L=20 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 ; 1:1 into the NMOS diode
 XRN rn rn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode
 XRNA det rn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.35 of the copy, always on
-XRNB det rn rnb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.3 more while the kick runs
+XRNB det rn rnb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.4 more while the kick runs
 * The mirror counts equal devices, because the model bins of sky130 follow the total width and a
 * ratio of widths across bins is not a ratio of currents. The sinks are short, because in triode
 * their channel loads det, and 150 fF of it let the unit current run 30% past the threshold at
@@ -69,7 +70,7 @@ XRNB det rn rnb VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 m=6 ad=0.58 as=0.5
 XRNS rnb kb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hysteresis switch
 
 * START-UP
-* The kick runs while 0.65 of the string current copy outweighs the unit copy on det, and stops once
+* The kick runs while 0.75 of the string current copy outweighs the unit copy on det, and stops once
 * the unit copy passes it. The servo holds the string current near its final value during the kick,
 * and det takes a few hundred ns to trip, so the unit current is then close to its final value and
 * PBIAS has a short open-loop tail to settle. Once released, 0.35 of the copy opposes the unit copy,

@@ -372,3 +372,20 @@ def test_buffer_pole_and_slew(tmp_path, capsys):
 def test_buffer_without_small_step_fails(tmp_path):
     buffer_steps(tmp_path, small=0.0)
     assert main(["buffer", "--dir", str(tmp_path)]) == 1
+
+
+def test_function_release_reading_ignores_alternating_points(tmp_path, capsys):
+    # A meter current that alternates 4% from point to point around its true value reads the true value.
+    start_ups(tmp_path)
+    path = tmp_path / "function_en_c00000.raw"
+    end = 42e-6
+    time = np.linspace(0, end, int(end / 5e-9) + 1)
+    unit = -1e-6 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
+    unit = unit * (1 + 0.04 * (-1) ** np.arange(len(time)) * (time < 20e-6))
+    vout = 2.0 * (1 - np.exp(-np.clip(time - 1.2e-6, 0, None) / 1e-6))
+    release = 1e-6 - 1e-6 * np.log(0.1)
+    kick = np.where((time > 1e-6) & (time < release), 5.0, 0.0)
+    enable = np.interp(time, [0, 1e-6, 1.005e-6, end], [0, 0, 1.8, 1.8])
+    write_transient(path, time, vout=vout, en=enable, vin=np.full(len(time), 5.0), **{"xdut.xbias.su": kick, "vunit": unit})
+    assert main(["function", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["release_en_c00000"] == pytest.approx(0.9, abs=0.003)

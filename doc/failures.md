@@ -15,7 +15,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **Two-device units spread 0.33% each.** That would have put the I_R1/I_R0 spread above 0.1%. The units are three 20 µm devices in series.
 
 - **The follower kept no headroom at ss, low R, 125 °C, 4.5 V and trim 0000, even with I_R0 forced into the tap.** The M0 diode needed 3.11 V, which left PBIAS at 1.39 V against VTOP at 1.216 V, and the 10/1 follower had 0.171 V against 0.192 V of V_dsat (servo bench operating point, schematic). A 20/0.5 follower halves its V_dsat, but with 2.2 µm units that left 0.07 V. Units of 2.3 µm raise PBIAS by 55 mV and give 0.13 V. A follower of 80 µm and force switches four times wider would have given 0.11 V with 2.2 µm units, at a much larger cost in area and capacitance on VTOP.
-- **The unit cascodes and the PCAS sink sat in triode at the same crossing.** PCAS was one PMOS diode drop below the replica, at least |V_T| with body effect (1.56 V there), which put PCAS at 0.19 V. The unit cascodes had -0.06 V and XPCS -0.14 V of margin, while the unit stacks kept 0.76 V. PCAS now drops 7.5 R_tap of resistor below a unit replica diode, a drop that holds over process and temperature because both resistors are res_high_po.
+- **The unit cascodes and the PCAS sink sat in triode at the same crossing.** PCAS was one PMOS diode drop below the replica, at least |V_T| with body effect (1.56 V there), which put PCAS at 0.19 V. The unit cascodes had -0.06 V and XPCS -0.14 V of margin, while the unit stacks kept 0.76 V. PCAS now drops 6.25 R_tap of resistor below a unit replica diode, a drop that holds over process and temperature because both resistors are res_high_po. A drop of 7.5 R_tap left XUCK 0.036 V at ss_hot, trim 0000, and 0.030 V at ff, 125 °C, 4.5 V. The resistor costs 1.8 dB of PSRR at tt and 4.5 V against the diode (36.0 against 37.8 dB).
 - **XUCK cannot be held out of triode at ss, low R, 125 °C, 4.5 V from outside the core.** ncas sits at 2.22 V there, and the drain-end device of the XUC stack and XUCK share only 0.05 V of headroom in all, against the 0.2 V that two margins of 0.1 V need. No PCAS serves both. It takes a lower ncas or a wider XUCK, both inside ldo_core.
 
 - **VOUT overshot 12 to 25% when EN returned.** PCAS was held at VIN while disabled and came down only after the NB sinks, so the DAC units turned on after PBIAS had settled, and their channel charge pulled PBIAS 0.1 to 0.2 V low. XKICKC now takes PCAS down with the start-up kick.
@@ -80,6 +80,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **Two sizes fell in model bins that the 125 °C cards reject.** An NMOS of 6 µm at L = 8 µm and a 20 µm follower of 2 µm fingers at L = 0.5 µm stop ngspice with a negative Pclm. The 0.3 part of the copy is six 2 µm devices.
 - **Sinks in triode loaded the detector node with about 150 fF.** At ff_cold the unit current ran 30% past the threshold before the node tripped, and VOUT peaked 5.2% over target at code 11111. The sinks are 1 µm long.
 - **The release toggled three times in 25 ns at tt.** The falling edge of the first inverter's output coupled back into the detector node just past its threshold. The hysteresis switch now opens on that output, a stage ahead of the kick.
+- **A copy that could not starve held the kick on for good.** On a VIN ramp at ss with low R and C, 125 °C, the kick pulled PBIAS down to the follower's source, the servo drove FGATE high against the starved follower, and the string current copy, whose drain had room to spare, read 1.5 times the string current. The kick never released and VOUT settled 18% high at code 00000. The servo bench's operating point at ss_hot found the same state (follower V_DS 1.5 mV, no loop-gain crossing at trim 0000). The copy's diode now has the W/L of a unit stack, so its drain sits one unit V_SG below VIN like the follower's and starves with it. As four devices in series its gate capacitance delayed the copy, and the kick released at a third of the unit current, so it is one device of the same W/L.
 - **The lift outran the servo at ff_hot.** A 1 µm long lift held VTOP at 1.8 V during the kick, so the string current copy ran 1.5 times high, the kick released with the units 25% over, and VOUT peaked 12% over target at code 11111. The lift is 8 µm long, and the servo takes FGATE over as soon as it is biased.
 
 ## Benches and measurements
