@@ -74,19 +74,21 @@ echo "error_pct = $&error_pct"
 write function_en_c00000.raw v(VOUT) v(EN) v(VIN) v(XDUT.FB) v(XDUT.XBIAS.SU) i(VUNIT)
 
 * START-UP FROM EN AT CODE 11111
+* The start-up records take steps of up to 50 ns, which moved start-up by at most 0.3 us against
+* 20 ns at tt and ss_hot and saves about a third of the bench's time.
 alterparam start_code=1
 reset
-tran 5n 22u 0 20n
+tran 5n 22u 0 50n
 write function_en_c11111.raw v(VOUT) v(EN) v(VIN) v(XDUT.FB) v(XDUT.XBIAS.SU) i(VUNIT)
 
 * START-UP FROM A VIN RAMP AT BOTH CODES
 alterparam ramp=1
 reset
-tran 5n 22u 0 20n
+tran 5n 22u 0 50n
 write function_ramp_c11111.raw v(VOUT) v(EN) v(VIN) v(XDUT.FB) v(XDUT.XBIAS.SU) i(VUNIT)
 alterparam start_code=0
 reset
-tran 5n 22u 0 20n
+tran 5n 22u 0 50n
 write function_ramp_c00000.raw v(VOUT) v(EN) v(VIN) v(XDUT.FB) v(XDUT.XBIAS.SU) i(VUNIT)
 .endc
 
