@@ -16,7 +16,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 - **The follower kept no headroom at ss, low R, 125 °C, 4.5 V and trim 0000, even with I_R0 forced into the tap.** The M0 diode needed 3.11 V, which left PBIAS at 1.39 V against VTOP at 1.216 V, and the 10/1 follower had 0.171 V against 0.192 V of V_dsat (servo bench operating point, schematic). A 20/0.5 follower halves its V_dsat, but with 2.2 µm units that left 0.07 V. Units of 2.3 µm raise PBIAS by 55 mV and give 0.13 V. A follower of 80 µm and force switches four times wider would have given 0.11 V with 2.2 µm units, at a much larger cost in area and capacitance on VTOP.
 - **The unit cascodes and the PCAS sink sat in triode at the same crossing.** PCAS was one PMOS diode drop below the replica, at least |V_T| with body effect (1.56 V there), which put PCAS at 0.19 V. The unit cascodes had -0.06 V and XPCS -0.14 V of margin, while the unit stacks kept 0.76 V. PCAS now drops 6.25 R_tap of resistor below a unit replica diode, a drop that holds over process and temperature because both resistors are res_high_po. A drop of 7.5 R_tap left XUCK 0.036 V at ss_hot, trim 0000, and 0.030 V at ff, 125 °C, 4.5 V. The resistor costs 1.8 dB of PSRR at tt and 4.5 V against the diode (36.0 against 37.8 dB).
-- **XUCK cannot be held out of triode at ss, low R, 125 °C, 4.5 V from outside the core.** ncas sits at 2.22 V there, and the drain-end device of the XUC stack and XUCK share only 0.05 V of headroom in all, against the 0.2 V that two margins of 0.1 V need. No PCAS serves both. It takes a lower ncas or a wider XUCK, both inside ldo_core.
+- **XUCK cannot be held out of triode at ss, low R, 125 °C, 4.5 V from outside the core.** ncas sits at 2.22 V there, and at trim 0000 the drain-end device of the XUC stack and XUCK share no headroom in all (+0.31 and -0.31 V over V_dsat, servo bench), against the 0.2 V that two margins of 0.1 V need. No PCAS serves both. It takes a lower ncas or a wider XUCK, both inside ldo_core.
 
 - **VOUT overshot 12 to 25% when EN returned.** PCAS was held at VIN while disabled and came down only after the NB sinks, so the DAC units turned on after PBIAS had settled, and their channel charge pulled PBIAS 0.1 to 0.2 V low. XKICKC now takes PCAS down with the start-up kick.
 - **The kick still left 11.7% of overshoot at ff_cold.** A large sense gate on SN delayed the release of the kick by about 0.2 µs, which left PBIAS 0.2 V low. XSENSE keeps its 6:1 ratio with a small gate (W = 3 µm, L = 2 µm).
@@ -74,10 +74,10 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 ## Start-up
 
-- **The kick released at about half the unit current.** The release was a fixed weak pull-up against a sink that follows 1/R, so its point moved with the corner, and PBIAS then settled open loop for two time constants (19.4 µs at ss_hot, code 00000, on the extracted core). The kick now stops when a unit copy passes 0.65 of a tenth-scale copy of the string current, which both follow the reference, and holds with 0.35 of it.
+- **The kick released at about half the unit current.** The release was a fixed weak pull-up against a sink that follows 1/R, so its point moved with the corner, and PBIAS then settled open loop for two time constants (19.4 µs at ss_hot, code 00000, on the extracted core). The kick now stops when a unit copy passes 0.75 of a tenth-scale copy of the string current, which both follow the reference, and holds with 0.35 of it. At 0.65 it released at 0.51 to 0.86 of the final unit current and start-up took up to 15.8 µs (ss_hot, VIN ramp, code 11111).
 - **A gate capacitor to VIN that held the detector node high let the release run late.** The node took about 1 µs to fall through the inverter threshold, the unit current reached 1.4 times its final value, and VOUT overshot 10.7% at ss_hot. The node now rests low with both currents at zero, so the kick starts without a pull-up and the node carries only small devices.
 - **Mirror ratios across model bins were not ratios of current.** PMOS copies of 1.6 and 2 µm against a 4 µm diode gave 0.52 and 0.60 of the copy for 0.4 and 0.5, and NMOS sinks of W = 9 and 20 µm at L = 1 µm carried 1.7 times the ratio. sky130 picks a model bin by the total width. The copies now count equal devices, and the follower is ten 2 µm devices so that its tenth copy shares its bin.
-- **Two sizes fell in model bins that the 125 °C cards reject.** An NMOS of 6 µm at L = 8 µm and a 20 µm follower of 2 µm fingers at L = 0.5 µm stop ngspice with a negative Pclm. The 0.3 part of the copy is six 2 µm devices.
+- **Two sizes fell in model bins that the 125 °C cards reject.** An NMOS of 6 µm at L = 8 µm and a 20 µm follower of 2 µm fingers at L = 0.5 µm stop ngspice with a negative Pclm. The switched part of the copy is eight 2 µm devices.
 - **Sinks in triode loaded the detector node with about 150 fF.** At ff_cold the unit current ran 30% past the threshold before the node tripped, and VOUT peaked 5.2% over target at code 11111. The sinks are 1 µm long.
 - **The release toggled three times in 25 ns at tt.** The falling edge of the first inverter's output coupled back into the detector node just past its threshold. The hysteresis switch now opens on that output, a stage ahead of the kick.
 - **A copy that could not starve held the kick on for good.** On a VIN ramp at ss with low R and C, 125 °C, the kick pulled PBIAS down to the follower's source, the servo drove FGATE high against the starved follower, and the string current copy, whose drain had room to spare, read 1.5 times the string current. The kick never released and VOUT settled 18% high at code 00000. The servo bench's operating point at ss_hot found the same state (follower V_DS 1.5 mV, no loop-gain crossing at trim 0000). The copy's diode now has the W/L of a unit stack, so its drain sits one unit V_SG below VIN like the follower's and starves with it. As four devices in series its gate capacitance delayed the copy, and the kick released at a third of the unit current, so it is one device of the same W/L.
