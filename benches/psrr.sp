@@ -48,7 +48,7 @@ set num_threads=1
 * in triode by design, so each stack is read at its drain-end device. The start-up unit copy
 * XSNE is left out, because it holds its detector node high in triode by design. Devices that
 * an extracted cell renames read empty, and the measurement says so.
-set headroom_p = ( xdut.xservo.xtail xdut.xservo.xload xdut.xcore.xuc.xd xdut.xcore.xuck xdut.xcore.xndk xdut.xbias.xrefd xdut.xbias.xprc )
+set headroom_p = ( xdut.xservo.xtail xdut.xservo.xload xdut.xcore.xuc.xd xdut.xcore.xndk xdut.xbias.xrefd xdut.xbias.xprc )
 set headroom_m0 = ( xdut.xcore.xm0_1.xd xdut.xcore.xm0_2.xd xdut.xcore.xm0_3.xd xdut.xcore.xm0_4.xd xdut.xcore.xm0_5.xd xdut.xcore.xm0_6.xd xdut.xcore.xm0_7.xd xdut.xcore.xm0_8.xd xdut.xcore.xm0_9.xd xdut.xcore.xm0_10.xd )
 set headroom_fixed = ( xdut.xcore.xuf_1 xdut.xcore.xuf_2 xdut.xcore.xuf_3 xdut.xcore.xuf_4 xdut.xcore.xuf_5 xdut.xcore.xuf_6 xdut.xcore.xuf_7 xdut.xcore.xuf_8 xdut.xcore.xuf_9 xdut.xcore.xuf_10 xdut.xcore.xuf_11 xdut.xcore.xuf_12 xdut.xcore.xuf_13 xdut.xcore.xuf_14 xdut.xcore.xuf_15 xdut.xcore.xuf_16 )
 set headroom_bit4 = ( xdut.xcore.xu4_1 xdut.xcore.xu4_2 xdut.xcore.xu4_3 xdut.xcore.xu4_4 xdut.xcore.xu4_5 xdut.xcore.xu4_6 xdut.xcore.xu4_7 xdut.xcore.xu4_8 xdut.xcore.xu4_9 xdut.xcore.xu4_10 xdut.xcore.xu4_11 xdut.xcore.xu4_12 xdut.xcore.xu4_13 xdut.xcore.xu4_14 xdut.xcore.xu4_15 xdut.xcore.xu4_16 )

@@ -91,7 +91,7 @@ let ir0_low = 1
 * in triode by design, so each stack is read at its drain-end device. The start-up unit copy
 * XSNE is left out, because it holds its detector node high in triode by design. Devices that
 * an extracted cell renames read empty, and the measurement says so.
-set headroom_p = ( xservo.xtail xservo.xload xcore.xuc.xd xcore.xuck xcore.xndk xbias.xrefd xbias.xprc )
+set headroom_p = ( xservo.xtail xservo.xload xcore.xuc.xd xcore.xndk xbias.xrefd xbias.xprc )
 set headroom_m0 = ( xcore.xm0_1.xd xcore.xm0_2.xd xcore.xm0_3.xd xcore.xm0_4.xd xcore.xm0_5.xd xcore.xm0_6.xd xcore.xm0_7.xd xcore.xm0_8.xd xcore.xm0_9.xd xcore.xm0_10.xd )
 set headroom_fixed = ( xcore.xuf_1 xcore.xuf_2 xcore.xuf_3 xcore.xuf_4 xcore.xuf_5 xcore.xuf_6 xcore.xuf_7 xcore.xuf_8 xcore.xuf_9 xcore.xuf_10 xcore.xuf_11 xcore.xuf_12 xcore.xuf_13 xcore.xuf_14 xcore.xuf_15 xcore.xuf_16 )
 set headroom_bit4 = ( xcore.xu4_1 xcore.xu4_2 xcore.xu4_3 xcore.xu4_4 xcore.xu4_5 xcore.xu4_6 xcore.xu4_7 xcore.xu4_8 xcore.xu4_9 xcore.xu4_10 xcore.xu4_11 xcore.xu4_12 xcore.xu4_13 xcore.xu4_14 xcore.xu4_15 xcore.xu4_16 )

@@ -14,7 +14,7 @@ GROUPS = (
     ("M0", re.compile(r"xcore\.xm0_\d+\.xd$")),
     ("unit stacks", re.compile(r"xcore\.xu[0-9f]_\d+\.xs\.xd$")),
     ("unit cascodes", re.compile(r"xcore\.xu[0-9f]_\d+\.xk$")),
-    ("cascode bias unit and XUCK", re.compile(r"xcore\.xuc\.xd$|xcore\.xuck$")),
+    ("cascode bias unit", re.compile(r"xcore\.xuc\.xd$")),
     ("dump keeper XNDK", re.compile(r"xcore\.xndk$")),
     ("bias copy XREF", re.compile(r"xbias\.xrefd$")),
     ("PCAS replica and sink", re.compile(r"xbias\.xp(rc|cs)$")),

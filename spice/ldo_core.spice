@@ -85,7 +85,7 @@ XNDK ndump PBIAS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218
 
 * MIRROR CASCODE BIAS
 XUC VIN PBIAS ucs ldo_core_stack
-XUCK ncas PCAS ucs VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode as in the units
+XUCK ncas VSS ucs VIN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a closed switch, drawn as the unit cascode
 * The lower device runs in triode and sets x1 and x2, so they follow the mirror overdrive over temperature.
 XNCA nca ncas VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, about 0.65 V at 1 uA
 XNCB ncas ncas nca VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same current density as the mirror cascodes

@@ -26,7 +26,7 @@ BRANCH = {
     "xservo.xtail": ("p", -2.0, -1.7),
     "xcore.xuf_1.xs.xd": ("p", -1.5, -0.9),
     "xcore.xuf_1.xk": ("p", -0.45, -0.30),
-    "xcore.xuck": ("p", -0.50, -0.35),
+    "xcore.xuc.xd": ("p", -0.50, -0.35),
     "xbias.xpcs": ("n", 0.60, 0.30),
 }
 
@@ -50,7 +50,7 @@ def test_lowest_device_in_either_order(tmp_path, low, high):
 
 
 def test_device_in_triode_reads_negative(tmp_path):
-    devices = dict(BRANCH, **{"xcore.xuck": ("p", -0.07, -0.73)})
+    devices = dict(BRANCH, **{"xcore.xuc.xd": ("p", -0.07, -0.73)})
     _, lowest = report("t0000", headroom_file(tmp_path / "h.txt", devices))
     assert lowest == pytest.approx(-0.66)
 
