@@ -55,6 +55,14 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **VOUT overshot 25 to 84% at enable (ff_hot, code 00000).** The tail was biased before the sinks and VCP settled slowly, so the NMOS side pulled EAOUT down alone. The tail gate is now filtered and VCP is held at VSS while disabled.
 - **Holding VCP low drew 35 µA from VIN while disabled.** The current ran through the VCP diode. A PMOS switch now sits in series with the diode.
 
+Minimum load. The 140 µA sink XMB was 27% of the quiescent current. The figures below are the loop bench at code 00000 (the worst code for the no-load margin) on the schematic, with the new reference branch in place, against 46.0° at no load (ff_hot), 55.2° loaded (ss_hot) and 5.38 MHz at 0.5 mA (ss_hot) before any change.
+
+- **The load copy ran in triode.** XMS had 0.13 V across it at tt against 0.15 V of V_dsat, held there by the limiter on the buffer bias, so the copy read 0.29 of its width ratio at 2.5 mA and 0.75 at 0.5 mA (DC sweep of the copy, tt). The copy is now one 5 µm finger of the 250 µm pass device, and its limiter takes its gate from a second diode under the buffer's bias diode, about 2.3 V below VIN, so the copy keeps 0.4 to 0.9 V across it below the cap.
+- **Halving XMB with a larger Cc (first attempt).** 70 µA and Cc 1.15 pF raised the no-load margin to 47.7° at ff_hot, but the PGATE probe at 2.5 mA fell to 43.2° at ss_hot and the crossover at 0.5 mA to 4.38 MHz. The larger Cc lifts the inner loop at full load toward the cascode-node pole.
+- **Halving XMB with a larger share of the load copy (second attempt).** With Cc as before, a saturated copy of 1/50 or 1/25 raises the tail at 0.5 mA, but the no-load margin read 38 to 43° at ff_hot and ss_hot. Filtering the copy's gate (about 0.4 MHz) gave 57 to 60° loaded but only 41 to 45° at no load, so the copy's fast path through the tail adds phase at no load.
+- **XMB at 100 µA (third attempt, kept).** The input pair at W/L 3.7 (28 µm by 7.5 µm, was 30 by 7) lowers the no-load crossover, and the folded sinks at 60 µA (were 50) keep the cascode-node pole while the copy raises the tail under load. No-load margin 45.4° at ff_hot and 47.4° at ss_hot and ff_cold, loaded margins 52.5° or more (ss_cold), crossover 5.12 MHz at ss_hot, at all three codes (loop bench, every corner, schematic, commit 8f1f152). The quiescent current at tt fell from 515.9 to 495.6 µA (power bench, schematic), short of the 450 µA aim, because the sinks took back 20 of the 40 µA. The sinks at 50 µA saved the other 20 µA but left 52.1° at 2.5 mA at ff_cold, and a smaller EAOUT pad raised the no-load margin by 2 to 3° for 1.5° of loaded margin.
+- **The amplifier's offset is above its budget.** FB - V_REF spreads with sigma 2.96 mV at ss_cold and 1 mA (accuracy bench, 6 samples, schematic), about 0.44% of 2.0 V for 3 sigma against the 0.3% share of the accuracy budget. The amplifier before these changes read 3.77 mV on the same bench, so the larger sinks did not raise it. accuracy itself is met with 0.51% worst.
+
 ## Core bench
 
 - **The core bench took about 110 s a run on the extracted core.** Its DC sweep of the codes fell back on gmin stepping at 28 of 32 points, with the 303 shorted dummies and the extracted resistor model. Abrupt bits were not the cause, since smooth ones changed nothing. The codes are now walked in a transient, with one 10 Hz pole in each ideal amplifier so that both loops cross near 1 MHz, and a run takes about 25 s.
