@@ -27,10 +27,10 @@ VR1 ea_out VFB 0
 
 * CASCODE BIAS
 * The replica of ldo_bias: a unit and a cascode in series at one unit current.
-XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack, as in ldo_bias
-XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack
-XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack
-XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.2 L=20 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; replica unit stack, diode at one unit current
+XPRA pra prc VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; replica unit stack, as in ldo_bias
+XPRB prb prc pra VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; replica unit stack
+XPRD prd prc prb VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; replica unit stack
+XPRC prc prc prd VIN sky130_fd_pr__pfet_g5v0d10v5 W=2.3 L=20 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; replica unit stack, diode at one unit current
 XPRK PCAS PCAS prc VIN sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PCAS replica cascode, 4x the unit cascode as in ldo_bias
 FPCAS PCAS 0 VR0 0.1
 

@@ -5,7 +5,7 @@ import klayout.db as db
 
 # UNIT AND ARRAY
 STACK = 4                      # PMOS devices in series in one 1 uA unit
-UNIT_W = 2.2
+UNIT_W = 2.3
 UNIT_L = 20.0
 CAS_W, CAS_L = 1.0, 1.0        # unit cascode
 STEER_W, STEER_L = 0.5, 2.0    # steering pair
@@ -222,7 +222,7 @@ def junctions():
 
 
 def pmos_cell(kind):
-    """One 1 uA unit: the stack and its cascode. kind is unit, m0 or dummy."""
+    """One 1 uA unit: the stack and its cascode. kind is unit, xuc, m0 or dummy."""
     cell = layout.create_cell("pmos_" + kind)
 
     tap_strip(cell, TAP_X1, 0, TAP_X2, CELL_H, "n")
@@ -263,7 +263,13 @@ def pmos_cell(kind):
         return cell
 
     box(cell, LI, CAS_X + 0.2, TOP_ROW_Y, CAS_X + CAS_W - 0.2, cas_source_y)
-    via(cell, PCAS_X, CAS_GATE_Y, LI, MET2)
+    if kind == "xuc":
+        # XUCK is a closed switch. Its gate runs in met1 under the PCAS and VIN lines to the
+        # VSS shield of the next column.
+        via(cell, PCAS_X, CAS_GATE_Y, LI, MET1)
+        wire(cell, MET1, [(PCAS_X, CAS_GATE_Y), (CELL_W + SHIELD_X, CAS_GATE_Y)])
+    else:
+        via(cell, PCAS_X, CAS_GATE_Y, LI, MET2)
     via(cell, CAS_X + CAS_W / 2, CAS_DRAIN_Y, LI, MET2)
     return cell
 
@@ -407,17 +413,17 @@ checks = Checks()
 
 
 def draw_pmos(top, plan):
-    cells = {kind: pmos_cell(kind) for kind in ("unit", "m0", "dummy")}
+    cells = {kind: pmos_cell(kind) for kind in ("unit", "xuc", "m0", "dummy")}
     drains = {}
     for c in range(ARRAY_COLUMNS):
         x = c * CELL_W
         for r in range(ARRAY_ROWS):
             group = plan.get((c, r), "dummy")
-            kind = "m0" if group == "m0" else "dummy" if group == "dummy" else "unit"
+            kind = group if group in ("m0", "xuc", "dummy") else "unit"
             y = r * CELL_H
             place(top, cells[kind], x, y)
             checks.groups.setdefault(group, []).append((x + CELL_W / 2, y + CELL_H / 2))
-            if kind == "unit":
+            if kind in ("unit", "xuc"):
                 xt = x + drain_x(r)
                 wire(top, MET2, [(x + CAS_X + CAS_W / 2, y + CAS_DRAIN_Y), (xt, y + CAS_DRAIN_Y)])
                 drains[(c, r)] = (xt, y + CAS_DRAIN_Y)

@@ -4,9 +4,9 @@ ldo_core (M0, the DAC, the NMOS mirror, R0, the trim string, R1 and both trim tr
 
 ![ldo_core](img/core_layout.png)
 
-This is the second drawing. Against the first it adds the current-carrying force tree and widens the units to 2.2 µm. Every source current now returns in metal, the bias lines run beside VIN and away from the unit drains, and FB, VFB and the ground of R0 are taken at the resistor heads.
+This is the second drawing. Against the first it adds the current-carrying force tree and widens the units to 2.3 µm. Every source current now returns in metal, the bias lines run beside VIN and away from the unit drains, and FB, VFB and the ground of R0 are taken at the resistor heads.
 
-The cell is 477.0 x 304.4 µm (145,200 µm²), against 97,800 µm² for the first drawing and about 50,000 µm² in the plan. From top to bottom it holds the bias buses, the PMOS unit array, the drain fan-out and the steering pairs, the mirror, and the resistor array with the force tree, the tap lines and the sense tree at its right end. The resistor row with both trees sets the width. The array is 409 µm wide, so about 115 µm beside the mirror is empty. A column of met3 lines on the left (VSS, nin, a VSS shield, FB and VIN) joins the blocks, and a second VSS line runs down the right side of the steering band and the mirror.
+The cell is 477.0 x 304.4 µm (145,200 µm²), against 97,800 µm² for the first drawing and about 50,000 µm² in the plan. From top to bottom it holds the bias buses, the PMOS unit array, the drain fan-out and the steering pairs, the mirror, and the resistor array with the force tree, the tap lines and the sense tree at its right end. The resistor row with both trees sets the width. The array is 419 µm wide, so about 124 µm beside the mirror is empty. A column of met3 lines on the left (VSS, nin, a VSS shield, FB and VIN) joins the blocks, and a second VSS line runs down the right side of the steering band and the mirror.
 
 ## Unit cells
 
@@ -14,9 +14,10 @@ The script draws a few cells once and places them. The number of devices in seri
 
 | Cell | Contents | Size (µm) |
 |---|---|---|
-| pmos_unit | four PMOS W = 2.2, L = 20 as parallel strips under one gate plate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; the n-tap strip on the left, the gate contact on the right | 17.8 x 24.6 with its channel and lines |
-| pmos_m0 | the same stack with its drain tied in metal to the PBIAS line, and the cascode drawn as a VIN dummy | 17.8 x 24.6 |
-| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 17.8 x 24.6 |
+| pmos_unit | four PMOS W = 2.3, L = 20 as parallel strips under one gate plate, linked in series by li, and the cascode W = 1, L = 1 above the last strip; the n-tap strip on the left, the gate contact on the right | 18.2 x 24.6 with its channel and lines |
+| pmos_xuc | the unit with the cascode gate (XUCK) on a met1 wire to the VSS shield of the next column | 18.2 x 24.6 |
+| pmos_m0 | the same stack with its drain tied in metal to the PBIAS line, and the cascode drawn as a VIN dummy | 18.2 x 24.6 |
+| pmos_dummy | the same geometry with every node, gate and cascode on VIN | 18.2 x 24.6 |
 | steer_pair | the two steering NMOS W = 0.5, L = 2 on one diffusion, nin on top, the unit drain in the middle, ndump below | 2.4 x 5.35 |
 | s_pair | sense tree node, two NMOS W = 1, L = 0.5 | 2.9 x 2.35 |
 | f_pair | force tree node, two NMOS W = 10, L = 0.5, with met1 along every contact row | 11.9 x 2.35 |
@@ -26,7 +27,7 @@ The mirror fingers, the mirror cascodes, the cascode bias (XNCA, XNCB), the dump
 
 ## PMOS array
 
-The 58 units sit in 3 x 21 inner cells with a ring of dummies, 5 x 23 cells in all. Bit 0 takes the centre cell. Every other group is placed in pairs of cells mirrored about the centre, so its centroid is the centre, and the pairs are dealt out nearest first in proportion to the group sizes, so every group spans every radius. The mirror-cascode bias unit (XUC with its cascode XUCK) is alone, so it takes a corner with an inner dummy opposite.
+The 58 units sit in 3 x 21 inner cells with a ring of dummies, 5 x 23 cells in all. Bit 0 takes the centre cell. Every other group is placed in pairs of cells mirrored about the centre, so its centroid is the centre, and the pairs are dealt out nearest first in proportion to the group sizes, so every group spans every radius. The mirror-cascode bias unit (XUC with its cascode XUCK) is alone, so it takes a corner with an inner dummy opposite. XUCK is a closed switch with its gate on VSS, so its gate contact leaves on met1 under the PCAS and VIN lines to the VSS shield of the next column, and the PCAS line has no contact in that cell.
 
 ```
 D D D D D D D D D D D D D D D D D D D D D D D
