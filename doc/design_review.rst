@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading alone, against the specification and its limits. Every fault below was shown with a concrete case and the plan was changed before the circuits were drawn. A second reading of the plan added the cases E1 and E2, the review of the first circuits added E3, and the review of the drawn core and the model added L1 to L5. No limit of the specification was eased for any of them.
+The plan was reviewed before any design work by reading alone, against the specification and its limits. Every fault below was shown with a concrete case and the plan was changed before the circuits were drawn. A second reading of the plan added the cases E1 and E2, the review of the first circuits added E3, and the review of the drawn core and the model added L1 to L5. The review of the first drawn release, by four readings each with runs of its own, added R1 to R10, and a reading of the revised plan added P1 to P5. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,78 @@ The plan was reviewed before any design work by reading alone, against the speci
      - Costs margin on the 30-minute aim
      - The core bench walks every code of a sample in one transient, dummies are drawn as shorted devices that LVS drops and are left out of the simulated netlist, and the benches use the KLU solver. The operating point still takes about 1,200 Newton iterations (doc/failures.md, Operating point).
      - The README records the bench times and the CI time of the run that made its table.
+   * - R1
+     - At ss with low R and C, 125 °C and VIN 4.5 V, I_R0 rises to about 11.5 µA and the M0 diode needs V_SG of 3.12 V. The servo follower had 9 mV across it at trim 0000, where the servo loop opened, and 88 mV at trim 1000, where PSRR read 17.2 dB. The unit cascodes, XUCK, the PCAS sink and the servo load sat at the edge of triode.
+     - Blocks servo_stability and psrr at a legal crossing
+     - A second switch tree carries I_R0 into the selected tap while the first stays the sense, so the follower source sits near V_REF at every trim. The follower is ten 2 µm by 0.5 µm devices (V_dsat halved), the units are 2.3 µm wide, PCAS hangs 6.25 R_tap below a unit replica diode, and XUCK, which stacked a second cascode drop under the bias unit, is a closed switch.
+     - The servo and psrr benches print V_DS - V_dsat of the follower and of every PBIAS- or PCAS-biased device at trims 0000, 1000 and 1111. At ss_lowrc_hot the lowest is the follower at +0.125 V, trim 0000 (servo bench, schematic). make corners at all 12 crossings (doc/corners.md).
+   * - R2
+     - The function bench started up at code 00000 only. At 11111 from a 10 µs VIN ramp at ss_hot VOUT reached the 1% band at 19.99 µs and was still rising. The kick released near half the unit current and left PBIAS a tail of about two time constants of 2.8 µs.
+     - Blocks startup at ss_hot
+     - The function bench runs four start-ups (codes 00000 and 11111, from EN and from the ramp) and startup is the worst. The kick releases on the comparison of a unit copy with 0.75 of a tenth-scale copy of the string current, holds with 0.35 of it afterwards, and its current is bounded by a resistor.
+     - function bench at every corner: startup, startup_peak, the unit current at release over its final value (0.85 to 0.96), and the number of releases (one).
+   * - R3
+     - The fixed 140 µA minimum load was 27% of the 515.8 µA quiescent current, and the copy of the pass current into the amplifier tail ran in triode, so its ratio was set by its limiter.
+     - Costs Iq margin
+     - The copy is one finger of the pass device and saturated, its limiter biased from a second diode under the buffer's bias diode. The minimum load is 100 µA, the input pair's W/L 3.7 and the folded sinks 60 µA. Two further attempts that went lower lost loaded or no-load margin (doc/failures.md, Regulation loop).
+     - loop bench at every corner (stability, stability_noload, crossover), burst, power at tt.
+   * - R4
+     - The start-up sense and the RDY detector could sink only about 1.05 times their weak pull-ups at ff with high R, -40 °C and 5.5 V, so either could tip and leave RDY low or the kick on.
+     - Blocks start-up at a legal crossing
+     - The start-up release compares two currents that follow the reference, with about twice the current it needs to hold after the release. The RDY pull-up has four devices in series and XOKN is 5 µm wide.
+     - detect bench and the project row detector_margin (at least 1.7) at every corner and at the crossings.
+   * - R5
+     - The mirror's sources returned through an li tap strip joined to VSS at one end. With Magic's ideal substrate node taken out, the fingers sat 0.8 to 2.4 kΩ from VSS and I_R1/I_R0 fell 0.89%.
+     - Hidden accuracy error
+     - Every current-carrying tap strip has metal along it and is joined at both ends, and the mirror's lowest sources return on a metal bus of their own.
+     - layout/ldo_core.py asserts the straps, and make core-rc compares an extraction with resistance against the capacitance-only one at every code.
+   * - R6
+     - The unit drains crossed the PBIAS gate plates, so PBIAS took 163 fF from the drains and PSRR fell from 37 to 39 dB on the schematic core to 28.0 dB on the drawing.
+     - Costs psrr margin
+     - The drains leave in channels of their own over a VSS shield, with an n-tap between the channel and the gate plates, and PBIAS and PCAS run beside VIN.
+     - psrr bench at every corner on the extraction, with the I_R1 ripple printed.
+   * - R7
+     - FB and VFB were labelled 65 Ω and 51 Ω away from R1's heads, R0 shared the mirror's ground, and ndump ran beside BB4.
+     - Hidden accuracy error, code-change coupling
+     - FB and VFB at the heads of R1, I_R1 on wires of its own, R0's own VSS line, and VSS tracks between the code buses and nin, ndump, FB and VTAP.
+     - make core-rc, and code_staircase at every corner.
+   * - R8
+     - The sign-off extracts capacitance only, so no row saw the resistances of R5 and R7.
+     - Hidden accuracy error
+     - make core-rc runs the core bench at tt with nominal devices on an extraction with resistance and capacitance and prints the V_OUT shift against the capacitance-only extraction at every code.
+     - make core-rc: -0.0002% to +0.0019% over the 32 codes against the 0.05% aim (doc/layout.md).
+   * - R9
+     - model_agreement compared code 11111 only, and at 00000 the same cards read the burst 14.8 to 18.4% low. The model was half on with VCCD absent, pulled VOUT below VSS through sinks with no compliance, and fitted one mirror lag for both edges.
+     - Blocks model_agreement at the second burst code
+     - The model is fitted at both burst codes and interpolates in V_OUT, gates its enable with VCCD and VIN, gives its sinks a compliance and fits the mirror lag at both levels. The fitted cards are committed with their generator (make cards).
+     - model bench at every corner, worse of the two codes, with crossover, margin, PSRR and start-up printed beside the transistors' (doc/model.md).
+   * - R10
+     - The README printed "extracted core" from a hand-set flag, tables mixed runs, failure notes named the wrong netlist, undershoot_mv was listed under as_printed without reason, a truncated ASCII raw file cut inside its last value read without error, some mutations survived the tests, and the antenna and density rules and the transient fallback were not written down.
+     - Figures that said more than was run
+     - tools/results_table.py takes the label from the run's values.csv and the extracted cells from its cells.spice. The burst command fails on an undershoot of zero or less and as_printed is gone. The raw reader fails on a cut value. New known-answer tests cover ratio_11111 at another code and the model error with a wrong divisor or scale, and a moved wire in a bench deck is seen from the deck's text.
+     - pytest, and the tables regenerated from one clean-clone run.
+   * - P1
+     - A second kick released by a weak pull-up against a ratioed sink releases anywhere from 28 to 59% over the corners, and one set to 90% at the weak end never releases at the strong end.
+     - Would block start-up
+     - The release compares a unit copy with a copy of the string current, both following the reference, with hysteresis, and the kick current is bounded.
+     - function bench at every corner and at ss_lowrc_hot and ff_highrc_cold. A run with the kick disabled by a patched copy read the voltage across R1 at 30 µs within 0.0003% of the normal run (tt, code 00000, schematic).
+   * - P2
+     - Units 3 µm wide repeat the failed second matching attempt, and a follower folded out of the M0 path adds a mirror of I_R0 that takes ratio_spread past 0.1%.
+     - Would block startup or ratio_spread
+     - The force tree, a wider follower and units 2.3 µm wide.
+     - servo and psrr benches at ss_lowrc_hot with the headroom printed, function at ss_hot.
+   * - P3
+     - Block rows with 450 mismatch runs, six extractions, the model's second burst code, two more start-up records and more extracted leaves take CI to about 45 minutes.
+     - Costs the CI time aim
+     - Sampled block rows run at one corner, the operating point is mended first, and the README carries a time table.
+     - The time table of the clean-clone CI run (doc/run_time.md).
+   * - P4
+     - ldo_ea does not converge alone with its ports held, and the model's amplifier bench needs bounded servos and a nodeset, so an offset row with 30 fresh operating points a corner would fail now and then.
+     - Would block the amplifier's offset row
+     - The operating point is mended before the offset row is added.
+     - doc/failures.md, Operating point: the stated cause did not hold (the 81-point test had found a false solution), and the findings and attempts are recorded there.
+   * - P5
+     - A tail of a few µA at light load would cut the crossover at 0.5 mA and ss_hot from 5.18 to about 2.8 MHz and raise the amplifier's offset 1.6 times.
+     - Would cost the crossover and the offset budget
+     - The fixed tail stays at 12 µA and the minimum load falls only as far as the no-load margin stays at 45°.
+     - loop bench at every corner, and the accuracy bench's FB - V_REF, whose sigma signoff prints with every sampled run.
