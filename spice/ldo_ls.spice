@@ -7,11 +7,14 @@ XMI2 INB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 
 * LATCH
 * The pull-downs get only VCCD on their gates against the full VIN on the PMOS, worst at ss, -40 C,
 * VIN 5.5 V and VCCD 1.62 V. In the level bench at that point (schematic) the latch still flips with
-* the pull-downs at W=0.42 L=0.5 and fails at W=0.42 L=1, so W=8 carries about 19 times the strength needed.
+* the pull-downs at W=0.84 L=0.5 and fails at W=0.42 L=0.5, so W=8 carries about ten times the strength needed.
+* The PMOS are kept at L=2 and no longer. At L=4 the high node could not rise past the output
+* inverters while ngspice's gmin stepping loaded it, so every shifter and EN_H switched in one gmin
+* step, and the operating point at ss_cold took up to 7,500 iterations or fell back on a transient.
 XMN1 NB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; overpowers XMP1 from a 1.62 V gate
 XMN2 N INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; overpowers XMP2 from a 1.62 V gate
-XMP1 NB N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long and narrow so it loses to XMN1
-XMP2 N NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long and narrow so it loses to XMN2
+XMP1 NB N VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow so it loses to XMN1
+XMP2 N NB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow so it loses to XMN2
 
 * KEEPERS
 * Without VCCD neither pull-down conducts, so weak cross-coupled NMOS hold the low node at VSS.
