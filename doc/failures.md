@@ -99,8 +99,14 @@ These come from the second drawing.
 
 ## Operating point
 
-- **Every operating point of the enabled regulator took about 1,300 Newton iterations.** At tt, code 11111 and 1 mA this is 1,279 iterations and about 6 s of analysis (1,321 at ss_hot, 1,570 at ff_cold). Plain Newton from 0 V fails inside ldo_ea and ldo_core, so ngspice falls back on dynamic gmin stepping. That takes about 50 steps and fails nine of them between 2.4e-7 and 5.5e-8 S, where gmin matches the 1 µA unit currents and the hold of ldo_ea releases. With every port held at its operating point, ldo_ea alone never converges (it still cycles after 2,000 iterations) and ldo_core alone needs 97 iterations, against 3 to 15 for every other block. The smallest case is the left folded branch of ldo_ea (XMS1, XMC1, XMK1 and XML1 on ideal bias), which cycles at its own bias and converges at only 29 of 81 bias points around it. It converges at all 81 in about 10 iterations with an ideal sink in place of XMS1, or with the load diode taken at Y1 instead of D1. When the internal nodes of ldo_ea and ldo_core both start at their operating point, the whole circuit converges in 26 iterations without stepping, and starting either block alone does not help. Both structures are correct as drawn, so no circuit change was made and the item stays open.
-- **The usual causes were ruled out.** Every node has a DC element. The dump node of ldo_core at code 11111 then had only leakage (about 35 pS to VSS at 17 mV), and the standing current added to it later did not change the count either. The level shifters and the enable have one state with VCCD present. The reference has no zero-current solution with EN high, because the start-up node is pulled up whenever the sense copy carries no current. Ideal sources in place of the weak pull-up stacks (VCCD detector, start-up, OK and RD2), and an ideal or a stronger RDY pull-up, move the count between 1,077 and 1,460 with no trend. A resistor, a faded sink or no load on VOUT in place of the current sink gives 1,466 to 1,683. Disabled, the operating point takes 37 iterations.
+- **Plain Newton cannot find the operating point of the enabled regulator.** From ngspice's zero start every high-gain loop cycles on its own, with the rest of the circuit ideal. The servo with PBIAS held and an ideal string still cycles after 1,000 iterations at PBIAS 2.0, 2.33 and 2.6 V, and so does its two-stage op amp alone in unity feedback, while a five-transistor OTA of the same devices in unity feedback converges in 13. The left folded branch of ldo_ea on ideal bias cycles through six iterates with X1 at -144 V and Y1 at 31 kV, and ldo_core alone with its ports held needs 224 iterations (22 with one device for each mirror finger). At a high-gain node the iterate has cut off one device while the transistor source facing it stays saturated, so only its output conductance and gmin remain and the Newton step is hundreds of volts. With ideal current sources in place of the PBIAS sources of the servo, the sink of the folded branch or the units feeding nin, each converges in 9 to 62 iterations. The loops are correct as drawn, and only a lower gain would remove the stepping (schematic blocks, tt, commit da6d5e5, plain Newton with gmin and source stepping off).
+- **Dynamic gmin stepping spends most of its iterations at two steps.** At tt, code 11111 and no load, about 470 iterations go between 2e-7 and 1e-7 S, where the weak RDY pull-up releases the holds on EAOUT and PGATE and the regulation loop closes, and about 330 between 3e-8 and 2e-8 S, where the servo leaves saturation. Until then gmin drains the inner nodes of the 1 µA PMOS stacks, which sit near VIN. At 1e-7 S the bottom device of an M0 stack carries 1.9 µA of the 5.3 µA in its top device (schematic core), PBIAS sits at 0.62 V, and the follower in triode clips VTOP at PBIAS (power deck with gshunt swept, extracted core, commit 438dfc6).
+- **We count iterations over 55 operating points, because a single count says little.** They are the decks of the power and psrr benches and of the loop bench at codes 00000, 10000 and 11111 and loads 0, 0.5 and 2.5 mA, at all five corners, each solved alone with the benches' options (extracted core, schematic blocks). A change that leaves the operating point alone still moves single counts by up to seven times either way. At commit da6d5e5 they took 110,351 iterations, ten needed true gmin stepping after dynamic stepping failed, and four fell back on ngspice's transient.
+- **At ss_cold the level shifters switched the whole regulator on in one gmin step.** Their latch PMOS (0.42 µm by 4 µm) could not lift the high node past the output inverters while gmin loaded it, so EN_H and every code and trim bit stayed low down to 3e-6 S and then flipped together. With no load the operating point took 2,600 to 4,000 iterations, and at code 00000 and 0.5 mA it fell back on the transient. The PMOS are now 2 µm long, and the 55 operating points take 97,770 iterations (1,460 to 1,710 at ss_cold with no load, commit 438dfc6). The level row reads 5.58 ns against 8.80 ns, the pull-downs keep about ten times the strength needed, and the staircase and enable rows and the loop figures at ss_hot, ff_hot and ff_cold are unchanged or better.
+- **The ideal load sink pulls VOUT below VSS on the way to the operating point.** While RDY holds PGATE at VIN the pass device is off, and 2.5 mA from an ideal source puts VOUT at -0.9 V on the substrate diodes. All four transient fallbacks left are at 2.5 mA. A sink that fades to zero below 0.5 V, the same at the operating point and in AC, leaves no fallback and 78,152 iterations with the shifter change. The benches still use the ideal sink.
+- **A self-biased PMOS cascode in ldo_ea did not help the regulator.** With VCP taken one I·R (13 kΩ) below D1 from the left branch itself, in place of its own diode, ldo_ea alone with its ports at the operating point converges in 14 iterations and at 75 of 81 bias points around it, against 35. The 55 operating points took 102,920 iterations with four fallbacks, and the crossover at ss_hot fell from 5.03 to 4.87 MHz, so the change was not kept.
+- **An output clamp on the servo did not help either.** Two diode-connected NMOS from FGATE to VTOP kept the follower out of deep triode while the servo was saturated, and leaked at most 0.12 nA at the operating point. The 55 operating points took 104,422 iterations with four fallbacks.
+- **Input pairs with their bodies at VIN were worse.** The servo's op amp alone in unity feedback then converged (710 iterations), but the power, loop and psrr decks at tt, ss_hot and ff_cold took 19,515 iterations against 17,606. Ideal sources in place of the weak pull-up stacks (VCCD detector, start-up and OK) gave 125,399 over the 55 points, and an ideal or stronger RDY pull-up did not help. Disabled, the operating point takes 37 iterations.
 - **The loop bench solved 54 operating points for 18 cases.** Each AC run solves its own, and a separate op came first for the regulation check. The bench now keeps the operating point of each AC run (keepopinfo) and reads the check there, 36 in all.
 - **The extracted core doubled the operating point of the regulator.** Of its 835 devices, 303 are dummies with every terminal on VIN or VSS, which carry no current and add no capacitance between nets but cost a model evaluation at every iteration. The regulator now simulates Magic's netlist without them (tools/strip_dummies.py, make build/sim/ldo_core.spice), which signoff holds against the schematic and Magic's capacitance. At tt, code 11111, the operating point takes 8.2 s against 13.2 s with the dummies and 8.5 s with the schematic core.
 - **The sparse solver spent a quarter of each transient factoring.** The benches now use KLU (spice.options in each configuration), which gives the same figures (loop bench at tt identical to the last digit) in about two thirds of the time. KLU breaks .noise, and no bench runs .noise.
