@@ -39,7 +39,9 @@ RT1 T1_SRC TRIM1 1k
 RT0 T0_SRC TRIM0 1k
 
 * LOAD
-ILOAD VOUT 0 1m
+* The sink fades out below 0.2 V, so that it cannot pull VOUT below ground while Newton searches
+* with the pass device off. At 2.5 mA an ideal sink did, and the operating point fell back on a transient.
+BLOAD VOUT 0 I = {1m} * tanh(max(v(VOUT), 0) / 0.2)
 
 * PROBES
 VAM_R1 VOUT VFB_CORE 0

@@ -36,8 +36,11 @@ RT1 T1_SRC TRIM1 1k
 RT0 T0_SRC TRIM0 1k
 
 * LOAD
-* 0.5 mA, up to 2.5 mA at 4 us and back at 9 us, 100 ns edges
-ILOAD VOUT 0 PWL(0 0.5m 4u 0.5m 4.1u 2.5m 9u 2.5m 9.1u 0.5m)
+* 0.5 mA, up to 2.5 mA at 4 us and back at 9 us, 100 ns edges, set in A as a voltage
+* The sink fades out below 0.2 V, so that it cannot pull VOUT below ground while Newton searches
+* with the pass device off. At 2.5 mA an ideal sink did, and the operating point fell back on a transient.
+VLOAD LOAD_SET 0 PWL(0 0.5m 4u 0.5m 4.1u 2.5m 9u 2.5m 9.1u 0.5m)
+BLOAD VOUT 0 I = v(LOAD_SET) * tanh(max(v(VOUT), 0) / 0.2)
 
 XDUT VIN VCCD 0 VREF EN CODE4 CODE3 CODE2 CODE1 CODE0 TRIM3 TRIM2 TRIM1 TRIM0 VOUT ldo
 

@@ -36,7 +36,9 @@ RT1 T1_SRC TRIM1 1k
 RT0 T0_SRC TRIM0 1k
 
 * LOAD
-ILOAD VOUT 0 0.5m
+* The sink fades out below 0.2 V, so that it cannot pull VOUT below ground while Newton searches
+* with the pass device off. At 2.5 mA an ideal sink did, and the operating point fell back on a transient.
+BLOAD VOUT 0 I = {0.5m} * tanh(max(v(VOUT), 0) / 0.2)
 
 XDUT VIN VCCD 0 VREF EN CODE4 CODE3 CODE2 CODE1 CODE0 TRIM3 TRIM2 TRIM1 TRIM0 VOUT ldo
 

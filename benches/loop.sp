@@ -35,7 +35,11 @@ RT1 T1_SRC TRIM1 1k
 RT0 T0_SRC TRIM0 1k
 
 * LOAD
-ILOAD VOUT 0 0
+* The sink fades out below 0.2 V, so that it cannot pull VOUT below ground while Newton searches
+* with the pass device off. At 2.5 mA an ideal sink did, and the operating point fell back on a transient.
+* VLOAD sets the load current, in A, as a voltage.
+VLOAD LOAD_SET 0 0
+BLOAD VOUT 0 I = v(LOAD_SET) * tanh(max(v(VOUT), 0) / 0.2)
 
 * PROBES
 VPRB_VFB VFB VOUT dc 0 ac 0
@@ -123,7 +127,7 @@ foreach code 00000 10000 11111
   * unquoted 0p5ma as the number 0.
   foreach load_ua 0 500 2500
     let load_a = $load_ua * 1e-6
-    alter iload dc = $&load_a
+    alter vload dc = $&load_a
     if $load_ua = 0
       set load = "0ma"
     end

@@ -490,11 +490,11 @@ def loop(folder, name, card):
     if card is None:
         # The loop bench places the leaf cells itself, with VFB apart from VOUT.
         replace = {f"VC{bit}": [f"VC{bit} C{bit}_SRC 0 {{vccd}}"] for bit in range(5)}
-        replace["ILOAD"] = [f"ILOAD VOUT 0 {COMPARE_LOAD:g}"]
+        replace["BLOAD"] = [f"BLOAD VOUT 0 I = {COMPARE_LOAD:g} * tanh(max(v(VOUT), 0) / 0.2)"]
         lines, _ = netlist("loop.sp", replace=replace)
         lines += [".option keepopinfo"]
     else:
-        lines, _ = stimulus("burst.sp", "11111", {"ILOAD": [f"ILOAD VOUT 0 {COMPARE_LOAD:g}"] + probe})
+        lines, _ = stimulus("burst.sp", "11111", {"BLOAD": [f"ILOAD VOUT 0 {COMPARE_LOAD:g}"] + probe})
     run_deck(folder, name, lines, card, TIAN_CONTROL.replace("NAME", name).splitlines(), vfb=True, top=False)
     regulating(folder, name, code_vout("11111"))
     found = margins(*read_tian(folder / f"{name}.raw"))
@@ -503,7 +503,8 @@ def loop(folder, name, card):
 
 def rejection(folder, name, card):
     """PSRR in dB at 100 kHz, code 11111, 2.5 mA, VIN 4.5 V."""
-    replace = {"VIN": [f"VIN VIN_SRC 0 {PSRR_VIN:g} ac 1"], "ILOAD": [f"ILOAD VOUT 0 {COMPARE_LOAD:g}", ".option keepopinfo"]}
+    replace = {"VIN": [f"VIN VIN_SRC 0 {PSRR_VIN:g} ac 1"],
+               "BLOAD": [f"BLOAD VOUT 0 I = {COMPARE_LOAD:g} * tanh(max(v(VOUT), 0) / 0.2)", ".option keepopinfo"]}
     lines, _ = stimulus("burst.sp", "11111", replace)
     control = [f"ac lin 1 {PSRR_FREQUENCY:g} {PSRR_FREQUENCY:g}", f"write {name}.raw v(VOUT) v(VIN)",
                "setplot previous", f"write {name}_op.raw v(VOUT)"]
@@ -527,7 +528,7 @@ def startup(folder, name, card):
     """Time from EN to VOUT within 1% of its target at code 11111 and 1 mA."""
     replace = {"VEN": [f"VEN EN_SRC 0 PWL(0 0 {STARTUP_EDGE:g} 0 {STARTUP_EDGE + 5e-9:g} {{vccd}})"],
                # A load that fades out below 0.2 V, as in the function bench, so VOUT is not pulled below VSS
-               "ILOAD": [f"BLOAD VOUT 0 I = {STARTUP_LOAD:g} * tanh(max(v(VOUT), 0) / 0.2)"]}
+               "BLOAD": [f"BLOAD VOUT 0 I = {STARTUP_LOAD:g} * tanh(max(v(VOUT), 0) / 0.2)"]}
     time, vout, enable = whole_circuit(folder, name, "burst.sp", "11111", card, ["v(VOUT)", "v(EN)"], replace,
                                        tran="tran 5n 30u 0 20n")
     return settling_time(time, vout, rising_edge(time, enable), code_vout("11111"))

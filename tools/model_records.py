@@ -73,7 +73,7 @@ def model_run(folder, name, card, start, changes, stop, bursts=None):
     lines, _ = bench.stimulus("codestep.sp")
     sources = {f"VC{bit}": pwl(f"VC{bit}", f"C{bit}_SRC 0", code_points(bit, start, changes)) for bit in range(5)}
     if bursts is not None:
-        sources["ILOAD"] = pwl("ILOAD", "VOUT 0", load_points(bursts))
+        sources["BLOAD"] = pwl("ILOAD", "VOUT 0", load_points(bursts))
     body = []
     for line in lines:
         word = line.split()[0] if line.split() else ""
