@@ -7,17 +7,19 @@ LINE = re.compile(r"^@m\.(?P<device>\S+?)\.msky130_fd_pr__[np]fet_g5v0d10v5\[(?P
 EMPTY = re.compile(r"^\(\s*\)$")
 
 # GROUPS
-# The first pattern that a device path ends with names its group.
+# The first pattern that a device path ends with names its group. A device that is not in the
+# netlist (a cell simulated from its extracted layout) prints with its inner dots turned into
+# underscores, as xcore.xm0_1_xd, so a separator is either.
 GROUPS = (
-    ("follower", re.compile(r"xservo\.xfol$")),
-    ("servo tail and load", re.compile(r"xservo\.x(tail|load)$")),
-    ("M0", re.compile(r"xcore\.xm0_\d+\.xd$")),
-    ("unit stacks", re.compile(r"xcore\.xu[0-9f]_\d+\.xs\.xd$")),
-    ("unit cascodes", re.compile(r"xcore\.xu[0-9f]_\d+\.xk$")),
-    ("cascode bias unit", re.compile(r"xcore\.xuc\.xd$")),
-    ("dump keeper XNDK", re.compile(r"xcore\.xndk$")),
-    ("bias copy XREF", re.compile(r"xbias\.xrefd$")),
-    ("PCAS replica and sink", re.compile(r"xbias\.xp(rc|cs)$")),
+    ("follower", re.compile(r"xservo[._]xfol$")),
+    ("servo tail and load", re.compile(r"xservo[._]x(tail|load)$")),
+    ("M0", re.compile(r"xcore[._]xm0_\d+[._]xd$")),
+    ("unit stacks", re.compile(r"xcore[._]xu[0-9f]_\d+[._]xs[._]xd$")),
+    ("unit cascodes", re.compile(r"xcore[._]xu[0-9f]_\d+[._]xk$")),
+    ("cascode bias unit", re.compile(r"xcore[._]xuc[._]xd$")),
+    ("dump keeper XNDK", re.compile(r"xcore[._]xndk$")),
+    ("bias copy XREF", re.compile(r"xbias[._]xrefd$")),
+    ("PCAS replica and sink", re.compile(r"xbias[._]xp(rc|cs)$")),
 )
 
 

@@ -62,6 +62,13 @@ def test_renamed_devices_are_listed_apart(tmp_path):
     assert "headroom c11111: 2 devices not in this netlist (unit cascodes, unit stacks)" in lines
 
 
+def test_devices_missing_from_an_extracted_cell_print_with_underscores(tmp_path):
+    devices = dict(BRANCH, **{"xcore.xm0_1_xd": ("p", None, None), "xcore.xuf_1_xs_xd": ("p", None, None)})
+    lines, lowest = report("t0000", headroom_file(tmp_path / "h.txt", devices))
+    assert lowest == pytest.approx(0.15)
+    assert "headroom t0000: 2 devices not in this netlist (M0, unit stacks)" in lines
+
+
 def test_garbled_value_fails(tmp_path):
     path = headroom_file(tmp_path / "h.txt", BRANCH, extra=[f"@m.xcore.xndk.{PFET}[vds] = -3.7.1"])
     with pytest.raises(MeasurementError, match="not a number"):
