@@ -6,7 +6,7 @@ falloff-ldo gate buffer for the model: slew and pole of PGATE after steps of EAO
 * Both start from 2.5 mA, so that the pass device takes the large step without leaving VIN less
 * the source's headroom.
 
-.param iload=2.5m ir1=16u vout=2.0 ibias=10u imin=140u
+.param iload=2.5m ir1=16u vout=2.0 ibias=10u imin=100u
 
 * SUPPLIES
 VIN VIN 0 {vdd}

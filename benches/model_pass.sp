@@ -4,7 +4,7 @@ falloff-ldo pass device for the model: gm and gds at 0.5 and 2.5 mA
 * current until it carries the load, through a hold of 1 kOhm and 1 F, so each AC run drives one
 * input.
 
-.param iload=0.5m ir1=16u vout=2.0 ibias=10u imin=140u
+.param iload=0.5m ir1=16u vout=2.0 ibias=10u imin=100u
 
 * SUPPLIES
 VIN VIN 0 {vdd}

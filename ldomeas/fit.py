@@ -74,16 +74,49 @@ def first_order_fit(frequency, response, band=None, zero=False):
     gain = solution[0]
     if not np.isfinite(inverse_pole) or inverse_pole <= 0 or gain == 0:
         raise MeasurementError("the response has no pole in the left half plane")
+    # The reweighted passes can settle on a point that is not the least relative error, as they
+    # do for a pole a decade into a band that spans four and a half: the EA's output impedance at
+    # 0.5 mA read 352 kOhm with a pole at 1.8 MHz there, against 65 MOhm and 9.3 kHz that miss the
+    # data by a tenth. For a given pole the relative error is linear in gain and gain/zero, so the
+    # pole is searched over a grid across the band and refined, and the better of the two is kept.
+    best = _relative_error(omega, response, inverse_pole, zero)
+    grid = np.geomspace(0.01 / omega[-1], 100 / omega[0], 241)
+    errors = [_relative_error(omega, response, tau, zero)[0] for tau in grid]
+    index = int(np.argmin(errors))
+    bounds = np.log(grid[max(index - 1, 0)]), np.log(grid[min(index + 1, len(grid) - 1)])
+    refined = optimize.minimize_scalar(lambda u: _relative_error(omega, response, np.exp(u), zero)[0],
+                                       bounds=bounds, method="bounded", options={"xatol": 1e-6})
+    candidate = _relative_error(omega, response, float(np.exp(refined.x)), zero)
+    if candidate[0] < best[0]:
+        best = candidate
+    _, inverse_pole, solution = best
+    gain = solution[0]
+    if gain == 0:
+        raise MeasurementError("the response has no pole in the left half plane")
     zero_hz = None
     if zero:
-        if solution[2] == 0:
+        if solution[1] == 0:
             raise MeasurementError("the fitted zero lies at infinity; fit a pure pole instead")
-        zero_hz = gain / solution[2] / (2 * np.pi)
+        zero_hz = gain / solution[1] / (2 * np.pi)
     fit = FirstOrder(gain, 1 / inverse_pole / (2 * np.pi), zero_hz, 0.0)
     fit.residual = float(np.sqrt(np.mean(np.abs(fit.response(frequency) / response - 1) ** 2)))
     if fit.residual > 0.2:
         raise MeasurementError(f"a first-order response misses the data by {100 * fit.residual:.0f}% rms")
     return fit
+
+
+def _relative_error(omega, response, inverse_pole, zero):
+    """Rms relative error of the best gain (and gain/zero) for one pole, the pole, and the solution."""
+    denominator = (1 + 1j * omega * inverse_pole) * response
+    columns = [1 / denominator]
+    if zero:
+        columns.append(1j * omega / denominator)
+    basis = np.column_stack(columns)
+    matrix = np.vstack([basis.real, basis.imag])
+    target = np.concatenate([np.ones_like(omega), np.zeros_like(omega)])
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    error = float(np.sqrt(np.mean(np.abs(basis @ solution - 1) ** 2)))
+    return error, inverse_pole, solution
 
 
 def _step(time, signal, edge_time, end_time, window):

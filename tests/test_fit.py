@@ -45,6 +45,16 @@ def test_pole_low_in_the_band():
     assert fit.pole_hz == pytest.approx(22e3, rel=1e-6)
 
 
+def test_pole_low_in_the_band_with_a_zero_at_its_top():
+    # The EA's output impedance at 0.5 mA: the reweighted passes alone settled on 352 kOhm and
+    # 1.8 MHz, which miss this response by nine tenths.
+    frequency = np.geomspace(1e2, 1e9, 141)
+    fit = first_order_fit(frequency, 6.5e7 * (1 + 1j * frequency / 3e7) / (1 + 1j * frequency / 9.3e3), band=(1e3, 30e6))
+    assert fit.gain == pytest.approx(6.5e7, rel=0.01)
+    assert fit.pole_hz == pytest.approx(9.3e3, rel=0.01)
+    assert fit.residual < 0.2
+
+
 def test_all_pass_gives_a_zero_in_the_right_half_plane():
     frequency, _, allpass = first_order()
     fit = first_order_fit(frequency, allpass, zero=True)
