@@ -102,6 +102,7 @@ Minimum load. The 140 µA sink XMB was 27% of the quiescent current. The figures
 - **The psrr bench at ss_hot reported VOUT out of regulation (3.44 V at code 11111) once the core was extracted.** With KLU, Newton, gmin stepping and source stepping all failed there, and ngspice's transient fallback ran its default 10 µs, shorter than the start-up. The configurations now give the fallback 40 µs (spice.init), and the same bench reads 3.548 V and 28.3 dB. The fallback also ran at ss_hot in burst, codestep, staircase and one accuracy sample. codestep had read 1.608 µs from that unsettled start and now reads 1.475 µs.
 - **The layout fault's build failed in CI.** Its build also remade the stripped core netlist, and signoff extract refuses a layout that does not match its schematic, so the build itself failed, which is no catch. The build makes the GDS only, and LVS catches the fault.
 - **The buffer bench stopped with a timestep too small when the buffer's source was weak.** Its EAOUT servo read the pass current through a current-controlled source at once. It now reads it through 1 ns, which leaves the held servo unchanged, and the bench runs with the planted fault at every corner.
+- **The servo bench gave no value at any crossing once the crossings simulated the extracted core.** Its headroom print names each device of the reference branch by its schematic path, and ngspice prints a device that the netlist does not hold with its inner dots turned into underscores (xcore.xm0_1_xd), which matched no headroom group. The groups now take either separator, and such devices are listed apart as not in the netlist, so the headroom of the core's own devices is printed on schematic runs only.
 - **signoff voided servo_stability at all 12 crossings because one crossing gave no value.** tools/corners_table.py now reads the figure that the post of each other crossing printed, and says so under the table.
 
 ## Drawn core
@@ -157,6 +158,7 @@ Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on 
 - **The model's code step settled 4 to 9% late, latest going down.** Its mirror lag was one square-law lag started at the code edge. The core's mirror current starts 20 to 40 ns after the edge (the steering switches and unit drains) and then settles faster than one lag would, and its time constant falls with the current as I^-0.6, not I^-0.5. Fitted with a square-law exponent, the mirror current crossed 1% of its step at 704 and 952 ns against 604 and 812 ns (tt). The lag now has a switch lag of its own and a free exponent, fitted over both edges, and crosses at 564 and 832 ns. The code step now settles within 2.1% of the transistors at every corner.
 - **The model's start-up from EN stopped on a time step too small at 5 µs.** The amplifier's pole, now interpolated with the code, divided the ddt of its node, and OpenVAF then solves that derivative as an implicit equation, whose unknown decayed into solver noise long after the start-up. The pole multiplies the node's conductance instead.
 - **The amplifier's output impedance fit missed by 25% at ff_cold, code 00000, 2.5 mA.** The reweighted first-order fit stopped after eight passes, and with the pole near 20 kHz, low in its band, it had not converged. The fit now runs until 1/pole settles.
+- **The model bench gave no value at three of the five corners of a CI run, tt among them.** The reweighted fit of the amplifier's output impedance at code 00000 and 0.5 mA settled on 352 kΩ with a pole at 1.8 MHz, which misses the data by 85% rms, while 65 MΩ and 9.3 kHz miss it by a tenth: with the pole a decade into a band of four and a half decades, and a zero near the top of the band, the passes converge to a point that is not the least relative error. The fit now also searches the pole over a grid across the band, with the best gain for each pole, and keeps the better of the two (tests/test_fit.py).
 - **The model sat half on with VCCD absent, pulled VOUT below VSS, and followed VIN up to 5 V on a VIN ramp.** Its pins were read against VCCD/2, which is 0 V with VCCD absent. The minimum load had no compliance, so at half enable it sank half its current against the discharge switch. On a VIN ramp the saturated loop left the pass device on. The enable now needs VCCD above the detector's 1.0 V and VIN above 4.0 V, where the reference branch conducts, and both sinks fade out below 0.2 V of drain voltage (tests/test_model_states.py).
 - **The write-burst pattern at ss_hot stopped on a time step too small at 2.047 ms, at a code change from 10000 to 11101.** The ripple path was first a node holding the ripple current scaled up to volts, whose ddt carried VIN with a coefficient of 7e-8. The same step alone ran, and the pattern ran with the ripple set to zero. The node now holds VIN high-passed at the ripple's pole, in volts, with unit coefficients in its ddt, and the pattern runs.
 - **The model read PSRR 74 dB against 35.4 dB at tt.** At 100 kHz the transistors' rejection is set by the ripple of I_R1 (0.35 µA/V at tt, 4.5 V, code 11111, so 17.5 mV/V at VOUT), and the model had no path from VIN to I_R1. The core bench now measures the core's own ripple path (its servo ideal), a capacitance of 68 to 76 fF with a pole at 0.34 to 0.68 MHz at code 00000, and the model scales it with the units steered into the mirror. The model then reads 41.6 to 45.6 dB. A bench of the reference path with the real servo and FB held showed a response with more than one pole (its phase past -200° at 316 kHz), which a first-order term cannot carry, so the servo's share stays out of the model.
@@ -164,5 +166,5 @@ Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on 
 ## Crossed corners
 
 - **The servo lost its follower headroom at ss with low R and C, 125 °C and VIN 4.5 V.** Low R raises I_R0 = V_REF/R_tap to about 11.5 µA, and at ss and 125 °C the M0 diode (ten stacks of four 2 µm by 20 µm PMOS) then needs V_SG of about 3.15 V, so PBIAS sits near 1.35 V. The servo follower between PBIAS and VTOP had 9 mV across it at trim 0000 (VTOP 1.33 V, FGATE at VIN, VTAP 1.135 V against V_REF) and 89 mV at trim 1000, so the servo loop opened at trim 0000 (loop gain below -100 dB) and PSRR at trim 1000 fell to 17.2 dB, with the follower in triode passing the ripple of PBIAS on to I_R0 (corners run of make corners, extracted core). Every locked corner and every other crossing has the headroom. The mend is a shorter M0 diode drop, for instance M0 units at a lower current density or a follower that is not stacked under M0, which changes the drawn core, and it is listed in signoff/pending (headroom_ss_low_r_hot).
-- **The quiescent current read 627.8 µA at ss with low R and C, -40 °C.** The specification gives the 600 µA limit at tt and 5 V only, where it reads 515.8 µA. Low R raises every current that a resistor sets (I_R0, and with it the DAC, the mirror and I_R1), so no mend is made.
+- **The quiescent current read 627.8 µA, then 604.2 µA, at ss with low R and C, -40 °C and 4.5 V.** Low R raises every current that a resistor sets (I_R0, and with it the DAC, the mirror, I_R1 and every bias copy), about 22% above tt. The specification gives its 600 µA limit at tt and 5 V, but the crossings hold the same row, and 604.2 µA missed it (make corners, commit 41355ab: EA 186.9 µA, pass device 182.5 µA with I_R1 and the minimum load, buffer 145.6 µA, core 71.2 µA, from a copy of the power bench with a 0 V source in the VIN lead of each block). The buffer's source now carries 70 µA instead of 110 µA: its PGATE pole falls from about 300 to 272 MHz at ss_cold and 212 MHz at ff_hot (limit 100), the loop margins move by less than 0.5° (ff_hot and ss_hot), and the burst stays at 26.1 mV at ss_hot. The crossing then reads 555.8 µA and tt 456.4 µA (schematic blocks, extracted core).
 
