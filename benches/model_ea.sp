@@ -47,6 +47,10 @@ CHOLD hold 0 1
 VFBAC FB hold dc 0 ac 0
 
 * AC INJECTION
+* With VOUT held by a source, the pass device's copy follows EAOUT through PGATE and feeds the
+* tail, so the output impedance read here holds that path too; at ss_cold and ff_cold, 0.5 mA,
+* code 00000 it made the impedance negative at low frequency. The tail run and the impedance run
+* both record the copy's current, so that the model bench can take the path out again.
 IZT 0 TAIL 0 ac 0
 IZ 0 EAOUT 0 ac 0
 
@@ -94,14 +98,18 @@ foreach load 0p5ma 2p5ma
   ac dec 20 1k 1g
   let coupled = i(VFBAC)
   let tail = v(TAIL)
-  write model_ea_tail_ac_{$load}.raw coupled tail
+  let tail_eaout = v(EAOUT)
+  let tail_copy = i(VAMS)
+  write model_ea_tail_ac_{$load}.raw coupled tail tail_eaout tail_copy
 
   * Output impedance
   alter IZT acmag=0
   alter IZ acmag=1
   ac dec 20 1k 1g
   let zout = v(EAOUT)
-  write model_ea_zout_{$load}.raw zout
+  let zout_copy = i(VAMS)
+  let zout_pass = -i(VAMP)
+  write model_ea_zout_{$load}.raw zout zout_copy zout_pass
   alter IZ acmag=0
 end
 .endc

@@ -16,24 +16,24 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     // CODE MAP
     parameter real r1 = 49953.9 from (0:inf);
     parameter real r_tap = 119890 from (0:inf);   // at trim 1000
-    parameter real map_gain = 0.999865;
-    parameter real map_offset = 4.61851e-05;      // V
+    parameter real map_gain = 0.999854;
+    parameter real map_offset = 0.000111522;      // V
 
     // MIRROR LAG
-    parameter real tau_switch = 2.68855e-08 from (0:inf); // steering switches and unit drains
-    parameter real tau_mirror = 1.06158e-07 from (0:inf); // mirror gate at i_mirror
-    parameter real i_mirror = 4.70377e-05 from (0:inf);
-    parameter real mirror_exponent = 0.618675 from [0:1.5];
+    parameter real tau_switch = 2.35022e-08 from (0:inf); // steering switches and unit drains
+    parameter real tau_mirror = 1.12668e-07 from (0:inf); // mirror gate at i_mirror
+    parameter real i_mirror = 4.70385e-05 from (0:inf);
+    parameter real mirror_exponent = 0.594086 from [0:1.5];
 
     // I_R1 RIPPLE FROM VIN
-    parameter real c_ripple = 6.93496e-14;             // coupling capacitance below its pole
-    parameter real f_ripple = 504710 from (0:inf);     // Hz
-    parameter real i_ripple = 1.60134e-05 from (0:inf); // I_R1 it was read at; it scales with the units in use
+    parameter real c_ripple = 2.04815e-13;             // coupling capacitance below its pole
+    parameter real f_ripple = 210528 from (0:inf);     // Hz
+    parameter real i_ripple = 1.60146e-05 from (0:inf); // I_R1 it was read at; it scales with the units in use
 
     // FEEDBACK NODE
     parameter real c_ff = 3.03309e-12 from [0:inf);
-    parameter real c_fb = 1.12929e-13 from (0:inf);  // FB to VSS
-    parameter real c_gs = 3.86221e-13 from [0:inf);  // FB to the amplifier's tail node
+    parameter real c_fb = 1.7705e-13 from (0:inf);   // FB to VSS
+    parameter real c_gs = 4.08021e-13 from [0:inf);  // FB to the amplifier's tail node
 
     // CODE DEPENDENCE
     // Parameters with a low and a high value were fitted at these two V_OUT.
@@ -41,61 +41,77 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     parameter real vout_high = 3.55;
 
     // TAIL NODE
-    parameter real tail_follow_low = 0.460279;       // tail node over FB, at fixed current
-    parameter real tail_follow_high = 0.463091;
-    parameter real tail_slope_low = 10.062;          // tail node rise per ampere of pass current, V/A
-    parameter real tail_slope_high = 9.64759;
+    parameter real tail_follow_low = 0.385116;       // tail node over FB, at fixed current
+    parameter real tail_follow_high = 0.383738;
+    // The tail node sits a V_SG of the input pair above FB, which grows as the log of the tail
+    // current in the pair's weak inversion, so it rises by tail_slope * ln(1 + copy / tail_fixed).
+    // The tail's copy of the pass current is copy_sat * tanh((I_pass - copy_shift) / copy_knee),
+    // fitted to its slope at 0.5 mA with the knee far above the loads: over a load step the copy
+    // follows that slope, and its limiter flattens it only at DC.
+    parameter real tail_slope_low = 0.22224;         // tail node rise per neper of tail current, V
+    parameter real tail_slope_high = 0.232659;
+    parameter real copy_sat_low = 0.0027423 from (0:inf);   // the copy's limit, A
+    parameter real copy_sat_high = 0.00327757 from (0:inf);
+    parameter real copy_knee_low = 0.260528 from (0:inf);   // pass current where the copy bends, A
+    parameter real copy_knee_high = 0.263094 from (0:inf);
+    parameter real copy_shift_low = 2.90844e-05;     // pass current where the copy starts, A
+    parameter real copy_shift_high = -8.00898e-05;
+    parameter real tail_fixed = 1.2011e-05 from (0:inf); // the tail's fixed source, A
 
     // ERROR AMPLIFIER
-    parameter real gm_per_amp_low = 3.08852 from (0:inf); // gm over tail current, 1/V
-    parameter real gm_per_amp_high = 3.04452 from (0:inf);
-    parameter real i_tail_low = 1.4294e-05 from (0:inf); // fixed part of the tail
-    parameter real i_tail_high = 1.46992e-05 from (0:inf);
-    parameter real copy_ratio_low = 0.00042116;      // tail current per ampere of pass current
-    parameter real copy_ratio_high = 0.000407055;
-    parameter real f_gm_low = 5.42521e+07 from (0:inf); // pole of the transconductance, Hz
-    parameter real f_gm_high = 5.41678e+07 from (0:inf);
-    parameter real gm_zero_ratio_low = -0.935974;    // pole over zero, -1 for an all-pass
-    parameter real gm_zero_ratio_high = -0.927522;
-    parameter real r_out_low = 3.14016e+07 from (0:inf);
-    parameter real r_out_high = 3.08215e+07 from (0:inf);
-    parameter real v_rest_low = -1.30345;            // EAOUT at no input, from VIN
-    parameter real v_rest_high = -1.31201;
-    parameter real c_eaout = 2.21769e-13 from (0:inf);
-    parameter real c_c = 8.95415e-13 from (0:inf);
-    parameter real gm_cas_low = 0.000728456 from (0:inf);
-    parameter real gm_cas_high = 0.000725375 from (0:inf);
-    parameter real i_min_low = 0.000140359 from [0:inf); // minimum load inside the amplifier
-    parameter real i_min_high = 0.000141659 from [0:inf);
+    parameter real gm_per_amp_low = 2.25733 from (0:inf); // gm over tail current, 1/V
+    parameter real gm_per_amp_high = 2.14427 from (0:inf);
+    parameter real i_tail_low = 1.92812e-05 from (0:inf); // fixed part of the tail
+    parameter real i_tail_high = 2.20118e-05 from (0:inf);
+    parameter real copy_ratio_low = 0.0022321;       // tail current per ampere of pass current
+    parameter real copy_ratio_high = 0.00176746;
+    parameter real f_gm_low = 5.72662e+07 from (0:inf); // pole of the transconductance, Hz
+    parameter real f_gm_high = 5.69036e+07 from (0:inf);
+    parameter real gm_zero_ratio_low = -0.942042;    // pole over zero, -1 for an all-pass
+    parameter real gm_zero_ratio_high = -0.91199;
+    parameter real r_out_low = 2.05819e+07 from (0:inf);
+    parameter real r_out_high = 2.06813e+07 from (0:inf);
+    // The folded branches do not take the tail's common mode away exactly: EAOUT takes tail_gain of
+    // every ampere of the copy, which with VOUT held closes a loop through PGATE and the pass device.
+    parameter real tail_gain_low = -0.000595662;
+    parameter real tail_gain_high = -0.000601682;
+    parameter real v_rest_low = -1.41608;            // EAOUT at no input, from VIN
+    parameter real v_rest_high = -1.38857;
+    parameter real c_eaout = 2.13688e-13 from (0:inf);
+    parameter real c_c = 8.9498e-13 from (0:inf);
+    parameter real gm_cas_low = 0.000814985 from (0:inf);
+    parameter real gm_cas_high = 0.000801875 from (0:inf);
+    parameter real i_min_low = 0.000100248 from [0:inf); // minimum load inside the amplifier
+    parameter real i_min_high = 0.000101176 from [0:inf);
 
     // BUFFER
-    parameter real i_buffer_low = 0.000110451 from (0:inf);
-    parameter real i_buffer_high = 0.00011093 from (0:inf);
-    parameter real k_follower_low = 0.00183602 from (0:inf); // A/V^2
-    parameter real k_follower_high = 0.00184438 from (0:inf);
-    parameter real vt_follower_low = 0.847182;
-    parameter real vt_follower_high = 0.848832;
-    parameter real c_pgate = 4.94801e-13 from (0:inf);
-    parameter real g_source_low = 2.58111e-05 from [0:inf); // output conductance of the buffer's source
-    parameter real g_source_high = 2.57611e-05 from [0:inf);
-    parameter real v_source_low = 1.32226;                // VIN - PGATE at which the source gives i_buffer
-    parameter real v_source_high = 1.37875;
+    parameter real i_buffer_low = 7.02824e-05 from (0:inf);
+    parameter real i_buffer_high = 7.05966e-05 from (0:inf);
+    parameter real k_follower_low = 0.00136027 from (0:inf); // A/V^2
+    parameter real k_follower_high = 0.00137337 from (0:inf);
+    parameter real vt_follower_low = 0.820047;
+    parameter real vt_follower_high = 0.822179;
+    parameter real c_pgate = 4.26649e-13 from (0:inf);
+    parameter real g_source_low = 1.64286e-05 from [0:inf); // output conductance of the buffer's source
+    parameter real g_source_high = 1.64386e-05 from [0:inf);
+    parameter real v_source_low = 1.31303;                // VIN - PGATE at which the source gives i_buffer
+    parameter real v_source_high = 1.37102;
     parameter real v_headroom = 0.15 from (0:inf);        // saturation voltage of the buffer's source
-    parameter real g_kick_low = 0.000137151 from [0:inf); // source current lost per volt of PGATE kick
-    parameter real g_kick_high = 0.000139492 from [0:inf);
-    parameter real tau_kick_low = 3.87328e-09 from (0:inf); // recovery of the source's gate
-    parameter real tau_kick_high = 3.8781e-09 from (0:inf);
+    parameter real g_kick_low = 0.000103005 from [0:inf); // source current lost per volt of PGATE kick
+    parameter real g_kick_high = 0.000107046 from [0:inf);
+    parameter real tau_kick_low = 2.35209e-09 from (0:inf); // recovery of the source's gate
+    parameter real tau_kick_high = 2.35245e-09 from (0:inf);
 
     // PASS DEVICE
-    parameter real k_pass_low = 0.00930719 from (0:inf);  // A/V^2
-    parameter real k_pass_high = 0.0116497 from (0:inf);
-    parameter real vt_pass_low = 0.896332;
-    parameter real vt_pass_high = 0.926655;
-    parameter real theta_pass_low = 0.466322 from [0:inf); // mobility reduction, 1/V
-    parameter real theta_pass_high = 0.66292 from [0:inf);
-    parameter real lambda_pass_low = 0.282373 from [0:inf); // 1/V
-    parameter real lambda_pass_high = 0.302936 from [0:inf);
-    parameter real c_out = 1.02505e-10 from (0:inf);
+    parameter real k_pass_low = 0.00780585 from (0:inf);  // A/V^2
+    parameter real k_pass_high = 0.0101848 from (0:inf);
+    parameter real vt_pass_low = 0.86622;
+    parameter real vt_pass_high = 0.899057;
+    parameter real theta_pass_low = 0.366917 from [0:inf); // mobility reduction, 1/V
+    parameter real theta_pass_high = 0.525624 from [0:inf);
+    parameter real lambda_pass_low = 0.306509 from [0:inf); // 1/V
+    parameter real lambda_pass_high = 0.298253 from [0:inf);
+    parameter real c_out = 1.02605e-10 from (0:inf);
 
     // DISABLED STATE AND SINKS
     parameter real g_off = 1e-3 from (0:inf);        // pull-ups of EAOUT and PGATE, discharge of VOUT
@@ -108,6 +124,7 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     localparam real scale = 1e6;
 
     real enable, code, trim, r_tap_now, v_target, i_target, i_now, tau_now, i_ripple_now, position;
+    real copy_sat, copy_knee, copy_shift, copy_now, tail_rise, tail_gain;
     real tail_follow, tail_slope, gm_per_amp, i_tail, copy_ratio, f_gm, gm_zero_ratio, r_out, v_rest, gm_cas, i_min;
     real i_buffer, k_follower, vt_follower, g_source, v_source, g_kick, tau_kick;
     real k_pass, vt_pass, theta_pass, lambda_pass;
@@ -183,6 +200,10 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         position = overdrive(position, 0.01) - overdrive(position - 1, 0.01);
         tail_follow = between(tail_follow_low, tail_follow_high, position);
         tail_slope = between(tail_slope_low, tail_slope_high, position);
+        copy_sat = between(copy_sat_low, copy_sat_high, position);
+        copy_knee = between(copy_knee_low, copy_knee_high, position);
+        copy_shift = between(copy_shift_low, copy_shift_high, position);
+        tail_gain = between(tail_gain_low, tail_gain_high, position);
         gm_per_amp = between(gm_per_amp_low, gm_per_amp_high, position);
         i_tail = between(i_tail_low, i_tail_high, position);
         copy_ratio = between(copy_ratio_low, copy_ratio_high, position);
@@ -221,7 +242,9 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         I(VFB, FB) <+ V(VFB, FB) / r1 + c_ff * ddt(V(VFB, FB));
         I(FB, VSS) <+ (i_now + i_ripple_now) * sink(V(FB, VSS), v_compliance);
         I(FB, VSS) <+ c_fb * ddt(V(FB, VSS));
-        I(FB, VSS) <+ c_gs * ddt(V(FB, VSS) - tail_follow * V(FB, VREF) - tail_slope * i_pass);
+        copy_now = copy_sat * tanh(overdrive(i_pass - copy_shift, 1e-6) / copy_knee);
+        tail_rise = tail_slope * ln(1 + copy_now / tail_fixed);
+        I(FB, VSS) <+ c_gs * ddt(V(FB, VSS) - tail_follow * V(FB, VREF) - tail_rise);
 
         // ERROR AMPLIFIER
         // The tail takes a fixed part and a share of the pass current.
@@ -238,6 +261,7 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
         I(VOUT, X) <+ c_c * ddt(V(VOUT, X));
         I(X, VSS) <+ gm_cas * V(X, VSS);
         I(VSS, EAOUT) <+ gm_cas * V(X, VSS);
+        I(VSS, EAOUT) <+ enable * tail_gain * copy_now;
 
         I(EAOUT, VIN) <+ (V(EAOUT, VIN) - v_rest) / r_out + c_eaout * ddt(V(EAOUT, VIN));
         I(EAOUT, VIN) <+ (1 - enable) * g_off * V(EAOUT, VIN);

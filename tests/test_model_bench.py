@@ -132,3 +132,19 @@ def test_every_paired_parameter_of_the_model_is_fitted_at_both_codes():
     low = {name[:-4] for name in names if name.endswith("_low") and name != "vout_low"}
     high = {name[:-5] for name in names if name.endswith("_high") and name != "vout_high"}
     assert low == high == set(bench.PAIRED)
+
+
+@pytest.mark.parametrize("slope, shift", [(0.0105, 0.03e-3), (0.0095, 0.1e-3), (0.012, -0.05e-3)])
+def test_copy_law_follows_the_slope_at_the_low_load(slope, shift):
+    low = {"pass": 0.63e-3, "copy": slope * (0.63e-3 - shift), "copy_slope": slope}
+    high = {"pass": 2.6e-3, "copy": 17e-6}
+    sat, knee, found = bench.copy_law(low, high)
+    law = lambda i: sat * np.tanh((i - found) / knee)
+    assert found == pytest.approx(shift, abs=1e-12)
+    assert law(0.63e-3) == pytest.approx(low["copy"], rel=1e-4)
+    assert (law(0.631e-3) - law(0.629e-3)) / 2e-6 == pytest.approx(slope, rel=1e-4)
+
+
+def test_copy_that_does_not_grow_fails():
+    with pytest.raises(MeasurementError, match="tail's copy"):
+        bench.copy_law({"pass": 0.63e-3, "copy": 10e-6, "copy_slope": 0.01}, {"pass": 2.6e-3, "copy": 9e-6})

@@ -30,10 +30,10 @@ TAIL_SHARE = 1.2  # XMT over XMD in ldo_ea
 TIMEOUT = 900
 
 # Fitted at both codes and interpolated in V_OUT by the model; the capacitances are averaged.
-PAIRED = ("tail_follow", "tail_slope", "gm_per_amp", "i_tail", "copy_ratio", "f_gm", "gm_zero_ratio", "r_out",
+PAIRED = ("tail_follow", "tail_slope", "copy_sat", "copy_knee", "copy_shift", "tail_gain", "gm_per_amp", "i_tail", "copy_ratio", "f_gm", "gm_zero_ratio", "r_out",
           "v_rest", "gm_cas", "i_min", "i_buffer", "k_follower", "vt_follower", "g_source", "v_source", "g_kick",
           "tau_kick", "k_pass", "vt_pass", "theta_pass", "lambda_pass")
-AVERAGED = ("c_ff", "c_fb", "c_gs", "c_eaout", "c_c", "c_pgate", "c_out")
+AVERAGED = ("c_ff", "c_fb", "c_gs", "c_eaout", "c_c", "c_pgate", "c_out", "tail_fixed")
 
 # Comparisons beside the transistors: code 11111 at 2.5 mA, VIN 4.5 V for the rejection
 COMPARE_LOAD = 2.5e-3
@@ -196,10 +196,21 @@ def ea_bench(folder, vout, ir1, ibias):
         frequency = np.real(run.scale)
         zout_run = plot(folder, f"model_ea_zout_{load}.raw")
         impedance = zout_run.vector("zout")
-        zout = first_order_fit(frequency, impedance, band=(1e3, 30e6))
+        coupled = plot(folder, f"model_ea_tail_ac_{load}.raw")
+        # EAOUT's own impedance, without the path through the pass device's copy into the tail:
+        # EAOUT moves by K per ampere into the tail node, read from the tail run with the copy's
+        # own current added to the injected ampere, and the impedance run's copy current is taken
+        # back out at that K. The model carries the copy in its tail current instead.
+        per_tail = coupled.vector("tail_eaout") / (1 + coupled.vector("tail_copy"))
+        own = impedance - per_tail * zout_run.vector("zout_copy")
+        zout = first_order_fit(frequency, own, band=(1e3, 30e6))
+        # Of each ampere into the tail node, EAOUT takes K over its own impedance.
+        flat = (frequency >= 1e3) & (frequency <= 1e4)
+        tail_gain = float(np.median(np.real(per_tail[flat] / own[flat])))
+        # The copy's share of a small change of the pass current, at this load
+        copy_slope = float(np.median(np.real(zout_run.vector("zout_copy")[flat] / zout_run.vector("zout_pass")[flat])))
         gm = first_order_fit(frequency, run.vector("gain") / impedance, band=(1e5, 50e6), zero=True)
         c_ff = capacitance(frequency, -run.vector("ff"), 1e5, 10e6)
-        coupled = plot(folder, f"model_ea_tail_ac_{load}.raw")
         c_gs = capacitance(frequency, coupled.vector("coupled") / coupled.vector("tail"), 1e5, 10e6)
         # The tail node follows FB by the input device's gm over the tail node's conductance.
         low = (frequency >= 1e5) & (frequency <= 1e6)
@@ -210,7 +221,7 @@ def ea_bench(folder, vout, ir1, ibias):
             "gm": gm.gain, "f_pole": gm.pole_hz, "f_zero": gm.zero_hz, "c_ff": c_ff,
             "c_gs": c_gs, "tail_node": scalar(op, "tail"), "frequency": frequency,
             "follow": run.vector("follow"), "fb_ac": run.vector("fb"), "tail_follow": gm.gain * tail_impedance,
-            "c_c": cc.gain, "f_x": cc.pole_hz, "r_out": zout.gain, "c_eaout": 1 / (2 * np.pi * zout.pole_hz * zout.gain),
+            "c_c": cc.gain, "f_x": cc.pole_hz, "r_out": zout.gain, "tail_gain": tail_gain, "copy_slope": copy_slope, "c_eaout": 1 / (2 * np.pi * zout.pole_hz * zout.gain),
             "copy": scalar(op, "copy"), "pass": scalar(op, "pass"), "i_min": scalar(op, "minimum"),
             "eaout": scalar(op, "eaout"), "offset": scalar(op, "offset"),
         }
@@ -264,6 +275,24 @@ def pass_bench(folder, vout, ir1, ibias, imin):
 
 # PARAMETERS
 
+def copy_law(low, high):
+    """copy_sat * tanh((I_pass - copy_shift) / copy_knee) for the tail's copy: the line through the
+    copy at 0.5 mA with its small-signal slope there, where a load step starts, and a knee far
+    above the loads.
+
+    At 0.5 mA the copy grows about as fast as the pass current, or faster (its share of a small
+    change is up to 1.18 times its share of the whole), and at DC its limiter has flattened it to
+    a fifth of that by 2.5 mA. Over the 100 ns of a load step the copy follows its slope: a law
+    through the two currents alone read the burst 16.5% low at ff_cold, and one that also bent
+    through the copy at 2.5 mA read it 15 to 16% low at tt, ss_cold and ff_cold.
+    """
+    i_low, c_low, slope = low["pass"], low["copy"], low["copy_slope"]
+    if not (np.isfinite(slope) and slope > 0 and c_low > 0 and high["copy"] > c_low):
+        raise MeasurementError(f"the tail's copy reads {c_low:.3g} and {high['copy']:.3g} A, with a slope of {slope:.3g}")
+    knee = 100 * high["pass"]
+    return slope * knee, knee, i_low - c_low / slope
+
+
 def block_parameters(core, ea, buffer, passing, wires, ibias):
     """Parameters of the amplifier, buffer and pass device from their benches at one code."""
     low, high = ea["0p5ma"], ea["2p5ma"]
@@ -276,7 +305,15 @@ def block_parameters(core, ea, buffer, passing, wires, ibias):
     card["c_ff"] = float(np.mean([found["c_ff"] for found in ea.values()]))
     card["c_gs"] = float(np.mean([found["c_gs"] for found in ea.values()]))
     card["tail_follow"] = float(np.mean([found["tail_follow"] for found in ea.values()]))
-    card["tail_slope"] = (high["tail_node"] - low["tail_node"]) / (high["pass"] - low["pass"])
+    # The tail node rises as the log of the tail current, whose copy of the pass current flattens
+    # under the copy's limiter, so early in a load step it rises faster than the chord between the
+    # two loads. Taken on the chord, the model read the burst 16% low at tt.
+    fixed = TAIL_SHARE * ibias
+    if min(low["copy"], high["copy"]) <= 0 or high["copy"] <= low["copy"]:
+        raise MeasurementError(f"the tail's copy of the pass current reads {low['copy']:.3g} A and {high['copy']:.3g} A")
+    card["copy_sat"], card["copy_knee"], card["copy_shift"] = copy_law(low, high)
+    card["tail_fixed"] = fixed
+    card["tail_slope"] = (high["tail_node"] - low["tail_node"]) / np.log((fixed + high["copy"]) / (fixed + low["copy"]))
     grounds = []
     for found in ea.values():
         band = (found["frequency"] >= 1e5) & (found["frequency"] <= 10e6)
@@ -300,7 +337,9 @@ def block_parameters(core, ea, buffer, passing, wires, ibias):
     card["f_gm"] = float(np.mean([found["f_pole"] for found in ea.values()]))
     card["gm_zero_ratio"] = float(np.mean([found["f_pole"] / found["f_zero"] for found in ea.values()]))
     card["r_out"] = float(np.mean([found["r_out"] for found in ea.values()]))
-    card["v_rest"] = float(np.mean([found["eaout"] - found["gm"] * card["r_out"] * found["offset"] for found in ea.values()]))
+    card["tail_gain"] = float(np.mean([found["tail_gain"] for found in ea.values()]))
+    card["v_rest"] = float(np.mean([found["eaout"] - card["r_out"] * (found["gm"] * found["offset"] + card["tail_gain"] * found["copy"])
+                                    for found in ea.values()]))
     card["c_eaout"] = float(np.mean([found["c_eaout"] for found in ea.values()])) + wires["EAOUT"]
     card["c_c"] = float(np.mean([found["c_c"] for found in ea.values()]))
     card["gm_cas"] = 2 * np.pi * float(np.mean([found["f_x"] for found in ea.values()])) * card["c_c"]

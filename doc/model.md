@@ -9,8 +9,8 @@ A sixteenth pin, VFB, is the top of R1 and C_ff. It may be left off the instance
 - Code map: V_OUT = V_REF·(1 + gain·(16 + code)/10·R1/R_tap) + offset, with R_tap moved 1.25 kΩ a trim step from its value at 1000.
 - Mirror lag: the target I_R1 passes a first-order lag of the steering switches and unit drains (tau_switch), then the mirror's own lag, whose time constant goes as I^-n (tau_mirror at i_mirror, exponent n). Both are fitted over an up and a down step, so the time constants at 16 µA and at 47 µA both come from the core.
 - I_R1 ripple: VIN reaches the mirror's current through a capacitance with a pole, read at code 00000 and scaled with the units steered into the mirror.
-- FB node: R1 and C_ff from VFB, C_FB to VSS, and the input device's gate capacitance to the amplifier's tail node. The tail node follows FB by about half and rises with the tail's copy of the pass current, so a load step couples into FB.
-- Error amplifier: a transconductance into EAOUT, limited by the tail current through a tanh, with one pole and a zero (a near all-pass, its pole at 40 to 72 MHz over the corners), an output resistance and C_EAOUT. The tail is a fixed part and a share of the pass current, and gm follows it. Cc works into the cascode node, of conductance gm_cas, which conveys its current to EAOUT.
+- FB node: R1 and C_ff from VFB, C_FB to VSS, and the input device's gate capacitance to the amplifier's tail node. The tail node follows FB by about half and rises with the tail's copy of the pass current, so a load step couples into FB. The copy is copy_sat·tanh((I_pass - copy_shift)/copy_knee), the line through the copy at 0.5 mA with its small-signal slope there and a knee far above the loads: at 0.5 mA it grows about as fast as the pass current or faster, and over a 100 ns load step it follows that slope, while its limiter flattens it at DC to a fifth of it by 2.5 mA. The tail node rises as the log of the tail current, the pair being in weak inversion, so early in a load step it rises faster than the chord between the two loads. On that chord the model read the burst 16% low at tt.
+- Error amplifier: a transconductance into EAOUT, limited by the tail current through a tanh, with one pole and a zero (a near all-pass, its pole at 40 to 72 MHz over the corners), an output resistance and C_EAOUT. The tail is a fixed part and a share of the pass current, and gm follows it. Cc works into the cascode node, of conductance gm_cas, which conveys its current to EAOUT. EAOUT also takes a share of the tail's copy (tail_gain), because the folded branches do not cancel the tail's common mode exactly. With VOUT held, that closes a loop through PGATE and the pass device, which made the output impedance read on the amplifier bench negative at ss_cold and ff_cold (0.5 mA, code 00000). The bench records the copy's current in its impedance and tail runs, the model bench takes the path out of the impedance to fit the output resistance and C_EAOUT, and the model puts it back as tail_gain.
 - Buffer: a square-law follower from EAOUT to PGATE, whose source gives i_buffer with its output conductance and saturates near VIN. The slew is i_buffer over C_PGATE. PGATE kicks the gate of the source through its drain capacitance, and that kick decays with its own time constant.
 - Pass device: a square law with mobility reduction and channel-length modulation, into C_OUT, the load and the minimum load inside ldo_ea.
 - Enable: EN read against VCCD/2, and held off while VCCD is below the detector's 1.0 V or VIN below the 4.0 V at which the reference branch conducts. Disabled, the model pulls EAOUT and PGATE to VIN and discharges VOUT.
@@ -40,7 +40,7 @@ Every parameter of the amplifier, buffer and pass benches is fitted at both code
 NDUT VIN VCCD VSS VREF EN CODE4 CODE3 CODE2 CODE1 CODE0 TRIM3 TRIM2 TRIM1 TRIM0 VOUT ldo_model
 ```
 
-with `pre_osdi build/model/ldo.osdi` in the control section. The committed cards were fitted on the schematic of every cell (`make cards SIM_FLAGS=--schematic` on commit e01bb7d, circuits as in 9ee2f2a), because the drawn core did not match its schematic on that commit. They must be written again once the circuits change.
+with `pre_osdi build/model/ldo.osdi` in the control section. The committed cards were written by `make cards` with the circuits of commit 1f19d28 (buffer source at 70 µA) and the model and amplifier bench committed with them, ldo_core from its extraction and the other cells from their schematics. Their model_agreement reads 3.7 to 11.4% over the five corners. They must be written again once the circuits change.
 
 ## Results
 
