@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reading alone, against the speci
      - A probe at the VOUT end of R1 left C_ff closed and measured 1/(s·R1·C_ff), about 90° on every case.
      - Blocks stability, flat_loop and crossover
      - VFB, the common top of R1 and C_ff, is a port of ldo_core and ldo_ea. The loop bench opens VFB and PGATE and places the leaf cells itself.
-     - tests/test_bench_netlists.py holds the loop bench equal to spice/ldo.spice apart from the probes. ``make dr4`` reruns the loop at tt with C_ff doubled and with Cc halved. Against 8.28 to 8.46 MHz at VFB (0.5 and 2.5 mA, three codes), doubling C_ff gave 8.79 to 8.91 MHz (5 to 6% up) and halving Cc gave 14.1 to 16.0 MHz (1.7 to 1.9 times), with the margin down to 26 to 37°. Schematic, make dr4 and the loop bench, 2026-12-19, run before the VREF soft start was added to ldo_ea; with it the nominal crossover at tt moved from 8.28 to 8.27 MHz, and make dr4 was not rerun.
+     - tests/test_bench_netlists.py holds the loop bench equal to spice/ldo.spice apart from the probes. ``make dr4`` reruns the loop at tt with C_ff doubled and with Cc halved. Against 6.64 to 8.76 MHz at VFB (0.5 and 2.5 mA, three codes, the loop bench at tt on the same tree), doubling C_ff gave 7.19 to 9.36 MHz (7 to 8% up, margins 62 to 66°) and halving Cc gave 10.60 to 16.02 MHz (1.6 to 1.8 times), with the margin down to 36 to 42° and 23.6° at no load. Extracted core with the other blocks on their schematics, make dr4 and the loop bench on the tree of commit 2dffec8, 2026-12-21.
    * - DR5
      - Unit mismatch at L = 4 µm was about 3% a unit, ten times the budget, which left almost no margin on accuracy.
      - Costs accuracy margin, fails accuracy_stretch

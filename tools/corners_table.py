@@ -19,7 +19,7 @@ INTRODUCTION = """\
 
 The locked corners pair slow transistors with slow passives and the low supply, and fast with fast and the
 high supply. The ranges of the specification (VIN 4.5 to 5.5 V, VCCD 1.62 to 1.98 V, -40 to 125 °C) also
-allow the crossings below. We run the shortest bench of every block at each of them and hold it to the
+allow the crossings below. The shortest bench of every block runs at each of them and is held to the
 limits of the locked rows and of the project's own rows, under the same row names. The configuration is
 corners/crossings.toml, and `make corners` runs it outside CI and rewrites this file.
 
@@ -103,6 +103,13 @@ def posted(log, name):
     return text[-1].strip() if text else "empty post.log"
 
 
+def extracted_text(config):
+    cells = [cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("extracted")]
+    if not cells:
+        return "every block from its schematic"
+    return f"{', '.join(cells)} from {'its' if len(cells) == 1 else 'their'} extraction and every other block from its schematic"
+
+
 def run_line(arguments, run, netlists):
     report = run / "report.json"
     verdict = "no verdict"
@@ -113,7 +120,8 @@ def run_line(arguments, run, netlists):
                             capture_output=True, text=True).stdout.strip() or "unknown"
     return (f"tools/corners_table.py wrote this file from the run `{arguments.command}` of "
             f"{stamp:%Y-%m-%d %H:%M} UTC (exit status {arguments.status}, {verdict}), "
-            f"commit {commit}, on the {' and '.join(sorted(netlists)) or 'unknown'} netlists.")
+            f"commit {commit}, on the netlists that signoff labels {' and '.join(sorted(netlists)) or 'unknown'}. "
+            f"{arguments.config} gives {extracted_text(arguments.config)}.")
 
 
 def main():
@@ -199,6 +207,19 @@ def main():
     else:
         text += ["", "Their causes, and what was mended, are in doc/failures.md, section Crossed corners. What "
                  "stays unmended is listed in signoff/pending."]
+    # NOTES OF THE RUN
+    # signoff's notes on the rows and benches, and the runs whose operating point ngspice reached only
+    # by its transient fallback (a node may float or be unsettled there).
+    report = run / "report.json"
+    notes = json.loads(report.read_text()).get("checks", {}).get("spec", {}).get("notes", []) if report.is_file() else []
+    fallbacks = sorted(f"{log.parent.parent.name} at {log.parent.name}"
+                       for log in (run / "spec").glob("*/*/run.log") if "Transient op started" in log.read_text())
+    text += ["", "## Notes of the run", ""]
+    text += [f"- signoff: {note}" for note in notes] or ["- signoff gave no notes on the rows."]
+    if fallbacks:
+        text += [f"- The operating point came from ngspice's transient fallback in {len(fallbacks)} runs: "
+                 f"{', '.join(fallbacks)}. Their figures stand as printed, and doc/failures.md (Operating point) "
+                 f"gives what is known of the cause."]
     text += ["", run_line(arguments, run, netlists), ""]
     Path(arguments.output).write_text("\n".join(text))
 

@@ -35,10 +35,10 @@ The feedback path from VOUT to FB is R1 (with C_ff across it) over a cascoded cu
 
 ## Design notes
 
-- Every DAC unit, M0 unit and bias copy is the same 1 µA stack of four PMOS of 2 µm by 20 µm. Current mismatch at a fixed current falls as 1/L, and the width is the one that keeps the PBIAS time constant (start-up) and the cascode headroom at 4.5 V.
+- Every DAC unit, M0 unit and bias copy is the same 1 µA stack of four PMOS of 2.3 µm by 20 µm. Current mismatch at a fixed current falls as 1/L, and the width is the one that keeps the PBIAS time constant (start-up) and the headroom of the reference branch at ss, low R, 125 °C and 4.5 V. I_R0 is forced into the selected tap through a switch tree of its own, while a second tree senses the tap for the servo, so the follower sits near V_REF at every trim.
 - A code change moves only the steering pairs. Units steered away from the mirror run into a dump diode near the mirror input, and the level-shifter outputs open a pair before they close it, so VOUT walks the program staircase from one target to the next without a dip.
-- The error amplifier's tail takes a copy of the pass current, capped near 20 µA, over a fixed 12 µA. The regulation crossover then falls at no load, where the inner Cc loop is slow, and rises with the load.
-- ldo_core is drawn as one common-centroid cell by layout/ldo_core.py (366 x 267 µm) and held on its extraction by signoff/ldo_core.toml. Every bench of the whole regulator simulates the extracted core, from Magic's netlist without its shorted dummies (make build/sim/ldo_core.spice). doc/layout.md describes the floor plan.
+- The error amplifier's tail takes a copy of the pass current from one finger of the pass device, capped near 20 µA, over a fixed 12 µA. The regulation crossover then falls at no load, where the inner Cc loop is slow, and rises with the load. A 100 µA minimum load inside ldo_ea keeps the pass device's gm up at no load.
+- ldo_core is drawn as one common-centroid cell by layout/ldo_core.py (477 x 304 µm, 562 devices without its dummies) and held on its extraction by signoff/ldo_core.toml. Every bench of the whole regulator simulates the extracted core, from Magic's netlist without its shorted dummies (make build/sim/ldo_core.spice). doc/layout.md describes the floor plan.
 - The IP has no clocked logic. EN, CODE and TRIM are static pins that reach the VIN domain through level shifters, so no logic bench, Icarus reset test, OpenROAD flow or logic fault applies to it.
 
 ![ldo_core](doc/img/core_layout.png)

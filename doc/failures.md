@@ -45,6 +45,24 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 - **The spread missed again with the extracted core.** With the drawn core in the regulator, the accuracy bench read 0.1074% at ss_cold (30 samples) against 0.0817% on the schematic core. The extraction changes the device list, so the same seed gives each unit another draw, and a sigma from 30 samples is itself uncertain by about 13%. The limit of 0.1% sits inside that uncertainty of the third attempt, and the row stays open with this figure (signoff/pending).
 - **PSRR fell by about 10 dB with the drawn core.** At ss_hot the extracted core gives 28.3 dB and 0.74 µA/V of I_R1 ripple at 100 kHz, against 39.3 dB and 0.19 µA/V with the schematic core (psrr bench, same circuits). The ripple of PBIAS against VIN is 8 times larger at 100 kHz and rises with frequency, so the cause is capacitive. The PBIAS gate bus has 236 fF of wiring to 273 other nets in the extraction, mostly the unit drains and stack nodes that cross it, against 745 fF to VIN. PBIAS is held only by the M0 diode (a few µS), so that divider puts VIN ripple on the gates of every unit. A bypass capacitor on PBIAS would slow the start-up, which has 0.6 µs of margin at ss_hot. The row is met at every corner (28.3 dB worst against 26), and the bus is not yet shielded from the drain wires.
 
+Two changes to the second drawing were then tried, each on the extracted core with every other block on its schematic (accuracy bench, 30 samples a corner). The first attempt of the drawing (commit eb92c13, four-device M0 stacks like the units and two-device mirror fingers) read 0.1075% at ss_cold and 0.0967% at ff_cold. On the benches of commit 0391ef3 it starts in 13.7 µs at ss_hot without overshoot or dip (startup_peak -0.07%, function bench), and the lowest headroom of the reference branch at ss with low R and C, 125 °C and 4.5 V is 0.125 V, on the servo follower at trim 0000 (servo bench of corners/crossings.toml).
+
+- **Three-device mirror fingers met the spread at ss_cold but bent the start-up.** Each finger became three NMOS of 30 µm by 20 µm, so W/L and the level of nin stay and the mirror mismatch falls to about two thirds. The spread read 0.0868% at ss_cold and 0.0771% at ff_cold (commit c5012fb), and the mean of I_R1/I_R0 moves by only 0.05% between the two. The function bench at ss_hot still meets its rows (14.2 µs, startup_peak 2.49%), but the start-up is no longer monotonic. At code 00000 VOUT stops near 0.94 V, falls back by 33 mV (56 mV when VIN ramps) and needs 3 µs more to settle, and at code 11111 it overshoots the settled level by 2.6%. The gates on nin have 2.25 times the area of the two-device fingers and only the DAC current charges them, so I_R1 lags the regulation loop, and VOUT follows FB until the mirror turns on.
+- **M0 stacks of five devices gained nothing that 30 samples can show.** Each M0 stack became five PMOS of 2.895 µm by 20 µm against four 2.3 µm devices in a unit, so V_SG stays and the I_R0 mismatch falls to about 0.8. The columns that hold M0 are 24.2 µm wide. A width of 1.25 times the unit (2.875 µm) left the stack weaker than the units, and 2.895 µm puts the corners on both sides of the nominal ratio. With the three-device fingers as well (commit db70fc3) the spread reads:
+
+  | Corner | I_R1/I_R0 spread (%) | Mean of I_R1/I_R0 | Worst error (%) |
+  |---|---|---|---|
+  | tt | 0.0701 | 4.6965 | 0.785 |
+  | ss_cold | 0.0868 | 4.6953 | 0.763 |
+  | ss_hot | 0.0616 | 4.6682 | 1.127 |
+  | ff_cold | 0.0775 | 4.7212 | 1.034 |
+  | ff_hot | 0.0556 | 4.7000 | 0.844 |
+
+  The ratio now moves with the corner, because the M0 stack and the unit stack with its cascode differ in length and width. Its mean rises by 0.55% from ss_cold to ff_cold, against 0.06% for the first attempt (15 of its ff_cold samples kept), and the worst error at ss_hot comes within 0.37% of the 1.5% stretch limit. The start-up has the dip and the overshoot of the mirror change (15.3 µs, startup_peak 2.10%, function bench, ss_hot). PSRR reads 36.9 dB with 0.260 µA/V of I_R1 ripple (psrr bench, ss_hot), and the first attempt read 36.9 dB and 0.263 µA/V on the benches of its own commit. At ss with low R and C, 125 °C and 4.5 V the lowest headroom of the reference branch is 0.133 V, on the servo follower at trim 0000, with 66.4° of servo phase margin, so the five-device stack gains 8 mV there. The M0 devices and the units are not read there, because ngspice finds no values for the devices of the extracted cell.
+- **M0 stacks of five devices alone missed the spread.** With the two-device fingers of the first attempt (commit 5a1768a) the spread read 0.1043% at ss_cold, against 0.1075% without them, and with the three-device fingers it reads 0.0868% at ss_cold with or without them. So the mirror carries the gain. The start-up at ss_hot is monotonic again, with no overshoot (15.4 µs, startup_peak -0.29%, function bench). The larger M0 gate area slows PBIAS, and the start-up takes 1.7 µs longer than in the first attempt on the same benches.
+
+The drawing kept is the first attempt (commit eb92c13), and ratio_spread stays open at its 0.1075% (signoff/pending): the mirror fingers that meet the spread would need the start-up to charge the larger gates on nin first, for instance a kick on nin, and the M0 change makes the ratio depend on the corner for no gain. The branches layout2 (both changes), layout2-attempt2 and layout2-attempt3 hold the other drawings.
+
 ## Regulation loop
 
 - **The EA PMOS loads sat in triode with 0.28 V across them.** VCP was too high. The VCP diode was weakened and the PMOS cascodes widened.
