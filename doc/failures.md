@@ -108,6 +108,7 @@ Minimum load. The 140 µA sink XMB was 27% of the quiescent current. The figures
 - **The release toggled three times in 25 ns at tt.** The falling edge of the first inverter's output coupled back into the detector node just past its threshold. The hysteresis switch now opens on that output, a stage ahead of the kick.
 - **A copy that could not starve held the kick on for good.** On a VIN ramp at ss with low R and C, 125 °C, the kick pulled PBIAS down to the follower's source, the servo drove FGATE high against the starved follower, and the string current copy, whose drain had room to spare, read 1.5 times the string current. The kick never released and VOUT settled 18% high at code 00000. The servo bench's operating point at ss_hot found the same state (follower V_DS 1.5 mV, no loop-gain crossing at trim 0000). The copy's diode now has the W/L of a unit stack, so its drain sits one unit V_SG below VIN like the follower's and starves with it. As four devices in series its gate capacitance delayed the copy, and the kick released at a third of the unit current, so it is one device of the same W/L.
 - **The lift outran the servo at ff_hot.** A 1 µm long lift held VTOP at 1.8 V during the kick, so the string current copy ran 1.5 times high, the kick released with the units 25% over, and VOUT peaked 12% over target at code 11111. The lift is 8 µm long, and the servo takes FGATE over as soon as it is biased.
+- **From EN at code 11111 the hot corners overshoot and then dip before they settle (not mended).** At ss with low R and C, 125 °C and 4.5 V, VOUT rises to 3.606 V (+1.8%) 0.5 µs after RDY, falls to 3.456 V (-2.6%) 0.5 µs later, and creeps into the 1% band over the next 2.5 µs and to within 0.3% by 11.75 µs, while FB follows the amplifier's soft-started reference without overshoot. I_R1·R1 therefore overshoots and then undershoots its final value: the reference current, kicked up by the start-up and released at 0.91 of the unit current, is still settling through the servo loop when the amplifier lets VOUT up. The same start-up reads +1.43% at ff_hot and +0.91% at fs, 125 °C (make corners, doc/corners.md), and +1.33% at ff_hot with the buffer's former 110 µA source, so the buffer is not its cause. The rows are met (startup_peak 5%, startup 20 µs), the start-ups at code 00000 and from the VIN ramp do not overshoot, and a mend would hold RDY, or the amplifier's soft start, until the reference current has settled.
 
 ## Benches and measurements
 
@@ -184,6 +185,6 @@ Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on 
 
 ## Crossed corners
 
-- **The servo lost its follower headroom at ss with low R and C, 125 °C and VIN 4.5 V.** Low R raises I_R0 = V_REF/R_tap to about 11.5 µA, and at ss and 125 °C the M0 diode (ten stacks of four 2 µm by 20 µm PMOS) then needs V_SG of about 3.15 V, so PBIAS sits near 1.35 V. The servo follower between PBIAS and VTOP had 9 mV across it at trim 0000 (VTOP 1.33 V, FGATE at VIN, VTAP 1.135 V against V_REF) and 89 mV at trim 1000, so the servo loop opened at trim 0000 (loop gain below -100 dB) and PSRR at trim 1000 fell to 17.2 dB, with the follower in triode passing the ripple of PBIAS on to I_R0 (corners run of make corners, extracted core). Every locked corner and every other crossing has the headroom. The mend is a shorter M0 diode drop, for instance M0 units at a lower current density or a follower that is not stacked under M0, which changes the drawn core, and it is listed in signoff/pending (headroom_ss_low_r_hot).
+- **The servo lost its follower headroom at ss with low R and C, 125 °C and VIN 4.5 V.** Low R raises I_R0 = V_REF/R_tap to about 11.5 µA, and at ss and 125 °C the M0 diode (ten stacks of four 2 µm by 20 µm PMOS) then needs V_SG of about 3.15 V, so PBIAS sits near 1.35 V. The servo follower between PBIAS and VTOP had 9 mV across it at trim 0000 (VTOP 1.33 V, FGATE at VIN, VTAP 1.135 V against V_REF) and 89 mV at trim 1000, so the servo loop opened at trim 0000 (loop gain below -100 dB) and PSRR at trim 1000 fell to 17.2 dB, with the follower in triode passing the ripple of PBIAS on to I_R0 (corners run of make corners, extracted core). Every locked corner and every other crossing has the headroom. The mend forces I_R0 into the selected tap through a second switch tree while the first senses it, widens the follower to ten 2 µm by 0.5 µm devices and the units to 2.3 µm, hangs PCAS from a unit replica diode, and makes XUCK a closed switch. At this crossing the servo follower now keeps +0.125 V above its V_dsat at trim 0000, +0.234 V at 1000 and +0.317 V at 1111, and every other device of the reference branch at least +0.33 V (servo bench of corners/crossings.toml at ss_lowrc_hot, commit 0cf6d62; the core's own devices printed on its schematic, the follower and the bias devices the same on its extraction). make corners then meets every row at all 12 crossings, with servo_stability 66.4° and psrr 40.1 dB there (doc/corners.md).
 - **The quiescent current read 627.8 µA, then 604.2 µA, at ss with low R and C, -40 °C and 4.5 V.** Low R raises every current that a resistor sets (I_R0, and with it the DAC, the mirror, I_R1 and every bias copy), about 22% above tt. The specification gives its 600 µA limit at tt and 5 V, but the crossings hold the same row, and 604.2 µA missed it (make corners, commit 41355ab: EA 186.9 µA, pass device 182.5 µA with I_R1 and the minimum load, buffer 145.6 µA, core 71.2 µA, from a copy of the power bench with a 0 V source in the VIN lead of each block). The buffer's source now carries 70 µA instead of 110 µA: its PGATE pole falls from about 300 to 272 MHz at ss_cold and 212 MHz at ff_hot (limit 100), the loop margins move by less than 0.5° (ff_hot and ss_hot), and the burst stays at 26.1 mV at ss_hot. The crossing then reads 555.8 µA and tt 456.4 µA (schematic blocks, extracted core).
 
