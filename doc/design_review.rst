@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reading alone, against the speci
      - At ss with low R and C, 125 °C and VIN 4.5 V, I_R0 rises to about 11.5 µA and the M0 diode needs V_SG of 3.12 V. The servo follower had 9 mV across it at trim 0000, where the servo loop opened, and 88 mV at trim 1000, where PSRR read 17.2 dB. The unit cascodes, XUCK, the PCAS sink and the servo load sat at the edge of triode.
      - Blocks servo_stability and psrr at a legal crossing
      - A second switch tree carries I_R0 into the selected tap while the first stays the sense, so the follower source sits near V_REF at every trim. The follower is ten 2 µm by 0.5 µm devices (V_dsat halved), the units are 2.3 µm wide, PCAS hangs 6.25 R_tap below a unit replica diode, and XUCK, which stacked a second cascode drop under the bias unit, is a closed switch.
-     - The servo and psrr benches print V_DS - V_dsat of the follower and of every PBIAS- or PCAS-biased device at trims 0000, 1000 and 1111. At ss_lowrc_hot the lowest is the follower at +0.125 V, trim 0000 (servo bench, schematic). make corners at all 12 crossings (doc/corners.md).
+     - The servo and psrr benches print V_DS - V_dsat of the follower and of every PBIAS- or PCAS-biased device at trims 0000, 1000 and 1111. At ss_lowrc_hot the lowest is the follower at +0.125 V, trim 0000, on the extraction and on the schematic; on the schematic core the unit cascodes keep +0.358 V, the cascode bias unit +0.401 V and the unit stacks +0.365 V (servo bench of corners/crossings.toml, commit 0cf6d62). The extracted core prints only the follower and the bias devices, because ngspice finds no values for the devices inside an extracted cell. make corners meets every row at all 12 crossings, with servo_stability 66.4° and psrr 40.1 dB at ss_lowrc_hot (doc/corners.md).
    * - R2
      - The function bench started up at code 00000 only. At 11111 from a 10 µs VIN ramp at ss_hot VOUT reached the 1% band at 19.99 µs and was still rising. The kick released near half the unit current and left PBIAS a tail of about two time constants of 2.8 µs.
      - Blocks startup at ss_hot
@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reading alone, against the speci
    * - R3
      - The fixed 140 µA minimum load was 27% of the 515.8 µA quiescent current, and the copy of the pass current into the amplifier tail ran in triode, so its ratio was set by its limiter.
      - Costs Iq margin
-     - The copy is one finger of the pass device and saturated, its limiter biased from a second diode under the buffer's bias diode. The minimum load is 100 µA, the input pair's W/L 3.7 and the folded sinks 60 µA. Two further attempts that went lower lost loaded or no-load margin (doc/failures.md, Regulation loop).
+     - The copy is one finger of the pass device and saturated, its limiter biased from a second diode under the buffer's bias diode. The minimum load is 100 µA, the input pair's W/L 3.7 and the folded sinks 60 µA. Two further attempts that went lower lost loaded or no-load margin (doc/failures.md, Regulation loop). The buffer's source carries 70 µA instead of 110 µA, which held the quiescent current below 600 µA at the crossing ss, low R, -40 °C, 4.5 V (555.8 µA against 604.2 µA; make corners).
      - loop bench at every corner (stability, stability_noload, crossover), burst, power at tt.
    * - R4
      - The start-up sense and the RDY detector could sink only about 1.05 times their weak pull-ups at ff with high R, -40 °C and 5.5 V, so either could tip and leave RDY low or the kick on.
@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reading alone, against the speci
      - model_agreement compared code 11111 only, and at 00000 the same cards read the burst 14.8 to 18.4% low. The model was half on with VCCD absent, pulled VOUT below VSS through sinks with no compliance, and fitted one mirror lag for both edges.
      - Blocks model_agreement at the second burst code
      - The model is fitted at both burst codes and interpolates in V_OUT, gates its enable with VCCD and VIN, gives its sinks a compliance and fits the mirror lag at both levels. The fitted cards are committed with their generator (make cards).
-     - model bench at every corner, worse of the two codes, with crossover, margin, PSRR and start-up printed beside the transistors' (doc/model.md).
+     - model bench at every corner, worse of the two codes, with crossover, margin, PSRR and start-up printed beside the transistors' (doc/model.md). make cards on the present circuits reads 3.7 to 11.4%, worst at tt and code 11111, after the tail's copy was taken as its slope at 0.5 mA and its loop through PGATE was taken out of the amplifier's output impedance (doc/failures.md, Model).
    * - R10
      - The README printed "extracted core" from a hand-set flag, tables mixed runs, failure notes named the wrong netlist, undershoot_mv was listed under as_printed without reason, a truncated ASCII raw file cut inside its last value read without error, some mutations survived the tests, and the antenna and density rules and the transient fallback were not written down.
      - Figures that said more than was run

@@ -130,7 +130,7 @@ The main job simulates the whole circuit at the typical corner, bench by bench, 
 
     make typical
 
-The tests are the known-answer cases of the measurement package, then the whole sign-off over every corner and mismatch sample (34 minutes on 8 cores):
+The tests are the known-answer cases of the measurement package, then the whole sign-off over every corner and mismatch sample (doc/run_time.md gives the time of each part):
 
     make test
 
@@ -152,6 +152,12 @@ The shortest bench of every block also runs outside CI at crossings of process, 
 
     make corners
 
+The drawn core's wires, the fitted model cards and the loop's sensitivity to its compensation each have a target outside CI. `make core-rc` runs the core bench at tt on Magic's extraction with resistance against the one with capacitance only and prints the V_OUT shift at every code (doc/layout.md). `make cards` runs the model bench at the five corners and writes model/cards and the model's defaults (doc/model.md). `make dr4` reruns the loop bench at tt with C_ff doubled and with Cc halved (design review, case DR4).
+
+    make core-rc
+    make cards
+    make dr4
+
 ## Files
 
 | Path | Contents |
@@ -164,5 +170,5 @@ The shortest bench of every block also runs outside CI at crossings of process, 
 | layout/ | the klayout.db script that draws ldo_core (`make gds`), and the script of its picture |
 | corners/ | the configuration of the crossed corners, run by make corners |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the datasheet curves (plots.py, needs matplotlib), the results tables, the DR4 loop variants, the model bench (model_bench.py) and the model's records (model_records.py) |
+| tools/ | the datasheet curves (plots.py, needs matplotlib), the results and crossed-corner tables, the bench times, the DR4 loop variants, the core's wire check (core_rc.py), the model bench (model_bench.py), its cards (model_cards.py) and the model's records (model_records.py) |
 | doc/ | datasheet, design review, failure notes, the ldo_core layout, the Verilog-A model, crossed-corner results |

@@ -6,7 +6,7 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 
 ## Operation
 
-- EN high with VCCD present starts the regulator. The reference loop is self-biased and ldo_bias lifts the servo follower until the string conducts, then releases it. The error amplifier holds EAOUT and PGATE at VIN until its own bias is valid (RDY), then lets its VREF input rise through an RC of about 0.4 µs, so VOUT comes up without overshoot, also when VIN ramps with EN already high.
+- EN high with VCCD present starts the regulator. The reference loop is self-biased, and ldo_bias kicks PBIAS down until a unit copy reaches 0.75 of a tenth-scale copy of the string current, then holds the kick off with 0.35 of it. The error amplifier holds EAOUT and PGATE at VIN until its own bias is valid (RDY), then lets its VREF input rise through an RC of about 0.4 µs. VOUT comes up without overshoot at code 00000 and when VIN ramps with EN already high. From EN at code 11111 it overshoots by up to 1.8% and dips by up to 2.6% at the hot corners, because the reference current is still settling when VOUT is let up (doc/failures.md, Start-up).
 - EN low, or VCCD absent, turns every current off, pulls PGATE and EAOUT to VIN and VOUT to VSS. ldo_enable detects VCCD in the VIN domain, so a lost logic supply cannot leave the regulator on.
 - A code change moves only the DAC steering switches. Every unit keeps running, steered either into the mirror or into a dump diode, and each steering pair opens before it closes, so a one-step change takes VOUT from one target to the next with no dip or peak outside the two (the program staircase).
 - The error amplifier's tail follows the load through a capped copy of the pass current, so the regulation crossover is lower at no load, where the inner Cc loop is slow, and higher under load.
@@ -124,9 +124,15 @@ Simulated:
 - loop gain by Tian double injection at VFB and at PGATE, codes 00000, 10000 and 11111, at no load, 0.5 mA and 2.5 mA;
 - the program staircase, 00000 up to 11111 and back one code at a time at 0.5 mA;
 - start-up from EN and from a 10 µs VIN ramp, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent;
-- the shortest bench of every block at twelve crossed corners outside CI (extracted core, doc/corners.md), where the servo loses its follower headroom at ss with low R and C at 125 °C (signoff/pending);
-- the write burst at code 11111 and the code step of 00000 to 11111 and back on the Verilog-A model, with its parameters from block benches at the same corner, at each corner;
+- the shortest bench of every block at twelve crossed corners outside CI (extracted core, doc/corners.md), where every row is met and the stretch crossover reads 4.93 MHz at ff with high R and C at 125 °C (signoff/pending), with V_DS - V_dsat of the reference branch printed at three trims;
+- the write burst at codes 00000 and 11111 and the code step of 00000 to 11111 and back on the Verilog-A model, with its parameters from block benches at the same corner and both codes, at each corner;
 - the 32 × 32 code-transition map and 1,000 write bursts of random length, gap and code on the Verilog-A model alone, at tt and ss_hot, outside CI (make map, make bursts, model figures in Verilog-A model).
+
+Known gaps of what was simulated:
+- in some runs ngspice reached the operating point only by its transient fallback (40 µs from power-up, spice.init), which signoff notes; doc/corners.md lists the crossed-corner runs, and the tables above come from runs whose notes are given under them;
+- the antenna rules are not run on the drawn core, and the density rules only on cells marked for them, as signoff notes;
+- the headroom of the core's own devices is printed only when the core is simulated from its schematic, because ngspice finds no values for the devices inside an extracted cell;
+- the operating point still needs gmin stepping everywhere (doc/failures.md, Operating point).
 
 Not simulated:
 - the code-transition map and the burst patterns at ss_cold, ff_cold and ff_hot, and on the transistors;

@@ -178,7 +178,7 @@ Figures here are from the model bench (`signoff sim signoff/ldo.toml model`) on 
 - **The model's start-up from EN stopped on a time step too small at 5 µs.** The amplifier's pole, now interpolated with the code, divided the ddt of its node, and OpenVAF then solves that derivative as an implicit equation, whose unknown decayed into solver noise long after the start-up. The pole multiplies the node's conductance instead.
 - **The amplifier's output impedance fit missed by 25% at ff_cold, code 00000, 2.5 mA.** The reweighted first-order fit stopped after eight passes, and with the pole near 20 kHz, low in its band, it had not converged. The fit now runs until 1/pole settles.
 - **The model bench gave no value at three of the five corners of a CI run, tt among them.** The reweighted fit of the amplifier's output impedance at code 00000 and 0.5 mA settled on 352 kΩ with a pole at 1.8 MHz, which misses the data by 85% rms, while 65 MΩ and 9.3 kHz miss it by a tenth: with the pole a decade into a band of four and a half decades, and a zero near the top of the band, the passes converge to a point that is not the least relative error. The fit now also searches the pole over a grid across the band, with the best gain for each pole, and keeps the better of the two (tests/test_fit.py).
-- **Once the fit gave values again, the model read the burst 16.1% low at tt, code 00000 (model bench, extracted core, schematic blocks).** The transistors' VOUT fell 13.8 mV in the first 20 ns of the load ramp and went on to 22.8 mV, the model's flattened at 20 mV. The amplifier's tail node rose 52 mV of its 102 mV in the first 40 ns: the tail's copy of the pass current grows about as fast as the pass current at 0.5 mA (1.05 times its share of the whole at tt, 1.18 at ff_cold) and its limiter has flattened it to a fifth of that by 2.5 mA, while the model coupled the tail node into FB on the chord between the two loads. With VOUT held, the copy also closes a loop through PGATE and the pass device back into EAOUT (loop gain 0.69 at tt, 0.5 mA, above 1 at ss_cold and ff_cold), which made the amplifier bench's output impedance negative there. Three attempts were not kept: a power law for the copy and the log of the tail current for the tail node, on the impedance as read (tt 12.1%, no value at ss_cold and ff_cold); a choke in the copy's path on the amplifier bench (tt 26%); and the impedance with the copy's loop taken out, a tail-to-EAOUT gain, and a copy law through the two currents alone (tt 18.2%, ss_cold 16.2%, ff_cold 16.5%). The model now takes the loop out of the impedance, puts it back as tail_gain, and takes the copy as the line through its current and small-signal slope at 0.5 mA, read from the impedance run; a law that also bent through the copy at 2.5 mA read 15 to 16% low at tt, ss_cold and ff_cold, because over the 100 ns of a load step the copy follows its slope and the limiter acts later. make cards then reads 3.7 to 11.4% over the five corners, worst at tt, code 11111, where the model now reads 11.4% high (model bench, extracted core, schematic blocks).
+- **Once the fit gave values again, the model read the burst 16.1% low at tt, code 00000 (model bench, extracted core, schematic blocks).** The transistors' VOUT fell 13.8 mV in the first 20 ns of the load ramp and went on to 22.8 mV, the model's flattened at 20 mV. The amplifier's tail node rose 52 mV of its 102 mV in the first 40 ns: the tail's copy of the pass current grows about as fast as the pass current at 0.5 mA (1.05 times its share of the whole at tt, 1.18 at ff_cold) and its limiter has flattened it to a fifth of that by 2.5 mA, while the model coupled the tail node into FB on the chord between the two loads. With VOUT held, the copy also closes a loop through PGATE and the pass device back into EAOUT (loop gain 0.69 at tt, 0.5 mA, above 1 at ss_cold and ff_cold), which made the amplifier bench's output impedance negative there. Three attempts were not kept: a power law for the copy and the log of the tail current for the tail node, on the impedance as read (tt 12.1%, no value at ss_cold and ff_cold); a choke in the copy's path on the amplifier bench (tt 26%); and the impedance with the copy's loop taken out, a tail-to-EAOUT gain, and a copy law through the two currents alone (tt 18.2%, ss_cold 16.2%, ff_cold 16.5%). The model now takes the loop out of the impedance, puts it back as tail_gain, and takes the copy as the line through its current and small-signal slope at 0.5 mA, read from the impedance run; a law that also bent through the copy at 2.5 mA read 15 to 16% low at tt, ss_cold and ff_cold, because over the 100 ns of a load step the copy follows its slope and the limiter acts later. make cards then reads 3.7 to 11.4% over the five corners, worst at tt, code 11111, where the model now reads 11.4% high (model bench, extracted core, schematic blocks). The price is the settling after a load edge: the model's copy keeps its 0.5 mA slope up to 2.5 mA, where the transistors' has flattened, and the model now settles to 0.1% in 0.35 to 0.44 µs at tt against the transistors' 0.18 to 0.37 µs, with a slow tail (doc/model.md, Write-burst patterns). A copy law that flattens in the model as the limiter does over a load step, and not at DC alone, is the next step.
 - **The model sat half on with VCCD absent, pulled VOUT below VSS, and followed VIN up to 5 V on a VIN ramp.** Its pins were read against VCCD/2, which is 0 V with VCCD absent. The minimum load had no compliance, so at half enable it sank half its current against the discharge switch. On a VIN ramp the saturated loop left the pass device on. The enable now needs VCCD above the detector's 1.0 V and VIN above 4.0 V, where the reference branch conducts, and both sinks fade out below 0.2 V of drain voltage (tests/test_model_states.py).
 - **The write-burst pattern at ss_hot stopped on a time step too small at 2.047 ms, at a code change from 10000 to 11101.** The ripple path was first a node holding the ripple current scaled up to volts, whose ddt carried VIN with a coefficient of 7e-8. The same step alone ran, and the pattern ran with the ripple set to zero. The node now holds VIN high-passed at the ripple's pole, in volts, with unit coefficients in its ddt, and the pattern runs.
 - **The model read PSRR 74 dB against 35.4 dB at tt.** At 100 kHz the transistors' rejection is set by the ripple of I_R1 (0.35 µA/V at tt, 4.5 V, code 11111, so 17.5 mV/V at VOUT), and the model had no path from VIN to I_R1. The core bench now measures the core's own ripple path (its servo ideal), a capacitance of 68 to 76 fF with a pole at 0.34 to 0.68 MHz at code 00000, and the model scales it with the units steered into the mirror. The model then reads 41.6 to 45.6 dB. A bench of the reference path with the real servo and FB held showed a response with more than one pole (its phase past -200° at 316 kHz), which a first-order term cannot carry, so the servo's share stays out of the model.

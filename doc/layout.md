@@ -111,7 +111,7 @@ These inner nets are labelled too, so benches can probe them on the extracted ne
 
 ## Checks and results
 
-`signoff run signoff/ldo_core.toml -j 2` on commit 0589047 (2026-12-21, 27 min 8 s on two cores of a shared machine) reads SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, the extraction, the row accuracy_core, and the planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) caught by LVS. Magic finds 865 devices, 303 of them shorted dummies, and build/sim/ldo_core.spice keeps the other 562 with 2,590 wire capacitors. signoff notes that antenna and density rules are not run on this cell, and that the core bench holds six kit devices that are in no layout (the ideal servo's follower and the PCAS replica).
+`signoff run signoff/ldo_core.toml -j 2` on commit 0589047 (2026-12-21, 27 min 8 s on two cores of a shared machine) reads SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, the extraction, the row accuracy_core, and the planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) caught by LVS. Magic finds 865 devices, 303 of them shorted dummies, and build/sim/ldo_core.spice keeps the other 562 with 2,590 wire capacitors. signoff notes that antenna and density rules are not run on this cell, and that the core bench holds six kit devices that are in no layout (the ideal servo's follower and the PCAS replica). The density rules apply to the chip after fill, and the cell has no fill, so they are left to the chip. signoff runs no antenna rules on an analog cell. Magic's antennacheck, run by hand on build/gds/ldo_core.gds of commit 2dffec8 (gds read, load -dereference, extract all with extract do local and extract no all, then antennacheck, as the kit's check_antenna.py does), reported no violation in 19 s. It also printed "no such node" for one internal node of every PMOS stack cell while it built its flattened netlist, and it was not shown to catch a planted violation, so the antenna rules stand as not checked.
 
 The row accuracy_core runs benches/core.sp on the extracted netlist without its shorted dummies, with the servo and the error amplifier ideal, 30 fixed-seed samples a corner. The limit is 3%.
 

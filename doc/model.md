@@ -44,45 +44,43 @@ with `pre_osdi build/model/ldo.osdi` in the control section. The committed cards
 
 ## Results
 
-The figures come from `signoff sim signoff/ldo.toml model --corner C --schematic` at every corner, run by `make cards SIM_FLAGS=--schematic` on commit e01bb7d (the circuits as in 9ee2f2a). Each compares the transistors (every block on its schematic, as signoff labels the row) with the model at the same corner. The undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges), and model_agreement is the worse of the two codes.
+The figures come from `signoff sim signoff/ldo.toml model --corner C` at every corner, run by `make cards` on the circuits of commit 1f19d28 with the model and amplifier bench of commit 2dffec8 (2026-12-21). Each compares the transistors (ldo_core from its extraction, every other block from its schematic; signoff labels the row schematic) with the model at the same corner. The undershoot is that of the write burst (0.5 to 2.5 mA, 100 ns edges), and model_agreement is the worse of the two codes.
 
 | Corner | 00000, transistors (mV) | 00000, model (mV) | 00000, error (%) | 11111, transistors (mV) | 11111, model (mV) | 11111, error (%) | model_agreement (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 14.98 | 14.20 | 5.20 | 15.79 | 14.84 | 5.98 | 5.98 |
-| ss_cold | 13.05 | 12.55 | 3.86 | 14.09 | 13.43 | 4.70 | 4.70 |
-| ss_hot | 22.27 | 21.51 | 3.42 | 24.37 | 23.38 | 4.09 | 4.09 |
-| ff_cold | 10.23 | 9.53 | 6.80 | 10.56 | 9.73 | 7.90 | 7.90 |
-| ff_hot | 18.24 | 17.27 | 5.28 | 18.89 | 17.77 | 5.91 | 5.91 |
+| tt | 22.88 | 23.29 | 1.79 | 22.17 | 24.70 | 11.38 | 11.38 |
+| ss_cold | 20.95 | 21.05 | 0.49 | 21.00 | 22.77 | 8.43 | 8.43 |
+| ss_hot | 26.10 | 28.70 | 9.98 | 25.85 | 25.44 | 1.60 | 9.98 |
+| ff_cold | 19.02 | 17.35 | 8.79 | 18.77 | 19.37 | 3.24 | 8.79 |
+| ff_hot | 24.59 | 25.37 | 3.14 | 22.73 | 23.58 | 3.75 | 3.75 |
 
-The model reads the burst 3.4 to 7.9% low at both codes and every corner, worst at 11111. From 11111 to 00000 its undershoot falls 2.0 to 8.0%, the transistors' 3.1 to 8.6%. The shape of the dip follows the transistors' at both codes, and the model recovers a little later once the load ramp ends.
+The model reads the burst within 11.4% at both codes and every corner, high at eight of the ten points and low at ff_cold, code 00000, and at ss_hot, code 11111. Its worst, 11.38% at tt and code 11111, leaves 3.6 points to the 15% limit, so the row is met with less margin than with the model before the tail's copy was taken as its slope (3.4 to 7.9% low on the circuits of commit 9ee2f2a, before the copy was rebuilt as a saturated finger of the pass device): the copy now carries the step, and how fast its limiter acts within a load step is not modelled (doc/failures.md, Model).
 
 The code step is 00000 to 11111 and back at 0.5 mA, settling to within 1% of the target.
 
 | Corner | Up, transistors (µs) | Up, model (µs) | Down, transistors (µs) | Down, model (µs) |
 |---|---|---|---|---|
-| tt | 0.850 | 0.839 | 1.049 | 1.058 |
-| ss_cold | 0.922 | 0.917 | 1.082 | 1.083 |
-| ss_hot | 1.156 | 1.143 | 1.450 | 1.458 |
-| ff_cold | 0.633 | 0.622 | 0.772 | 0.773 |
-| ff_hot | 0.847 | 0.830 | 1.113 | 1.122 |
+| tt | 0.885 | 0.846 | 1.058 | 1.073 |
+| ss_cold | 0.964 | 0.917 | 1.078 | 1.091 |
+| ss_hot | 1.201 | 1.159 | 1.464 | 1.485 |
+| ff_cold | 0.661 | 0.625 | 0.777 | 0.787 |
+| ff_hot | 0.885 | 0.846 | 1.138 | 1.159 |
 
 The bench also prints, beside the transistors' figures, the loop at VFB (code 11111, 2.5 mA, the loop bench's Tian probe), the PSRR at 100 kHz (code 11111, 2.5 mA, VIN 4.5 V) and the start-up from EN (code 11111, 1 mA, to within 1% of 3.55 V). These are printed and gate nothing.
 
 | Corner | Crossover, transistors (MHz) | Crossover, model (MHz) | Margin, transistors (°) | Margin, model (°) | PSRR, transistors (dB) | PSRR, model (dB) | Start-up, transistors (µs) | Start-up, model (µs) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.53 | 7.64 | 69.1 | 70.1 | 35.4 | 43.8 | 8.25 | 1.02 |
-| ss_cold | 7.34 | 7.39 | 70.7 | 71.8 | 33.6 | 42.9 | 7.18 | 1.08 |
-| ss_hot | 5.49 | 5.52 | 70.8 | 71.6 | 34.8 | 41.6 | 12.43 | 1.38 |
-| ff_cold | 10.30 | 10.65 | 66.8 | 67.9 | 35.6 | 45.6 | 4.24 | 0.75 |
-| ff_hot | 7.68 | 7.86 | 66.9 | 67.8 | 37.6 | 44.6 | 9.34 | 1.03 |
+| tt | 8.70 | 8.47 | 66.6 | 69.0 | 38.6 | 35.3 | 5.43 | 1.02 |
+| ss_cold | 9.74 | 9.52 | 66.2 | 68.6 | 37.6 | 34.3 | 6.38 | 1.08 |
+| ss_hot | 5.84 | 5.77 | 69.6 | 71.1 | 36.9 | 33.9 | 7.14 | 1.40 |
+| ff_cold | 12.53 | 12.40 | 63.6 | 66.3 | 39.7 | 36.6 | 4.15 | 0.76 |
+| ff_hot | 7.80 | 7.71 | 66.2 | 68.4 | 39.7 | 36.3 | 6.10 | 1.05 |
 
-- The loop agrees within 3.4% in crossover and 1.1° in margin at every corner.
-- The model's PSRR is 6.7 to 10.0 dB better. At 100 kHz the transistors' rejection is set by the ripple of I_R1, most of which comes through the servo. The model carries only the core's own ripple path, from the core bench with its servo ideal.
-- The model starts up 3.5 to 11.1 µs sooner. It has no bias start-up, no kick and release of the reference branch, no settling of PBIAS, no RDY hold and no soft start, so its VOUT rises as soon as the mirror's lag lets it, and its start-up time is no estimate of the transistors'.
+- The loop agrees within 2.7% in crossover and 2.7° in margin at every corner.
+- The model's PSRR is 3.0 to 3.3 dB worse. At 100 kHz the transistors' rejection is set by the ripple of I_R1. The model carries the core's own ripple path, from the core bench with its servo ideal, and none of the servo's share, which a first-order term cannot carry (doc/failures.md, Model).
+- The model starts up 4.1 to 5.7 µs sooner. It has no bias start-up, no kick and release of the reference branch, no settling of PBIAS, no RDY hold and no soft start, so its VOUT rises as soon as the mirror's lag lets it, and its start-up time is no estimate of the transistors'.
 
-The bench takes 214 to 244 s of simulation a corner (two runs at a time on a shared machine), 190 to 219 s of it in the transistors' runs (two bursts, the code step, the loop case, the rejection and the start-up) and 18 to 29 s in the block benches at both codes. With one burst code and no loop, rejection or start-up it took 87 s at tt on commit 9ee2f2a.
-
-The planted fault buffer_source_tenth (the buffer's source drawn 22 µm wide in place of 220 µm) moves the model's buffer through its block bench. The buffer bench prints the current of the buffer's source as buffer.slew_current_ua, the current that the model takes as i_buffer for its gate slew, and the row buffer_slew holds it at 55 µA or more, half of the 110 µA that the quiescent budget gives the source. Clean, it reads 109.0 to 111.7 µA at the five corners, and with the fault 11.15 µA at tt, where pgate_pole also falls from 277.8 to 78.7 MHz (`signoff sim signoff/ldo.toml buffer --corner tt --schematic`, with and without the patch in a copy of the tree). A fault names one row, so the patch stands twice in signoff/ldo.toml, as buffer_source_tenth for buffer_slew and as buffer_source_tenth_pole for pgate_pole.
+The planted fault buffer_source_tenth (the buffer's source drawn 14 µm wide in place of 140 µm) moves the model's buffer through its block bench. The buffer bench prints the current of the buffer's source as buffer.slew_current_ua, the current that the model takes as i_buffer for its gate slew, and the row buffer_slew holds it at 55 µA or more. The row was set at half of the 110 µA source, and the source now carries 70 µA, so that the quiescent current holds 600 µA at the crossing ss, low R, -40 °C (doc/failures.md, Crossed corners). Clean, it reads 70.3 µA at ss_cold and ff_hot (`signoff sim signoff/ldo.toml buffer`, schematic buffer and pass device), with pgate_pole 272 and 212 MHz. A fault names one row, so the patch stands twice in signoff/ldo.toml, as buffer_source_tenth for buffer_slew and as buffer_source_tenth_pole for pgate_pole.
 
 ## Code-transition map
 
@@ -94,16 +92,16 @@ The model alone runs the settling of every code change at 0.5 mA, at tt and at s
 - The map is written to build/map/code_map_tt.csv and code_map_ss_hot.csv (rows are the start code, columns the new code, µs).
 - The transistors' code step is the codestep bench, run by the same target at the same corner through `signoff sim` on the same netlists. Its settle_us is the worse of its two steps.
 
-The figures are from `make map SIM_FLAGS=--schematic` on commit e01bb7d, every cell on its schematic for the fits and for the transistors' code step.
+The figures are from `make map` on the tree of commit 2dffec8 (2026-12-21), ldo_core from its extraction and every other cell from its schematic, for the fits and for the transistors' code step.
 
 | Corner | Worst cell (µs) | Worst cell, from and to | Median cell (µs) | 00000 to 11111, model (µs) | 00000 to 11111, transistors (µs) | 11111 to 00000, model (µs) | 11111 to 00000, transistors (µs) | codestep.settle_us, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.058 | 11111 to 00000 | 0.713 | 0.839 | 0.850 | 1.058 | 1.049 | 1.049 |
-| ss_hot | 1.458 | 11111 to 00000 | 0.974 | 1.143 | 1.156 | 1.458 | 1.450 | 1.450 |
+| tt | 1.073 | 11111 to 00000 | 0.721 | 0.846 | 0.885 | 1.073 | 1.058 | 1.058 |
+| ss_hot | 1.485 | 11111 to 00000 | 0.988 | 1.159 | 1.201 | 1.485 | 1.464 | 1.464 |
 
-The slowest cells are the large falls to low codes. They end in the narrowest band (20 mV at 00000), and the mirror's lag is longest there, because its time constant grows as I_R1^-0.6. Single steps are the fastest cells, with medians of 0.27 µs up and 0.26 µs down at tt.
+The slowest cells are the large falls to low codes. They end in the narrowest band (20 mV at 00000), and the mirror's lag is longest there, because its time constant grows as I_R1^-0.6. Single steps are the fastest cells, with medians of 0.27 µs up and 0.26 µs down at tt (0.36 and 0.37 µs at ss_hot).
 
-The model settles 1.1 to 1.3% sooner than the transistors going up and 0.6 to 0.9% later going down, at both corners. On an earlier commit (9c1fd68) the transistors' code step at ss_hot read 1.608 µs up, because its operating point came from ngspice's 10 µs transient fallback and VOUT was still 17 mV low when the code stepped. The configurations now give the fallback 40 µs.
+The model settles 3.5 to 4.4% sooner than the transistors going up and 1.4% later going down, at both corners. On an earlier commit (9c1fd68) the transistors' code step at ss_hot read 1.608 µs up, because its operating point came from ngspice's 10 µs transient fallback and VOUT was still 17 mV low when the code stepped. The configurations now give the fallback 40 µs.
 
 ![Code map at tt](img/code_map_tt.png)
 
@@ -119,18 +117,20 @@ The model settles 1.1 to 1.3% sooner than the transistors going up and 0.6 to 0.
 - The settling after a step is read up to the release, and after a release up to the next code change. The 1% band of code_change is wider than the model's dip at every code, so these are read to within 0.1% of the code's target, around the level that VOUT holds at the close of the window. An edge whose window closes with VOUT still moving would count as unsettled.
 - Each burst's figures go to build/bursts/bursts_tt.csv and bursts_ss_hot.csv.
 
-The figures are from `make bursts SIM_FLAGS=--schematic` on commit e01bb7d. Bursts are numbered from 0 in the order of the pattern.
+The figures are from `make bursts` on the tree of commit 2dffec8 (2026-12-21), the model fitted with ldo_core from its extraction. Bursts are numbered from 0 in the order of the pattern.
 
-| Corner | Figure | Worst | Burst and code of the worst | Bursts within 0.1% of the worst | Edges not settled |
+| Corner | Figure | Worst | Code of the worst | Bursts within 0.1% of the worst | Edges not settled in their window |
 |---|---|---|---|---|---|
-| tt | undershoot | 14.858 mV | 62, 11111 | 1, and the other 36 bursts at 11111 read 14.843 mV | |
-| tt | settling after a step | 0.133 µs | 908, 00000 | 22, every burst at 00000 | 0 |
-| tt | settling after a release | 0.134 µs | 252, 00000 | 22, every burst at 00000 | 0 |
-| ss_hot | undershoot | 23.376 mV | 631, 11111 | 37, every burst at 11111 | |
-| ss_hot | settling after a step | 0.156 µs | 668, 00000 | 21 of the 22 bursts at 00000 | 0 |
-| ss_hot | settling after a release | 0.157 µs | 361, 00000 | 22, every burst at 00000 | 0 |
+| tt | undershoot | 24.695 mV | 11111 | 37, at 11111 | |
+| tt | settling after a step | 0.425 µs | 00000 | 21, at 00000 | 54 |
+| tt | settling after a release | 0.438 µs | 00000 | 22, at 00000 | 3 |
+| ss_hot | undershoot | 28.703 mV | 00000 | 22, at 00000 | |
+| ss_hot | settling after a step | 0.527 µs | 00000 | 20, at 00000 | 68 |
+| ss_hot | settling after a release | 0.538 µs | 00000 | 20, at 00000 | 27 |
 
-The pattern does not move these figures. The undershoot follows the code alone, from 14.204 mV at 00000 to 14.843 mV at 11111 at tt (21.514 to 23.376 mV at ss_hot), the figures of the model bench at both codes, and the bursts of one code agree within 0.015 mV, so the worst burst of each figure is only one of many that tie within the solver's noise. Every gap is at least 6 µs and every burst at least 0.5 µs long, against about 0.16 µs of settling, so no edge meets the recovery from the one before. The model reads the write burst 3.4 to 7.9% below the transistors at every corner and both codes (Results, above).
+The undershoot follows the code alone and equals the model bench's at both codes (24.70 mV at 11111 at tt, 28.70 mV at 00000 at ss_hot), and the bursts of one code agree within 0.1%, so the worst burst of each figure is only one of many that tie. The model reads the write burst within 11.4% of the transistors at every corner and both codes (Results, above).
+
+The settling is not a figure to rely on. The model settles to within 0.1% in 0.42 µs after the step and 0.44 µs after the release at tt, code 00000, against 0.33 and 0.37 µs for the transistors' write burst, and at code 11111 in 0.35 and 0.36 µs against 0.18 and 0.24 µs (model bench's burst runs, tt). The model's copy of the pass current into the amplifier's tail follows its slope at 0.5 mA up to 2.5 mA, where the transistors' copy has flattened, so its loop through PGATE and the tail is stronger there and leaves a slow tail. Bursts shorter than about 1 µs (54 at tt, 68 at ss_hot) are released before VOUT settles, and after 3 releases at tt and 27 at ss_hot VOUT still moves when the next code change comes 1 µs or more later. The earlier model, whose copy followed the chord between the two loads, settled in 0.13 to 0.16 µs, faster than the transistors.
 
 ![Deepest undershoot of the pattern](img/bursts_worst.png)
 
