@@ -161,12 +161,12 @@ The plan was reviewed before any design work by reading alone, against the speci
      - Block rows with 450 mismatch runs, six extractions, the model's second burst code, two more start-up records and more extracted leaves take CI to about 45 minutes.
      - Costs the CI time aim
      - Sampled block rows run at one corner, the operating point is mended first, and the README carries a time table.
-     - The time table of the clean-clone CI run (doc/run_time.md).
+     - The time table of the clean-clone CI run (doc/run_time.md): 47 min 46 s on commit 2552b98, past the 45 minutes, with two model runs beside it for part of the run; the loop bench, whose operating points still take gmin stepping or the transient fallback, is the long pole at 364 to 816 s a corner.
    * - P4
      - ldo_ea does not converge alone with its ports held, and the model's amplifier bench needs bounded servos and a nodeset, so an offset row with 30 fresh operating points a corner would fail now and then.
      - Would block the amplifier's offset row
      - The operating point is mended before the offset row is added.
-     - doc/failures.md, Operating point: the stated cause did not hold (the 81-point test had found a false solution), and the findings and attempts are recorded there.
+     - doc/failures.md, Operating point: the stated cause did not hold (the 81-point test had found a false solution), and the findings and attempts are recorded there. Not mended yet: every operating point still needs gmin stepping, and 14 runs of the clean-clone CI of commit 2552b98 reached theirs only by the transient fallback (README, Results), so the offset row waits.
    * - P5
      - A tail of a few µA at light load would cut the crossover at 0.5 mA and ss_hot from 5.18 to about 2.8 MHz and raise the amplifier's offset 1.6 times.
      - Would cost the crossover and the offset budget

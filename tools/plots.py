@@ -92,20 +92,28 @@ def staircase():
     save(figure, "staircase_tt.png")
 
 
-def startup():
+def startup(corner="tt"):
     figure, axis = plt.subplots(figsize=(6, 3))
-    time, vout, enable = transient("function", "function_en.raw", "vout", "en")
-    axis.plot(time * 1e6, vout, label="EN rises at 1 us")
-    time, vout, supply = transient("function", "function_ramp.raw", "vout", "vin")
-    axis.plot(time * 1e6, vout, label="VIN ramps from 1 us to 11 us, EN high")
-    axis.plot(time * 1e6, supply, color="0.6", linewidth=0.8, label="VIN of the ramp")
-    axis.set_xlim(0, 21)
+    place = folder("function").with_name(corner)
+    for code in ("00000", "11111"):
+        plot = read_raw(place / f"function_en_c{code}.raw")[0]
+        axis.plot(np.real(plot.scale) * 1e6, np.real(plot.vector("v(vout)")), label=f"EN rises at 1 us, code {code}")
+    for code in ("00000", "11111"):
+        plot = read_raw(place / f"function_ramp_c{code}.raw")[0]
+        axis.plot(np.real(plot.scale) * 1e6, np.real(plot.vector("v(vout)")), linestyle="--",
+                  label=f"VIN ramps from 1 us to 11 us, code {code}")
+    axis.plot(np.real(plot.scale) * 1e6, np.real(plot.vector("v(vin)")), color="0.6", linewidth=0.8, label="VIN of the ramp")
+    axis.set_xlim(0, 25)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("start-up, code 00000, 1 mA", fontsize=9)
-    axis.legend(fontsize=8)
+    axis.set_title(f"start-up at {corner}, 1 mA", fontsize=9)
+    axis.legend(fontsize=7)
     axis.grid(True, alpha=0.3)
-    save(figure, "startup_tt.png")
+    save(figure, f"startup_{corner}.png")
+
+
+def startup_hot():
+    startup("ff_hot")
 
 
 def psrr():
@@ -146,5 +154,5 @@ if __name__ == "__main__":
     if len(sys.argv) > 1:
         RUNS = Path(sys.argv[1])
     OUT.mkdir(parents=True, exist_ok=True)
-    for draw in (burst, loop, codestep, staircase, startup, psrr, accuracy_spread):
+    for draw in (burst, loop, codestep, staircase, startup, startup_hot, psrr, accuracy_spread):
         draw()

@@ -45,82 +45,51 @@ The feedback path from VOUT to FB is R1 (with C_ff across it) over a cascoded cu
 
 ## Results
 
-Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in the limits files) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner. Every figure comes from one run, .ci/run on a clean clone of commit 362e42d with an empty HOME, started 2026-12-20 17:06 UTC: pytest (205 cases passed), `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), then `signoff run signoff/ldo.toml` (SIGNOFF OPEN, exit 0, ratio_spread the only row open). tools/results_table.py wrote the tables from the run's values.csv.
+Each figure is the worst of its row over the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot, with VIN and temperature as in the limits files) and, for the rows with samples, over 30 fixed-seed mismatch samples a corner. Every figure comes from one run, .ci/run on a clean clone of commit 2552b98 with ../shared beside it and an empty HOME, started 2026-12-21 09:56 UTC: pytest (344 cases passed), `signoff run signoff/ldo_core.toml` (SIGNOFF PASS), then `signoff run signoff/ldo.toml` (SIGNOFF OPEN, exit 0, ratio_spread the only row open). tools/results_table.py wrote the tables from the run's values.csv, and took the extracted cells from its cells.spice.
 
-In both configurations ldo_core is simulated from its extraction (Magic, capacitance only) without the shorted dummies, and in ldo.toml every other block from its schematic with the estimated wire loads of spice/ldo.spice between blocks. model_agreement compares the Verilog-A model, fitted at each corner, with these netlists. Rows that are missed stand in signoff/pending with their reasons.
+signoff labels a row "schematic" while any block of its netlist is a schematic. In both configurations ldo_core is simulated from its extraction (Magic, capacitance only) without the shorted dummies, as the run's cells.spice shows, and in ldo.toml every other block from its schematic, with the estimated wire loads of spice/ldo.spice between blocks. model_agreement compares the Verilog-A model, fitted at each corner, with these netlists. Rows that are missed stand in signoff/pending with their reasons.
 
-The drawn core alone, `signoff run signoff/ldo_core.toml`: DRC zero in the KLayout deck and in Magic's full rules, LVS matched (532 devices, 26 ports), the planted layout fault core_bit1_gates caught by LVS.
-
-| Row | Limit | Worst | Where | Netlist | Run | Status |
-|---|---|---|---|---|---|---|
-| accuracy_core | at most 3 % | 0.2207 % | ss_cold sample 22 | extracted core | clean-clone CI, 2026-12-20 17:06 UTC | met |
-
-The whole regulator, `signoff run signoff/ldo.toml`. Both planted circuit faults were caught: core_bit_swap fails function_tt, and buffer_source_tenth (the buffer's source drawn at a tenth of its width) fails pgate_pole.
+The drawn core alone, `signoff run signoff/ldo_core.toml`: DRC zero in the KLayout deck and in Magic's full rules, LVS matched, the planted layout fault core_bit1_gates caught by LVS. signoff notes that the antenna rules are not run and the density rules run only on cells marked for them (doc/layout.md).
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 3 % | 0.04175 % | tt | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| function | at most 3 % | 0.08675 % | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| startup | at most 20 us | 19.43 us | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| burst | at most 350 mV | 24.61 mV | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| stability | at least 45 deg | 53.73 deg | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| flat_loop | at most 1.5 | 1.017  | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| crossover | at least 5 MHz (stretch) | 5.083 MHz | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| servo_stability | at least 45 deg | 68.25 deg | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| accuracy | at most 3 % | 0.6463 % | ss_cold sample 11 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| accuracy_stretch | at most 1.5 % (stretch) | 0.6463 % | ss_cold sample 11 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| code_change | at most 3 us | 1.475 us | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| psrr | at least 26 dB | 28.04 dB | ss_cold vdd=4.5 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| power | at most 600 uA | 515.8 uA | tt | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| model_agreement | at most 15 % | 8.13 % | ff_cold | model against extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| level | at most 100 ns | 8.795 ns | ss_cold vdd=5.5 | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| startup_peak | at most 5 % | -0.0413 % | tt | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| stability_noload | at least 45 deg | 46.14 deg | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| ratio_spread | at most 0.001  (sigma/mean) | 0.001074  | ss_cold, sigma/mean of 30 samples | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | missed |
-| code_staircase | at most 25 mV | 7.509 mV | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| vin_first | at most 0.1 V | 0.006606 V | ss_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| disabled_current | at most 1 uA | 0.5431 uA | ff_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| disabled_output | at most 0.1 V | 1.71e-05 V | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| reenable_overshoot | at most 5 % | -0.02365 % | ff_cold | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
-| pgate_pole | at least 100 MHz | 237.5 MHz | ss_hot | extracted core, schematic blocks | clean-clone CI, 2026-12-20 17:06 UTC | met |
+| accuracy_core | at most 3 % | 0.206 % | ss_cold sample 16 | layout (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
 
-After this run the model's core bench was changed to step the code with a pulse source (commit 6809a83), and two known-answer tests were added. A second .ci/run on a clean clone of commit 0fd5fb7, started 2026-12-20 17:56 UTC, passed in 2,250 s (207 pytest cases, SIGNOFF PASS for the core, SIGNOFF OPEN for the regulator with ratio_spread open). Its values.csv equals the first run's in every figure but model_agreement, which reads 4.20 to 8.15% (8.154% worst, ff_cold). The model now settles 4 to 9% later than the transistors (doc/model.md, Results).
+The whole regulator, `signoff run signoff/ldo.toml`. All three planted faults were caught: core_bit_swap fails function_tt, and buffer_source_tenth (the buffer's source drawn at a tenth of its width) fails buffer_slew and pgate_pole.
 
-Some figures moved when the drawn core replaced the schematic core in the regulator. PSRR fell from 37 to 39 dB to 28 to 30 dB, code_staircase rose from 2.8 to 7.5 mV (ff_hot, at the carry from 01111 to 10000), and ratio_spread read 0.107% at ss_cold against 0.082%. doc/failures.md gives the causes. The crossed corners, run outside CI by make corners, are in doc/corners.md, and the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md.
+| Row | Limit | Worst | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at most 3 % | 0.128 % | tt | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| function | at most 3 % | 0.1746 % | ss_cold | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| startup | at most 20 us | 13.67 us | ss_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| burst | at most 350 mV | 26.1 mV | ss_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| stability | at least 45 deg | 51.24 deg | ss_cold | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| flat_loop | at most 1.5 | 1.06  | ss_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| crossover | at least 5 MHz (stretch) | 5.029 MHz | ss_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| servo_stability | at least 45 deg | 66.16 deg | ff_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| accuracy | at most 3 % | 0.7834 % | ff_cold sample 8 | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| accuracy_stretch | at most 1.5 % (stretch) | 0.7834 % | ff_cold sample 8 | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| code_change | at most 3 us | 1.464 us | ss_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| psrr | at least 26 dB | 36.94 dB | ss_hot vdd=4.5 | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| power | at most 600 uA | 456.4 uA | tt | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| model_agreement | at most 15 % | 11.38 % | tt | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| level | at most 100 ns | 5.58 ns | ss_cold vdd=5.5 | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| startup_peak | at most 5 % | 1.433 % | ff_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| detector_margin | at least 1.7 | 2.412  | ss_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| stability_noload | at least 45 deg | 46.57 deg | ff_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| ratio_spread | at most 0.001  (sigma/mean) | 0.001075  | ss_cold, sigma/mean of 30 samples | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | missed |
+| code_staircase | at most 25 mV | 6.045 mV | ff_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| vccd_loss | at most 0.1 V | 1.313e-07 V | ff_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| vin_first | at most 0.1 V | 0.00661 V | ss_cold | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| disabled_current | at most 1 uA | 0.7303 uA | ff_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| disabled_output | at most 0.1 V | 1.747e-05 V | ff_cold | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| reenable_overshoot | at most 5 % | 1.342 % | ff_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| buffer_slew | at least 55 uA | 69.34 uA | ff_cold | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
+| pgate_pole | at least 100 MHz | 204 MHz | ss_hot | schematic (ldo_core extracted) | clean-clone CI, 2026-12-21 09:56 UTC | met |
 
-## Run time
+signoff noted that the operating point came only from ngspice's transient fallback (40 µs from power-up) in 14 runs of this run: the loop bench at tt, ss_hot and ff_hot, the psrr bench at ss_hot and ff_hot, and 9 of the 150 accuracy samples (ss_cold 10, ss_hot 5, 12, 13, 17, 19, 20 and 27, ff_hot 29). Their figures stand as printed; the operating point still needs gmin stepping everywhere, and doc/failures.md (Operating point) records three attempts that did not mend it.
 
-The same clean-clone .ci/run took 2,026 s (34 minutes) on 8 cores with nothing else running: about 1 minute of installation and pytest, 6 minutes for signoff/ldo_core.toml and 27 minutes for signoff/ldo.toml. The table gives the wall time of each run of a bench, from the time stamps of its run folder (tools/bench_times.py), with up to eight runs at once. The last column is one run of each bench at tt on the circuits as they stood before the work below (commit 162abe5, schematic core, six runs at once), and for core the earlier figure of about 25 s a sample on the extracted core.
-
-| Bench | Runs | Median (s) | Longest (s) | Sum (s) | Before, tt (s) |
-|---|---|---|---|---|---|
-| accuracy | 150 | 49 | 88 | 7349 | 73 |
-| buffer | 5 | 4 | 4 | 17 | new |
-| burst | 5 | 92 | 130 | 487 | 101 |
-| codestep | 5 | 56 | 80 | 294 | 75 |
-| enable | 5 | 75 | 86 | 369 | 66 |
-| function | 5 | 67 | 83 | 350 | 76 |
-| level | 6 | 5 | 6 | 31 | 12 |
-| loop | 5 | 214 | 283 | 1133 | 362 |
-| model | 5 | 122 | 150 | 638 | new |
-| power | 1 | 18 | 18 | 18 | 28 |
-| psrr | 5 | 48 | 115 | 338 | 75 |
-| servo | 5 | 52 | 78 | 292 | 55 |
-| staircase | 5 | 207 | 233 | 1046 | 211 |
-
-| Bench | Runs | Median (s) | Longest (s) | Sum (s) | Before, tt (s) |
-|---|---|---|---|---|---|
-| core | 150 | 15 | 21 | 2327 | 25 |
-
-The run time came down in four steps, with the extracted core added to every bench of the regulator on the way.
-
-- KLU in place of the sparse solver (spice.options of each configuration), the same figures in about two thirds of the time.
-- The regulator simulates Magic's netlist without the 303 shorted dummies (make build/sim/ldo_core.spice). An operating point of the regulator with the extracted core takes 8.2 s, against 13.2 s with the dummies and 8.5 s with the schematic core (ngspice run by hand on the power bench's netlist at tt, code 11111, with KLU).
-- The accuracy bench walks the codes with pulse sources, whose edges are breakpoints, and reads only settled levels, so its step control is looser (trtol 15, steps up to 250 ns). A sample took about 70 s before and 35 to 50 s now.
-- The core bench, likewise on pulse sources and on the netlist without dummies, takes 15 s a sample against about 25 s.
-
-In the run before this one, CI took 64 minutes with the schematic core in the regulator. The operating point of the regulator still costs about 1,200 Newton iterations, which is most of the loop bench's time (doc/failures.md, Operating point).
+Rows met with little margin: stability_noload reads 46.57° at ff_hot against 45, the stretch crossover 5.03 MHz at ss_hot against 5, and ratio_spread is missed at 0.1075% at ss_cold. From EN at code 11111 the hot corners overshoot by up to 1.43% (startup_peak and reenable_overshoot at ff_hot) and then dip before they settle (doc/failures.md, Start-up). The crossed corners, run outside CI by make corners, are in doc/corners.md, the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md, and the time of each bench in doc/run_time.md.
 
 ## Use
 

@@ -40,56 +40,60 @@ The output capacitor is inside the IP. The loop was simulated with that 100 pF a
 
 ## Electrical characteristics
 
-The figures are from one run, .ci/run on a clean clone of commit 362e42d, 2026-12-20 17:06 UTC. Min and Max span the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, for the rows with samples, 30 fixed-seed mismatch samples a corner. Typ is the tt figure, or the median of its 30 samples. Every transistor figure is from the extracted ldo_core (Magic, capacitance only, shorted dummies left out) with the other blocks on their schematics and the estimated wire loads between blocks. tools/results_table.py --spread wrote the tables.
+The figures are from one run, .ci/run on a clean clone of commit 2552b98, 2026-12-21 09:56 UTC. Min and Max span the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, for the rows with samples, 30 fixed-seed mismatch samples a corner. Typ is the tt figure, or the median of its 30 samples. Every transistor figure is from the extracted ldo_core (Magic, capacitance only, shorted dummies left out) with the other blocks on their schematics and the estimated wire loads between blocks; signoff labels such a row "schematic", and the run's cells.spice shows the extracted core. tools/results_table.py --spread wrote the tables.
 
 The drawn core alone, with the servo and the error amplifier ideal:
 
 | Row | Limit | Min | Typ | Max | Unit | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| accuracy_core | at most 3 | 0.008169 | 0.06326 | 0.2207 | % | ss_cold sample 22 | extracted core | met |
+| accuracy_core | at most 3 | 0.009615 | 0.07204 | 0.206 | % | ss_cold sample 16 | layout (ldo_core extracted) | met |
 
 The whole regulator:
 
 | Row | Limit | Min | Typ | Max | Unit | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | at most 3 | 0.04175 | 0.04175 | 0.04175 | % | tt | extracted core, schematic blocks | met |
-| function | at most 3 | 0.04175 | 0.04175 | 0.08675 | % | ss_hot | extracted core, schematic blocks | met |
-| startup | at most 20 | 12.5 | 15.54 | 19.43 | us | ss_hot | extracted core, schematic blocks | met |
-| burst | at most 350 | 10.68 | 15.92 | 24.61 | mV | ss_hot | extracted core, schematic blocks | met |
-| stability | at least 45 | 53.73 | 56.77 | 58.59 | deg | ss_hot | extracted core, schematic blocks | met |
-| flat_loop | at most 1.5 | 1.009 | 1.01 | 1.017 |  | ff_cold | extracted core, schematic blocks | met |
-| crossover | at least 5 (stretch) | 5.083 | 6.968 | 9.525 | MHz | ss_hot | extracted core, schematic blocks | met |
-| servo_stability | at least 45 | 68.25 | 77.37 | 85.21 | deg | ff_hot | extracted core, schematic blocks | met |
-| accuracy | at most 3 | 0.0092 | 0.2543 | 0.6463 | % | ss_cold sample 11 | extracted core, schematic blocks | met |
-| accuracy_stretch | at most 1.5 (stretch) | 0.0092 | 0.2543 | 0.6463 | % | ss_cold sample 11 | extracted core, schematic blocks | met |
-| code_change | at most 3 | 0.7885 | 1.073 | 1.475 | us | ss_hot | extracted core, schematic blocks | met |
-| psrr | at least 26 | 28.04 | 28.89 | 29.73 | dB | ss_cold vdd=4.5 | extracted core, schematic blocks | met |
-| power | at most 600 | 515.8 | 515.8 | 515.8 | uA | tt | extracted core, schematic blocks | met |
-| model_agreement | at most 15 | 4.18 | 6.185 | 8.13 | % | ff_cold | model against extracted core, schematic blocks | met |
-| level | at most 100 | 8.795 |  | 8.795 | ns | ss_cold vdd=5.5 | extracted core, schematic blocks | met |
-| startup_peak | at most 5 | -0.0828 | -0.0413 | -0.0413 | % | tt | extracted core, schematic blocks | met |
-| stability_noload | at least 45 | 46.14 | 48.92 | 50.65 | deg | ff_hot | extracted core, schematic blocks | met |
-| ratio_spread | at most 0.001 (sigma/mean) | 0.0006444 | 0.0008427 | 0.001074 |  | ss_cold, sigma/mean of 30 samples | extracted core, schematic blocks | missed |
-| code_staircase | at most 25 | 2.904 | 3.743 | 7.509 | mV | ff_hot | extracted core, schematic blocks | met |
-| vccd_loss | at most 0.1 | 2.151e-09 | 7.148e-09 | 1.313e-07 | V | ff_hot | extracted core, schematic blocks | met |
-| vin_first | at most 0.1 | 0.004135 | 0.005507 | 0.006606 | V | ss_cold | extracted core, schematic blocks | met |
-| disabled_current | at most 1 | 0.337 | 0.3434 | 0.5431 | uA | ff_hot | extracted core, schematic blocks | met |
-| disabled_output | at most 0.1 | 1.039e-05 | 1.181e-05 | 1.71e-05 | V | ff_cold | extracted core, schematic blocks | met |
-| reenable_overshoot | at most 5 | -2.139 | -0.3395 | -0.02365 | % | ff_cold | extracted core, schematic blocks | met |
-| pgate_pole | at least 100 | 237.5 | 277.8 | 317.7 | MHz | ss_hot | extracted core, schematic blocks | met |
+| function_tt | at most 3 | 0.128 | 0.128 | 0.128 | % | tt | schematic (ldo_core extracted) | met |
+| function | at most 3 | 0.07417 | 0.128 | 0.1746 | % | ss_cold | schematic (ldo_core extracted) | met |
+| startup | at most 20 | 11.4 | 12.63 | 13.67 | us | ss_hot | schematic (ldo_core extracted) | met |
+| burst | at most 350 | 19.02 | 22.88 | 26.1 | mV | ss_hot | schematic (ldo_core extracted) | met |
+| stability | at least 45 | 51.24 | 54.16 | 55.03 | deg | ss_cold | schematic (ldo_core extracted) | met |
+| flat_loop | at most 1.5 | 1.021 | 1.028 | 1.06 |  | ss_hot | schematic (ldo_core extracted) | met |
+| crossover | at least 5 (stretch) | 5.029 | 6.635 | 8.9 | MHz | ss_hot | schematic (ldo_core extracted) | met |
+| servo_stability | at least 45 | 66.16 | 77.16 | 87.1 | deg | ff_hot | schematic (ldo_core extracted) | met |
+| accuracy | at most 3 | 0.0205 | 0.2325 | 0.7834 | % | ff_cold sample 8 | schematic (ldo_core extracted) | met |
+| accuracy_stretch | at most 1.5 (stretch) | 0.0205 | 0.2325 | 0.7834 | % | ff_cold sample 8 | schematic (ldo_core extracted) | met |
+| code_change | at most 3 | 0.7766 | 1.058 | 1.464 | us | ss_hot | schematic (ldo_core extracted) | met |
+| psrr | at least 26 | 36.94 | 38.6 | 39.72 | dB | ss_hot vdd=4.5 | schematic (ldo_core extracted) | met |
+| power | at most 600 | 456.4 | 456.4 | 456.4 | uA | tt | schematic (ldo_core extracted) | met |
+| model_agreement | at most 15 | 3.748 | 11.38 | 11.38 | % | tt | schematic (ldo_core extracted) | met |
+| level | at most 100 | 5.58 |  | 5.58 | ns | ss_cold vdd=5.5 | schematic (ldo_core extracted) | met |
+| startup_peak | at most 5 | -0.1426 | -0.0958 | 1.433 | % | ff_hot | schematic (ldo_core extracted) | met |
+| detector_margin | at least 1.7 | 2.412 | 2.44 | 2.445 |  | ss_hot | schematic (ldo_core extracted) | met |
+| stability_noload | at least 45 | 46.57 | 49.74 | 51.79 | deg | ff_hot | schematic (ldo_core extracted) | met |
+| ratio_spread | at most 0.001 (sigma/mean) | 0.0006816 | 0.0008615 | 0.001075 |  | ss_cold, sigma/mean of 30 samples | schematic (ldo_core extracted) | missed |
+| code_staircase | at most 25 | 3.739 | 4.739 | 6.045 | mV | ff_hot | schematic (ldo_core extracted) | met |
+| vccd_loss | at most 0.1 | 2.151e-09 | 7.148e-09 | 1.313e-07 | V | ff_hot | schematic (ldo_core extracted) | met |
+| vin_first | at most 0.1 | 0.004134 | 0.005504 | 0.00661 | V | ss_cold | schematic (ldo_core extracted) | met |
+| disabled_current | at most 1 | 0.436 | 0.4594 | 0.7303 | uA | ff_hot | schematic (ldo_core extracted) | met |
+| disabled_output | at most 0.1 | 1.054e-05 | 1.186e-05 | 1.747e-05 | V | ff_cold | schematic (ldo_core extracted) | met |
+| reenable_overshoot | at most 5 | -0.1959 | -0.05881 | 1.342 | % | ff_hot | schematic (ldo_core extracted) | met |
+| buffer_slew | at least 55 | 69.34 | 70.22 | 71.14 | uA | ff_cold | schematic (ldo_core extracted) | met |
+| pgate_pole | at least 100 | 204 | 240.5 | 283.2 | MHz | ss_hot | schematic (ldo_core extracted) | met |
 
-ratio_spread is open in signoff/pending. model_agreement is the Verilog-A model against the transistors at the same corner. After this run the model's core bench was changed to a pulse source (commit 6809a83). A second clean-clone CI run on commit 0fd5fb7 gave every figure above unchanged but model_agreement, 4.20 to 8.15% (doc/model.md). The records of the model alone are below.
+ratio_spread is open in signoff/pending. model_agreement is the Verilog-A model against the transistors at the same corner. In 14 runs of this run the operating point came only from ngspice's transient fallback (the loop bench at tt, ss_hot and ff_hot, the psrr bench at ss_hot and ff_hot, and 9 of the 150 accuracy samples), which signoff notes; their figures stand as printed. The quiescent current is 456.4 µA at tt and 375.9 to 555.8 µA over the twelve crossed corners (make corners, doc/corners.md). The records of the model alone are below.
 
-| Figure (model alone, make map and make bursts, commit 6809a83) | tt | ss_hot |
+| Figure (model alone, make map and make bursts on the tree of commit 2dffec8) | tt | ss_hot |
 |---|---|---|
-| Slowest code change of the 32 x 32 map, to within 1% | 1.145 µs (11111 to 00000) | 1.565 µs (11111 to 00000) |
-| Median code change of the map | 0.760 µs | 1.038 µs |
-| Deepest undershoot of 1,000 random write bursts | 14.93 mV | 23.57 mV |
-| Slowest settling after a load step or release, to within 0.1% | 0.134 µs | 0.158 µs |
+| Slowest code change of the 32 x 32 map, to within 1% | 1.073 µs (11111 to 00000) | 1.485 µs (11111 to 00000) |
+| Median code change of the map | 0.721 µs | 0.988 µs |
+| Deepest undershoot of 1,000 random write bursts | 24.70 mV | 28.70 mV |
+| Slowest settling after a load step or release, to within 0.1% | 0.438 µs | 0.538 µs |
+
+The model's settling after a load edge is slower than the transistors' (0.35 to 0.44 µs against 0.18 to 0.37 µs at tt), and 54 bursts at tt and 68 at ss_hot end before it settles (doc/model.md, Write-burst patterns).
 
 ## Curves
 
-The transistor curves are from the runs at tt of the same CI run (extracted core), drawn by tools/plots.py. The code maps and the burst pattern are model figures, drawn by make map and make bursts.
+The transistor curves are from the runs at tt of the same CI run (extracted core), and one start-up figure from its run at ff_hot, drawn by tools/plots.py. The code maps and the burst pattern are model figures, drawn by make map and make bursts.
 
 ![Write burst](img/burst_tt.png)
 
@@ -101,7 +105,9 @@ The transistor curves are from the runs at tt of the same CI run (extracted core
 
 ![Program staircase](img/staircase_tt.png)
 
-![Start-up](img/startup_tt.png)
+![Start-up at tt](img/startup_tt.png)
+
+![Start-up at ff_hot, where code 11111 from EN overshoots by 1.43%](img/startup_ff_hot.png)
 
 ![Accuracy over mismatch samples](img/accuracy_spread.png)
 
@@ -123,7 +129,7 @@ Simulated:
 - the core alone with ideal servo and error amplifier, every code over 30 samples at each corner, on the extracted layout;
 - loop gain by Tian double injection at VFB and at PGATE, codes 00000, 10000 and 11111, at no load, 0.5 mA and 2.5 mA;
 - the program staircase, 00000 up to 11111 and back one code at a time at 0.5 mA;
-- start-up from EN and from a 10 µs VIN ramp, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent;
+- start-up from EN and from a 10 µs VIN ramp at codes 00000 and 11111, with the unit current at the kick's release printed, a 0.5 µs EN gap, VCCD collapsing during regulation, and VIN rising with VCCD absent;
 - the shortest bench of every block at twelve crossed corners outside CI (extracted core, doc/corners.md), where every row is met and the stretch crossover reads 4.93 MHz at ff with high R and C at 125 °C (signoff/pending), with V_DS - V_dsat of the reference branch printed at three trims;
 - the write burst at codes 00000 and 11111 and the code step of 00000 to 11111 and back on the Verilog-A model, with its parameters from block benches at the same corner and both codes, at each corner;
 - the 32 × 32 code-transition map and 1,000 write bursts of random length, gap and code on the Verilog-A model alone, at tt and ss_hot, outside CI (make map, make bursts, model figures in Verilog-A model).
