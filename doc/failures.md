@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix. Figures are from the schematic.
+Each entry is a failure met while the circuit was brought up, with its cause and the fix. The entries of the sections Reference path, Code change, Regulation loop up to its minimum-load notes, Core bench, Level shifters and enable, and the first entries of Start-up and Matching were written before the core was drawn, and their figures are from the schematic of every block. Since the core was drawn, every bench of the regulator simulates ldo_core from its extraction and the other blocks from their schematics, and an entry names its netlist (extracted core, schematic core, or a run on a named commit) wherever its figures come from another one or from a comparison of the two.
 
 ## Reference path
 
