@@ -112,12 +112,12 @@ The model bench needs OpenVAF and the compiled model. `make model` compiles mode
     make model
     signoff sim signoff/ldo.toml model --corner tt
 
-The model alone runs the 32 x 32 code-transition settling map and 1,000 write bursts of random length, gap and code, at tt and ss_hot, outside CI. Each target fits the model at each corner from the model bench's block benches and runs its record on that card. It takes 3 to 4 minutes with two runs at a time, prints its tables, and writes its pictures into doc/img, for which it needs matplotlib. The map also runs the transistors' codestep bench and prints it beside the map. The note Verilog-A model (sections Code-transition map and Write-burst patterns) holds the recorded figures.
+The model alone runs the 32 x 32 code-transition settling map and 1,000 write bursts of random length, gap and code, at tt and ss_hot, outside CI. Each target fits the model at each corner from the model bench's block benches and runs its record on that card. With two runs at a time the map took about 2 minutes a corner, beside the transistors' code step, and the bursts about 5 minutes a corner (2026-12-21). Each prints its tables, and writes its pictures into doc/img, for which it needs matplotlib. The map also runs the transistors' codestep bench and prints it beside the map. The note Verilog-A model (sections Code-transition map and Write-burst patterns) holds the recorded figures.
 
     make map
     make bursts
 
-The shortest bench of every block also runs outside CI at crossings of process, supply, temperature and passives that the locked corners leave out (sf, fs, and ss or ff against the other supply end or the other passives). It takes about 80 minutes with two ngspice runs at a time, and rewrites doc/corners.md:
+The shortest bench of every block also runs outside CI at crossings of process, supply, temperature and passives that the locked corners leave out (sf, fs, and ss or ff against the other supply end or the other passives). Its spec check took 70 minutes with three ngspice runs at a time (CORNERS_JOBS=3, 2026-12-21), and it rewrites doc/corners.md:
 
     make corners
 
