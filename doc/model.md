@@ -25,7 +25,7 @@ The core bench runs once. The amplifier, buffer and pass benches run at code 000
 | Bench | Analysis | Parameters |
 |---|---|---|
 | model_core.sp | core with ideal servo and error amplifier, FB held, code 00000 to 11111 and back, AC at FB and from VIN | R1, R_tap, map gain and offset, mirror lag, I_R1 ripple, core share of C_FB |
-| model_ea.sp | ldo_ea loaded by the buffer and the pass device at 0.5 and 2.5 mA, AC from FB, from VOUT, into the tail node and into EAOUT | gm and its pole and zero, tail, output resistance and rest level, C_EAOUT, Cc and gm_cas, C_ff, gate capacitance to the tail node and its follow and rise, minimum load |
+| model_ea.sp | ldo_ea loaded by the buffer and the pass device at 0.5 and 2.5 mA, AC from FB, from VOUT, into the tail node and into EAOUT | gm and its pole and zero, tail, the tail's copy of the pass current and its slope at 0.5 mA, output resistance without the copy's loop and rest level, the tail-to-EAOUT gain, C_EAOUT, Cc and gm_cas, C_ff, gate capacitance to the tail node and its follow and rise, minimum load |
 | model_buffer.sp | steps of EAOUT of 10 mV and 0.5 V at 2.5 mA | i_buffer, follower law, source conductance, kick, C_PGATE |
 | model_pass.sp | ldo_pass driven by the buffer into ldo_cout at 0.5 and 2.5 mA, AC at PGATE and VOUT | k, V_T, mobility reduction, λ, C_OUT |
 
