@@ -140,4 +140,4 @@ The drawn core's wires, the fitted model cards and the loop's sensitivity to its
 | corners/ | the configuration of the crossed corners, run by make corners |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | tools/ | the datasheet curves (plots.py, needs matplotlib), the results and crossed-corner tables, the bench times, the DR4 loop variants, the core's wire check (core_rc.py), the model bench (model_bench.py), its cards (model_cards.py) and the model's records (model_records.py) |
-| doc/ | datasheet, design review, failure notes, the ldo_core layout, the Verilog-A model, crossed-corner results |
+| doc/ | datasheet, design review, failure notes, the ldo_core layout, the Verilog-A model, crossed-corner results, run time of CI (run_time.md) |
