@@ -2,7 +2,7 @@
 
 ## The clean-clone run of commit 2552b98
 
-.ci/run on a clean clone of commit 2552b98, started 2026-12-21 09:56 UTC on 8 cores, took 47 min 46 s (2,866 s) and passed: about 1 minute of installation and pytest, 8 minutes for `signoff run signoff/ldo_core.toml` (its spec check 436 s) and 38 minutes for `signoff run signoff/ldo.toml` (its spec check 2,266 s, its planted faults 79 s). That is past the 45 minutes that CI may take. For the first 20 minutes or so, two model runs outside CI (make map and make bursts, two ngspice runs) shared the machine, so the figure is not that of an idle machine, and no run on an idle machine was made after it.
+.ci/run on a clean clone of commit 2552b98, started 2026-12-21 09:56 UTC on 8 cores, took 47 min 46 s (2,866 s) and passed: about 1 minute of installation and pytest, 8 minutes for `signoff run signoff/ldo_core.toml` (its spec check 436 s) and 38 minutes for `signoff run signoff/ldo.toml` (its spec check 2,266 s, its planted faults 79 s). That is past the 45 minutes that CI may take. For the first 20 minutes or so, two model runs outside CI (make map and make bursts, two ngspice runs) shared the machine. A second clean-clone run, of commit 5240cf7 (documents and pending text changed since 2552b98, circuits and benches the same), started 2026-12-21 10:46 UTC with nothing else running, took 45 min 5 s (2,705 s) and passed with the same figures and the same verdicts (spec check of signoff/ldo.toml 2,202 s, its faults 97 s). On an idle machine CI therefore still sits at the 45-minute limit, 5 s past it.
 
 The tables give the wall time of each run of a bench, from the time stamps of its run folder (tools/bench_times.py on build/signoff/ldo/spec and build/signoff/ldo_core/spec of that run), with up to eight runs at once.
 
