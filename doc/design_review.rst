@@ -161,7 +161,7 @@ The plan was reviewed before any design work by reading alone, against the speci
      - Block rows with 450 mismatch runs, six extractions, the model's second burst code, two more start-up records and more extracted leaves take CI to about 45 minutes.
      - Costs the CI time aim
      - Sampled block rows run at one corner, the operating point is mended first, and the README carries a time table.
-     - The time table of the clean-clone CI run (doc/run_time.md): 47 min 46 s on commit 2552b98, past the 45 minutes, with two model runs beside it for part of the run; the loop bench, whose operating points still take gmin stepping or the transient fallback, is the long pole at 364 to 816 s a corner.
+     - The time table of the clean-clone CI run (doc/run_time.md): 47 min 46 s on commit 2552b98 with two model runs beside it for part of the run, and 45 min 5 s on commit 5240cf7 with nothing else running, 5 s past the 45 minutes; the loop bench, whose operating points still take gmin stepping or the transient fallback, is the long pole at 364 to 816 s a corner.
    * - P4
      - ldo_ea does not converge alone with its ports held, and the model's amplifier bench needs bounded servos and a nodeset, so an offset row with 30 fresh operating points a corner would fail now and then.
      - Would block the amplifier's offset row
