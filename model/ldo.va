@@ -50,9 +50,9 @@ module ldo(VIN, VCCD, VSS, VREF, EN, CODE4, CODE3, CODE2, CODE1, CODE0, TRIM3, T
     // follows that slope, and its limiter flattens it only at DC.
     parameter real tail_slope_low = 0.22224;         // tail node rise per neper of tail current, V
     parameter real tail_slope_high = 0.232659;
-    parameter real copy_sat_low = 0.0027423 from (0:inf);   // the copy's limit, A
+    parameter real copy_sat_low = 0.0027423 from (0:inf);   // scale of the copy law, A; as fitted, far above the copy
     parameter real copy_sat_high = 0.00327757 from (0:inf);
-    parameter real copy_knee_low = 0.260528 from (0:inf);   // pass current where the copy bends, A
+    parameter real copy_knee_low = 0.260528 from (0:inf);   // pass current where the law bends, A; as fitted, far above the loads
     parameter real copy_knee_high = 0.263094 from (0:inf);
     parameter real copy_shift_low = 2.90844e-05;     // pass current where the copy starts, A
     parameter real copy_shift_high = -8.00898e-05;

@@ -80,7 +80,7 @@ The bench also prints, beside the transistors' figures, the loop at VFB (code 11
 - The model's PSRR is 3.0 to 3.3 dB worse. At 100 kHz the transistors' rejection is set by the ripple of I_R1. The model carries the core's own ripple path, from the core bench with its servo ideal, and none of the servo's share, which a first-order term cannot carry (doc/failures.md, Model).
 - The model starts up 4.1 to 5.7 µs sooner. It has no bias start-up, no kick and release of the reference branch, no settling of PBIAS, no RDY hold and no soft start, so its VOUT rises as soon as the mirror's lag lets it, and its start-up time is no estimate of the transistors'.
 
-The planted fault buffer_source_tenth (the buffer's source drawn 14 µm wide in place of 140 µm) moves the model's buffer through its block bench. The buffer bench prints the current of the buffer's source as buffer.slew_current_ua, the current that the model takes as i_buffer for its gate slew, and the row buffer_slew holds it at 55 µA or more. The row was set at half of the 110 µA source, and the source now carries 70 µA, so that the quiescent current holds 600 µA at the crossing ss, low R, -40 °C (doc/failures.md, Crossed corners). Clean, it reads 70.3 µA at ss_cold and ff_hot (`signoff sim signoff/ldo.toml buffer`, schematic buffer and pass device), with pgate_pole 272 and 212 MHz. A fault names one row, so the patch stands twice in signoff/ldo.toml, as buffer_source_tenth for buffer_slew and as buffer_source_tenth_pole for pgate_pole.
+The planted fault buffer_source_tenth (the buffer's source drawn 14 µm wide in place of 140 µm) moves the model's buffer through its block bench. The buffer bench prints the current of the buffer's source as buffer.slew_current_ua, the current that the model takes as i_buffer for its gate slew, and the row buffer_slew holds it at 55 µA or more. The row was set at half of the 110 µA source, and the source now carries 70 µA, so that the quiescent current holds 600 µA at the crossing ss, low R, -40 °C (doc/failures.md, Crossed corners). Clean, it reads 69.3 to 71.1 µA over the five corners, with pgate_pole 204 to 283 MHz (buffer bench in the clean-clone CI of commit 2552b98, schematic buffer and pass device). A fault names one row, so the patch stands twice in signoff/ldo.toml, as buffer_source_tenth for buffer_slew and as buffer_source_tenth_pole for pgate_pole.
 
 ## Code-transition map
 
