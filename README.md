@@ -89,7 +89,7 @@ The whole regulator, `signoff run signoff/ldo.toml`. All three planted faults we
 
 signoff noted that the operating point came only from ngspice's transient fallback (40 µs from power-up) in 14 runs of this run: the loop bench at tt, ss_hot and ff_hot, the psrr bench at ss_hot and ff_hot, and 9 of the 150 accuracy samples (ss_cold 10, ss_hot 5, 12, 13, 17, 19, 20 and 27, ff_hot 29). Their figures stand as printed; the operating point still needs gmin stepping everywhere, and doc/failures.md (Operating point) records three attempts that did not mend it.
 
-Rows met with little margin: stability_noload reads 46.57° at ff_hot against 45, the stretch crossover 5.03 MHz at ss_hot against 5, and ratio_spread is missed at 0.1075% at ss_cold. From EN at code 11111 the hot corners overshoot by up to 1.43% (startup_peak and reenable_overshoot at ff_hot) and then dip before they settle (doc/failures.md, Start-up). The crossed corners, run outside CI by make corners, are in doc/corners.md, the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md, and the time of each bench in doc/run_time.md.
+Rows met with little margin: stability_noload reads 46.57° at ff_hot against 45, the stretch crossover 5.03 MHz at ss_hot against 5, and ratio_spread is missed at 0.1075% at ss_cold. During start-up VOUT can overshoot, by up to 1.43% from EN at code 11111 at the hot corners (startup_peak and reenable_overshoot at ff_hot) and also from a VIN ramp at either code (datasheet, Operation), and then dip before it settles. The crossed corners, run outside CI by make corners, are in doc/corners.md, the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md, and the time of each bench in doc/run_time.md.
 
 ## Use
 

@@ -22,7 +22,7 @@ Each entry is a failure met while the circuit was brought up, with its cause and
 - **The kick still left 11.7% of overshoot at ff_cold.** A large sense gate on SN delayed the release of the kick by about 0.2 µs, which left PBIAS 0.2 V low. XSENSE keeps its 6:1 ratio with a small gate (W = 3 µm, L = 2 µm).
 
 - **VOUT followed VIN to 4.8 V during a VIN ramp with EN high.** The EA and buffer bias comes from the ldo_bias sinks, whose gate node is charged by one 1 µA unit copy, and that copy only reaches its current near 4 V of VIN. Unbiased, EAOUT drifted low and the follower pulled PGATE down, so the pass device conducted fully from about 3.2 V (function bench, tt, 141% over target). A hold released by the start-up node did not act, because that node falls as soon as I_R0 flows, about 3 µs before the EA bias is valid. ldo_ea now detects its own sink current and holds EAOUT and PGATE at VIN until the sinks carry about half their current (RDY).
-- **VOUT overshot 42% at ff_hot when EN rose.** The EA came out of saturation against a fixed VREF. Its VREF input now rises through 400 kΩ and 1 pF after RDY, so VOUT climbs from I_R1·R1 with the loop in regulation, and every start-up peak is at or below target.
+- **VOUT overshot 42% at ff_hot when EN rose.** The EA came out of saturation against a fixed VREF. Its VREF input now rises through 400 kΩ and 1 pF after RDY, so VOUT climbs from I_R1·R1 with the loop in regulation.
 - **The soft-start filter alone cost crossover (8.28 to 7.01 MHz).** The input gate couples the tail into the 1 pF node above 1 MHz. A PMOS bypass shorts the filter 2 to 8 µs after release.
 - **The bypass closed too early at ff_hot.** With one weak PMOS and 1.25 pF it closed before VRS had settled, and the EN peak was 3.2%. The delay is now a three-device stack into 2.5 pF.
 - **The enable bench stopped with a timestep too small at ss_hot.** The gates of the RDY pull-up stack were switched by the enable, and its inner node kicked to -10 V. The stack gates are tied to VSS, and the detector NMOS is off while disabled, so the stack draws nothing then.
@@ -108,7 +108,7 @@ Minimum load. The 140 µA sink XMB was 27% of the quiescent current. The figures
 - **The release toggled three times in 25 ns at tt.** The falling edge of the first inverter's output coupled back into the detector node just past its threshold. The hysteresis switch now opens on that output, a stage ahead of the kick.
 - **A copy that could not starve held the kick on for good.** On a VIN ramp at ss with low R and C, 125 °C, the kick pulled PBIAS down to the follower's source, the servo drove FGATE high against the starved follower, and the string current copy, whose drain had room to spare, read 1.5 times the string current. The kick never released and VOUT settled 18% high at code 00000. The servo bench's operating point at ss_hot found the same state (follower V_DS 1.5 mV, no loop-gain crossing at trim 0000). The copy's diode now has the W/L of a unit stack, so its drain sits one unit V_SG below VIN like the follower's and starves with it. As four devices in series its gate capacitance delayed the copy, and the kick released at a third of the unit current, so it is one device of the same W/L.
 - **The lift outran the servo at ff_hot.** A 1 µm long lift held VTOP at 1.8 V during the kick, so the string current copy ran 1.5 times high, the kick released with the units 25% over, and VOUT peaked 12% over target at code 11111. The lift is 8 µm long, and the servo takes FGATE over as soon as it is biased.
-- **From EN at code 11111 the hot corners overshoot and then dip before they settle (not mended).** At ss with low R and C, 125 °C and 4.5 V, VOUT rises to 3.606 V (+1.8%) 0.5 µs after RDY, falls to 3.456 V (-2.6%) 0.5 µs later, and creeps into the 1% band over the next 2.5 µs and to within 0.3% by 11.75 µs, while FB follows the amplifier's soft-started reference without overshoot. I_R1·R1 therefore overshoots and then undershoots its final value: the reference current, kicked up by the start-up and released at 0.91 of the unit current, is still settling through the servo loop when the amplifier lets VOUT up. The same start-up reads +1.43% at ff_hot and +0.91% at fs, 125 °C (make corners, doc/corners.md), and +1.33% at ff_hot with the buffer's former 110 µA source, so the buffer is not its cause. The rows are met (startup_peak 5%, startup 20 µs), the start-ups at code 00000 and from the VIN ramp do not overshoot, and a mend would hold RDY, or the amplifier's soft start, until the reference current has settled.
+- **From EN at code 11111 the hot corners overshoot and then dip before they settle (not mended).** At ss with low R and C, 125 °C and 4.5 V, VOUT rises to 3.606 V (+1.8%) 0.5 µs after RDY, falls to 3.456 V (-2.6%) 0.5 µs later, and creeps into the 1% band over the next 2.5 µs and to within 0.3% by 11.75 µs, while FB follows the amplifier's soft-started reference without overshoot. I_R1·R1 therefore overshoots and then undershoots its final value: the reference current, kicked up by the start-up and released at 0.91 of the unit current, is still settling through the servo loop when the amplifier lets VOUT up. The same start-up reads +1.43% at ff_hot and +0.91% at fs, 125 °C (make corners, doc/corners.md), and +1.33% at ff_hot with the buffer's former 110 µA source, so the buffer is not its cause. The rows are met (startup_peak 5%, startup 20 µs). The start-ups from EN at code 00000 and from the bench's 10 µs VIN ramp do not overshoot, while a 1 ms VIN ramp overshoots at both codes and a 1 µs ramp at code 11111. A mend would hold RDY, or the amplifier's soft start, until the reference current has settled.
 
 ## Benches and measurements
 
