@@ -6,7 +6,7 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 
 ## Operation
 
-- EN high with VCCD present starts the regulator. The reference loop is self-biased, and ldo_bias kicks PBIAS down until a unit copy reaches 0.75 of a tenth-scale copy of the string current, then holds the kick off with 0.35 of it. The error amplifier holds EAOUT and PGATE at VIN until its own bias is valid (RDY), then lets its VREF input rise through an RC of about 0.4 µs. From EN at code 00000 VOUT comes up without overshoot, with a load that draws no current at 0 V. A VIN ramp with EN high can overshoot at either code. On a slow ramp (1 ms) VOUT passes its target before VIN reaches its range, and a 1 µs ramp at the fast hot corner overshoots at code 11111. The function bench's 10 µs ramp does not overshoot. From EN at code 11111 VOUT overshoots by up to 1.8% and dips by up to 2.6% at the hot corners, because the reference current is still settling when VOUT is let up (doc/failures.md, Start-up).
+- EN high with VCCD present starts the regulator. The reference loop is self-biased, and ldo_bias kicks PBIAS down until a unit copy reaches 0.75 of a tenth-scale copy of the string current, then holds the kick off with 0.35 of it. The error amplifier holds EAOUT and PGATE at VIN until its own bias is valid (RDY), then lets its VREF input rise through an RC of about 0.4 µs. From EN at code 00000 VOUT comes up without overshoot, with a load that draws no current at 0 V. A VIN ramp with EN high can overshoot at either code. On a slow ramp (1 ms) VOUT passes its target before VIN reaches its range: by 0.97% at code 00000 and 1.62% at code 11111 as VIN passes 3.9 V at tt, and by 0.96% and 1.59% as VIN passes 4.1 V at ff_hot. A 1 µs ramp at the fast hot corner overshoots at code 11111 (1.21%, then 2.56% under, at ff_hot) and not at code 00000. The function bench's 10 µs ramp does not overshoot, at any of the five corners. These figures are over the settled VOUT, from runs of the function bench's deck on commit a6a463f (extracted core, other blocks on their schematics, its 1 mA load that fades out below 0.2 V): the 10 µs ramp by `signoff sim` at each corner, the 1 ms and 1 µs ramps by hand with only the ramp changed. CI runs the 10 µs ramp only. From EN at code 11111 VOUT overshoots by up to 1.8% and dips by up to 2.6% at the hot corners, because the reference current is still settling when VOUT is let up (doc/failures.md, Start-up).
 - EN low, or VCCD absent, turns every current off, pulls PGATE and EAOUT to VIN and VOUT to VSS. ldo_enable detects VCCD in the VIN domain, so a lost logic supply cannot leave the regulator on.
 - A code change moves only the DAC steering switches. Every unit keeps running, steered either into the mirror or into a dump diode, and each steering pair opens before it closes, so a one-step change takes VOUT from one target to the next with no dip or peak outside the two (the program staircase).
 - The error amplifier's tail follows the load through a capped copy of the pass current, so the regulation crossover is lower at no load, where the inner Cc loop is slow, and higher under load.
@@ -36,7 +36,7 @@ The error amplifier holds the bottom of R1 at V_REF while a code-set current I_R
 | Junction temperature | -40 | 27 | 125 | °C |
 | Load-current edge | 100 | | | ns |
 
-The output capacitor is inside the IP. The loop was simulated with that 100 pF and an ideal current-sink load only, so capacitance added at VOUT is outside what was simulated. The start-up statements and figures assume a load that draws no current with VOUT at 0 V. A load that keeps drawing current while the regulator is off pulls VOUT below VSS through the junctions, and the next start-up then overshoots at either code. EN, CODE and TRIM are static logic pins. The IP has no clock and no clocked logic, so no logic bench, reset test, digital flow or logic fault applies to it.
+The output capacitor is inside the IP. The loop was simulated with that 100 pF and an ideal current-sink load only, so capacitance added at VOUT is outside what was simulated. The start-up statements and figures assume a load that draws no current with VOUT at 0 V. A load that keeps drawing current while the regulator is off pulls VOUT below VSS through the junctions, and the next start-up then overshoots at either code: with the function bench's load held at 1 mA while EN is low at ff_hot, VOUT sits at -0.60 V, and the start-up from EN peaks 2.84% over the settled VOUT at code 00000 and 2.02% at code 11111 (hand runs of that deck on commit a6a463f, extracted core, other blocks on their schematics). EN, CODE and TRIM are static logic pins. The IP has no clock and no clocked logic, so no logic bench, reset test, digital flow or logic fault applies to it.
 
 ## Electrical characteristics
 
