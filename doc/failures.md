@@ -109,7 +109,7 @@ Minimum load. The 140 µA sink XMB was 27% of the quiescent current. The figures
 - **A copy that could not starve held the kick on for good.** On a VIN ramp at ss with low R and C, 125 °C, the kick pulled PBIAS down to the follower's source, the servo drove FGATE high against the starved follower, and the string current copy, whose drain had room to spare, read 1.5 times the string current. The kick never released and VOUT settled 18% high at code 00000. The servo bench's operating point at ss_hot found the same state (follower V_DS 1.5 mV, no loop-gain crossing at trim 0000). The copy's diode now has the W/L of a unit stack, so its drain sits one unit V_SG below VIN like the follower's and starves with it. As four devices in series its gate capacitance delayed the copy, and the kick released at a third of the unit current, so it is one device of the same W/L.
 - **The lift outran the servo at ff_hot.** A 1 µm long lift held VTOP at 1.8 V during the kick, so the string current copy ran 1.5 times high, the kick released with the units 25% over, and VOUT peaked 12% over target at code 11111. The lift is 8 µm long, and the servo takes FGATE over as soon as it is biased.
 - **From EN at code 11111 the hot corners overshoot and then dip before they settle (not mended).** At ss with low R and C, 125 °C and 4.5 V, VOUT rises to 3.606 V (+1.8%) 0.5 µs after RDY, falls to 3.456 V (-2.6%) 0.5 µs later, and creeps into the 1% band over the next 2.5 µs and to within 0.3% by 11.75 µs, while FB follows the amplifier's soft-started reference without overshoot. I_R1·R1 therefore overshoots and then undershoots its final value: the reference current, kicked up by the start-up and released at 0.91 of the unit current, is still settling through the servo loop when the amplifier lets VOUT up. The same start-up reads +1.43% at ff_hot and +0.91% at fs, 125 °C (make corners, doc/corners.md), and +1.33% at ff_hot with the buffer's former 110 µA source, so the buffer is not its cause. The rows are met (startup_peak 5%, startup 20 µs). The start-ups from EN at code 00000 and from the bench's 10 µs VIN ramp do not overshoot, while a 1 ms VIN ramp overshoots at both codes and a 1 µs ramp at code 11111 (next note). A mend would hold RDY, or the amplifier's soft start, until the reference current has settled.
-- **A VIN ramp with EN high overshoots (not mended).** On a 1 ms ramp at tt, code 11111, VOUT follows VIN up and peaks at 3.603 V (+1.62% over its settled 3.5455 V) as VIN passes 3.90 V, then settles within 10 µs, before VIN reaches its range. FB sits within 0.3 mV of its settled value at the peak, so the excess is in I_R1·R1: the reference current runs high while VIN is below its range. On a 1 µs ramp at ff_hot, code 11111, FB is still at 1.07 V on the soft start when VOUT peaks 1.21% high, as in the start-up from EN above. The figures come from runs by hand of the function bench's deck with only its ramp changed (datasheet, Operation). No requirement limits start-up overshoot; a mend would hold RDY until VIN is near its range and the reference current has settled.
+- **A VIN ramp with EN high overshoots (not mended).** On a 1 ms ramp at tt, code 11111, VOUT follows VIN up and peaks at 3.603 V (+1.62% over its settled 3.5455 V) as VIN passes 3.90 V, then settles within 10 µs, before VIN reaches its range. FB sits within 0.3 mV of its settled value at the peak, so the excess is in I_R1·R1: I_R1 runs 2.5% high while VIN is below its range. Which part of the reference branch carries the error at that VIN was not read. On a 1 µs ramp at ff_hot, code 11111, FB is still at 1.07 V on the soft start when VOUT peaks 1.21% high, as in the start-up from EN above. The figures come from runs by hand of the function bench's deck with only its ramp changed (datasheet, Operation). No requirement limits start-up overshoot; a mend would hold RDY until VIN is near its range and I_R1 has settled.
 
 ## Benches and measurements
 
