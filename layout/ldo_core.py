@@ -316,12 +316,16 @@ def resistor_cell():
     box(cell, POLY, 0, 0, RES_W, RES_LENGTH)
     box(cell, POLYRES, 0, RES_HEAD, RES_W, RES_HEAD + RES_L)
     box(cell, NPC, -0.095, -0.095, RES_W + 0.095, RES_LENGTH + 0.095)
-    for y in (0.0, RES_HEAD + RES_L):
+    # Both heads as in the kit's cell: the licon slots abut the body and end 0.08 inside the
+    # poly, so npc encloses them by 0.175. The upper head is the lower one mirrored.
+    for flip in (False, True):
+        def head(y1, y2):
+            return (RES_LENGTH - y2, RES_LENGTH - y1) if flip else (y1, y2)
         for x in (0.265, 0.975, 1.685, 2.395):
-            box(cell, LICON, x, y + 0.08, x + 0.19, y + 2.08)
-        box(cell, LI, 0, y, RES_W, y + 2.16)
-        cuts(cell, MCON, 0.1, y + 0.12, RES_W - 0.1, y + 2.04, 0.17, 0.19)
-        box(cell, MET1, 0.02, y + 0.06, RES_W - 0.02, y + 2.105)
+            box(cell, LICON, x, head(0.08, 2.08)[0], x + 0.19, head(0.08, 2.08)[1])
+        box(cell, LI, 0, head(0.0, 2.16)[0], RES_W, head(0.0, 2.16)[1])
+        cuts(cell, MCON, 0.1, head(0.12, 2.04)[0], RES_W - 0.1, head(0.12, 2.04)[1], 0.17, 0.19)
+        box(cell, MET1, 0.02, head(0.06, 2.105)[0], RES_W - 0.02, head(0.06, 2.105)[1])
     return cell
 
 
@@ -1103,7 +1107,8 @@ def draw_core():
     xuc = [point for cell, point in slots.items() if plan[cell] == "xuc"][0]
     last_tap, fb_y = draw_mirror(top, spine, tap_y, xuc, buses["ndump"], slots)
     draw_dump_source(top, buses["ndump"])
-    box(top, HVI, -1.8, last_tap - 1.2, RIGHT, TOP_VIN_Y + BIAS_BUSES[-1][1] + 1.6)
+    # one HVI over the array, the bands and the mirror, 1 um past the tap strips at both ends
+    box(top, HVI, -1.8, last_tap - 1.2, RIGHT + 1.0, TOP_VIN_Y + BIAS_BUSES[-1][1] + 1.6)
     r0_line = draw_resistors(top, spine, last_tap - 1.2)
 
     # spines
