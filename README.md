@@ -91,6 +91,17 @@ signoff noted that the operating point came only from ngspice's transient fallba
 
 Rows met with little margin: stability_noload reads 46.57° at ff_hot against 45, the stretch crossover 5.03 MHz at ss_hot against 5, and ratio_spread is missed at 0.1075% at ss_cold. During start-up VOUT can overshoot, by up to 1.43% from EN at code 11111 at the hot corners (startup_peak and reenable_overshoot at ff_hot) and also from a VIN ramp at either code (datasheet, Operation), and then dip before it settles. The crossed corners, run outside CI by make corners, are in doc/corners.md, the records of the Verilog-A model alone (the code-transition map and 1,000 write bursts) in doc/model.md, and the time of each bench in doc/run_time.md.
 
+## Known issues
+
+Two rules of the kit are not held by `signoff run signoff/ldo_core.toml`. The kit's KLayout deck that it applies has no rule for npc around a poly contact outside the core area and none for hvi around the diffusion and tap that hvi marks, and Magic's full rules report neither. A rule check run outside sign-off named them:
+
+| Name | Rule | State |
+|---|---|---|
+| ldo_core:drc:ldo_core/licon.15 | npc encloses every poly licon by at least 0.1 µm | met by the drawing of commit 8a6a758, checked by hand only |
+| ldo_core:drc:ldo_core/diff/tap.22 | hvi encloses the diff and tap it marks by at least 0.18 µm | met by the drawing of commit 8a6a758, checked by hand only |
+
+The hand check is a KLayout region query on build/gds/ldo_core.gds of that commit (2026-12-24): each of the 1,175 poly licons has at least 0.165 µm of npc around it, each of the 731 diff and tap shapes at least 0.935 µm of hvi, and no diff or tap lies outside hvi. CI runs no such query, so a later drawing could break either rule without a failing check (doc/layout.md, Checks and results).
+
 ## Use
 
 The project needs ngspice, OpenVAF, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the project's machines. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.

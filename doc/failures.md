@@ -142,6 +142,8 @@ These come from the second drawing.
 - **The force tree's nets read 34 to 36 Ω between switch terminals.** Its outputs climbed to met4 and came back down at the next level, six via layers between two switches. They stay on met2 now, with four cuts onto the contact rows, and read 29 to 30 Ω (extraction with resistance). That is still more than a few ohms, and about 1 mV at 10 µA over the whole path.
 - **The operating point of the core bench failed on the extraction with resistance.** After the force tree outputs moved to met2, gmin stepping and source stepping both gave up on the 30,000-resistor netlist, with ngspice's trouble at an M0 body node, and the transient fallback stopped with a timestep too small. The previous version had converged only through dynamic gmin stepping. The bench now sets starting values for the two loops and the bias (the bias relative to VIN), and the same netlist converges by plain Newton.
 - **The stripped-netlist step refuses the extraction with resistance.** Magic splits VIN and VSS into pieces there, so no dummy has all its terminals on one net. make core-rc compares Magic's own netlists, dummies kept, with resistance and without.
+- **npc 0.095 µm from the contacts of the upper resistor heads (licon.15, 376 places).** The upper head of res_unit drew its licon slots 0.08 µm toward the strip end, so they ended at the poly edge. Both heads now follow the kit's cell, with the slots against the body and 0.08 µm inside the poly, and npc encloses them by 0.175 µm. The kit's KLayout deck in sign-off has no such rule, and Magic's rules did not report it; a rule check outside sign-off did (README, Known issues).
+- **hvi ending at the tap strips of the band and the mirror (diff/tap.22, 5 places).** The strips and the hvi over them both ended at the right end of the bands. The hvi now ends 1 µm past them, as on the left. Found and checked as the note above.
 
 ## Operating point
 

@@ -21,7 +21,7 @@ The script draws a few cells once and places them. The number of devices in seri
 | steer_pair | the two steering NMOS W = 0.5, L = 2 on one diffusion, nin on top, the unit drain in the middle, ndump below | 2.4 x 5.35 |
 | s_pair | sense tree node, two NMOS W = 1, L = 0.5 | 2.9 x 2.35 |
 | f_pair | force tree node, two NMOS W = 10, L = 0.5, with met1 along every contact row | 11.9 x 2.35 |
-| res_unit | one res_high_po, w = 2.85, l = 42.6, with the kit's own head and contact pattern | 2.85 x 46.76 |
+| res_unit | one res_high_po, w = 2.85, l = 42.6, with the kit's own head and contact pattern at both ends: four licon slots 0.19 x 2.0 that abut the body and end 0.08 inside the poly, npc 0.095 past the poly | 2.85 x 46.76 |
 
 The mirror fingers, the mirror cascodes, the cascode bias (XNCA, XNCB), the dump diode XND and its standing-current source XNDK are drawn in place.
 
@@ -111,19 +111,21 @@ These inner nets are labelled too, so benches can probe them on the extracted ne
 
 ## Checks and results
 
-`signoff run signoff/ldo_core.toml -j 2` on commit 0589047 (2026-12-21, 27 min 8 s on two cores of a shared machine) reads SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, the extraction, the row accuracy_core, and the planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) caught by LVS. Magic finds 865 devices, 303 of them shorted dummies, and build/sim/ldo_core.spice keeps the other 562 with 2,590 wire capacitors. signoff notes that antenna and density rules are not run on this cell, and that the core bench holds six kit devices that are in no layout (the ideal servo's follower and the PCAS replica). The density rules apply to the chip after fill, and the cell has no fill, so they are left to the chip. signoff runs no antenna rules on an analog cell. Magic's antennacheck, run by hand on build/gds/ldo_core.gds of commit 2dffec8 (gds read, load -dereference, extract all with extract do local and extract no all, then antennacheck, as the kit's check_antenna.py does), reported no violation in 19 s. It also printed "no such node" for one internal node of every PMOS stack cell while it built its flattened netlist, and it was not shown to catch a planted violation, so the antenna rules stand as not checked.
+`signoff run signoff/ldo_core.toml -j 7` on commit 8a6a758 (2026-12-24, 4 min 57 s with seven ngspice runs at a time) reads SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match with spice/ldo_core.spice, the extraction, the row accuracy_core, and the planted fault core_bit1_gates (the bit-1 steering pairs wired to the bit-2 gate buses) caught by LVS. Magic finds 865 devices, 303 of them shorted dummies, and build/sim/ldo_core.spice keeps the other 562 with 2,589 wire capacitors. signoff notes that antenna and density rules are not run on this cell, and that the core bench holds six kit devices that are in no layout (the ideal servo's follower and the PCAS replica). The density rules apply to the chip after fill, and the cell has no fill, so they are left to the chip. signoff runs no antenna rules on an analog cell. Magic's antennacheck, run by hand on build/gds/ldo_core.gds of commit 2dffec8 (gds read, load -dereference, extract all with extract do local and extract no all, then antennacheck, as the kit's check_antenna.py does), reported no violation in 19 s. It also printed "no such node" for one internal node of every PMOS stack cell while it built its flattened netlist, and it was not shown to catch a planted violation, so the antenna rules stand as not checked.
+
+The kit's KLayout deck that signoff applies has no rule for npc around a poly contact outside the core area (licon.15, at least 0.1 µm) and none for hvi around the diffusion and tap it marks (diff/tap.22, at least 0.18 µm), and Magic's full rules report neither. On the drawing of commit 8a6a758 both hold by a KLayout region query run by hand on build/gds/ldo_core.gds (2026-12-24): at least 0.165 µm of npc around each of the 1,175 poly licons (0.175 µm at the resistor heads, 0.165 µm at the gate contacts) and at least 0.935 µm of hvi around each of the 731 diff and tap shapes, none outside hvi. One hvi covers the array, the bands and the mirror and ends 1 µm past the tap strips at both ends. CI runs no such query, and the README lists both rules under Known issues.
 
 The row accuracy_core runs benches/core.sp on the extracted netlist without its shorted dummies, with the servo and the error amplifier ideal, 30 fixed-seed samples a corner. The limit is 3%.
 
 | Corner | Worst error (%) | Sample | Median of 30 (%) |
 |---|---|---|---|
-| tt | 0.209 | 16 | 0.057 |
-| ss_cold | 0.245 | 16 | 0.062 |
-| ss_hot | 0.166 | 16 | 0.053 |
-| ff_cold | 0.225 | 16 | 0.061 |
-| ff_hot | 0.159 | 16 | 0.057 |
+| tt | 0.169 | 10 | 0.072 |
+| ss_cold | 0.206 | 16 | 0.082 |
+| ss_hot | 0.151 | 21 | 0.060 |
+| ff_cold | 0.184 | 16 | 0.078 |
+| ff_hot | 0.134 | 10 | 0.058 |
 
-The worst sample reads between 0.17% and 0.25% low at every code, with steps at the bit boundaries, as unit mismatch gives. The extraction changes the device list, so a sample number draws other mismatch than on the first drawing. Every run reaches its operating point by Newton, 74 of the 150 through dynamic gmin stepping, and none through the transient fallback.
+The worst sample, ss_cold 16, reads between 0.175% and 0.206% low at every code, with steps at the bit boundaries, as unit mismatch gives. A sample number draws its mismatch over the extracted device list, so the same number draws other mismatch on another drawing. Every run reaches its operating point by Newton, 73 of the 150 through dynamic gmin stepping, and none through the transient fallback.
 
 ### Coupling of the bias lines
 
@@ -138,16 +140,16 @@ In the first drawing PBIAS took 163 fF from the drains alone. Most of what is le
 
 ### Wire resistance
 
-`make core-rc` runs the core bench at tt with nominal devices on Magic's extraction with resistance and on the same extraction with capacitance only, both with their dummies, and prints the shift of V_OUT at every code (tools/core_rc.py). It fails above 0.05%. The core bench carries node sets for its loops and bias, because without them the operating point on the extraction with resistance failed on one version of this drawing. Run on commit 0589047, 2026-12-21, extracted layout:
+`make core-rc` runs the core bench at tt with nominal devices on Magic's extraction with resistance and on the same extraction with capacitance only, both with their dummies, and prints the shift of V_OUT at every code (tools/core_rc.py). It fails above 0.05%. The core bench carries node sets for its loops and bias, because without them the operating point on the extraction with resistance failed on one version of this drawing. Run on commit 8a6a758, 2026-12-24, extracted layout:
 
 | Code | V_OUT, C (V) | V_OUT, RC (V) | Shift (%) |
 |---|---|---|---|
-| 00000 | 1.999752 | 1.999790 | +0.0019 |
-| 01111 | 2.749468 | 2.749500 | +0.0012 |
-| 10000 | 2.799437 | 2.799459 | +0.0008 |
-| 11111 | 3.549113 | 3.549106 | -0.0002 |
+| 00000 | 1.999859 | 1.999742 | -0.0059 |
+| 01111 | 2.749467 | 2.749410 | -0.0021 |
+| 10000 | 2.799435 | 2.799366 | -0.0025 |
+| 11111 | 3.549111 | 3.548970 | -0.0040 |
 
-Over the 32 codes the shift lies between -0.0002% and +0.0019%, against +0.065% at 00000 on the first drawing. The extraction with resistance raises R1 and R_tap alike, by 0.33 to 0.34% (the resistor heads), and I_R1/I_R0 moves by -0.005 to +0.002% over the codes. Runs of slightly different versions of this drawing read up to +0.0074%, so the last digit reflects how Magic lumps the network as much as the wires. The extraction with resistance takes 36 s and the bench on it about 3 minutes.
+Over the 32 codes the shift lies between -0.0059% and -0.0010%, against +0.065% at 00000 on the first drawing. With resistance the bench reads I_R0 0.378 to 0.380% lower and I_R1 0.380 to 0.392% lower than with capacitance only, as a rise of every resistor by about that much (its heads) gives, and I_R1/I_R0 moves by -0.013 to 0.000% over the codes. Other versions of this drawing read from -0.0036% to +0.0074% at their worst code, so the last digit reflects how Magic lumps the network as much as the wires. The extraction with resistance takes 36 s and the bench on it about 3 minutes.
 
 ### Rejection
 
@@ -163,4 +165,4 @@ signoff labels these rows "schematic", because the other blocks are. With the sc
 
 ## Simulation time
 
-Both configurations simulate Magic's netlist without its shorted dummies, which carry no current and add no capacitance between nets (make build/sim/ldo_core.spice, tools/strip_dummies.py). signoff holds that netlist against the schematic and against the capacitance that Magic finds. In the sign-off run above DRC took 20 s, LVS 9 s and the extraction 8 s, and the 150 runs of the core bench took 1,615 s on two cores while other work shared the machine (1,296 s in a quieter run of the previous commit). A single run at tt takes about 22 s.
+Both configurations simulate Magic's netlist without its shorted dummies, which carry no current and add no capacitance between nets (make build/sim/ldo_core.spice, tools/strip_dummies.py). signoff holds that netlist against the schematic and against the capacitance that Magic finds. In the sign-off run above DRC took 12 s, LVS 7 s and the extraction 7 s, and the 150 runs of the core bench took 288 s with seven at a time on an eight-core machine (1,615 s on two cores of a shared machine for commit 0589047). A single run at tt takes about 22 s.
