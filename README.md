@@ -100,7 +100,7 @@ Two rules of the kit are not held by `signoff run signoff/ldo_core.toml`. The ki
 | ldo_core:drc:ldo_core/licon.15 | npc encloses every poly licon by at least 0.1 µm | met by the drawing of commit 8a6a758, checked by hand only |
 | ldo_core:drc:ldo_core/diff/tap.22 | hvi encloses the diff and tap it marks by at least 0.18 µm | met by the drawing of commit 8a6a758, checked by hand only |
 
-The hand check is a KLayout region query on build/gds/ldo_core.gds of that commit (2026-12-24): each of the 1,175 poly licons has at least 0.165 µm of npc around it, each of the 731 diff and tap shapes at least 0.935 µm of hvi, and no diff or tap lies outside hvi. CI runs no such query, so a later drawing could break either rule without a failing check (doc/layout.md, Checks and results).
+The hand check is a KLayout region query on the drawn layout, build/gds/ldo_core.gds of that commit (2026-12-24), not committed: each of the 1,175 poly licons has at least 0.165 µm of npc around it, each of the 731 diff and tap shapes at least 0.935 µm of hvi, and no diff or tap lies outside hvi. CI runs no such query, so a later drawing could break either rule without a failing check (doc/layout.md, Checks and results).
 
 ## Use
 

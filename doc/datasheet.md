@@ -137,6 +137,7 @@ Simulated:
 Known gaps of what was simulated:
 - in some runs ngspice reached the operating point only by its transient fallback (40 µs from power-up, spice.init), which signoff notes, and their figures stand as printed: in the clean-clone CI the loop bench at tt, ss_hot and ff_hot, the psrr bench at ss_hot and ff_hot, and 9 of the 150 accuracy samples; in make corners (doc/corners.md) the burst and codestep benches at fs_cold, the loop bench at ff_hot_4v5, ff_hot_5v5, sf_cold, sf_hot and ss_lowrc_hot, and the psrr bench at ff_hot_4v5, ff_hot_5v5, fs_hot and ss_lowrc_hot;
 - the antenna rules are not run on the drawn core, and the density rules only on cells marked for them, as signoff notes;
+- the kit's rules licon.15 (npc around a poly contact, 0.1 µm) and diff/tap.22 (hvi around the diff and tap it marks, 0.18 µm) are in neither deck that signoff runs; the drawn core of commit 8a6a758 meets both by a KLayout query run by hand, and CI does not check them (README, Known issues);
 - the headroom of the core's own devices is printed only when the core is simulated from its schematic, because ngspice finds no values for the devices inside an extracted cell;
 - the operating point still needs gmin stepping everywhere (doc/failures.md, Operating point).
 

@@ -149,7 +149,7 @@ In the first drawing PBIAS took 163 fF from the drains alone. Most of what is le
 | 10000 | 2.799435 | 2.799366 | -0.0025 |
 | 11111 | 3.549111 | 3.548970 | -0.0040 |
 
-Over the 32 codes the shift lies between -0.0059% and -0.0010%, against +0.065% at 00000 on the first drawing. With resistance the bench reads I_R0 0.378 to 0.380% lower and I_R1 0.380 to 0.392% lower than with capacitance only, as a rise of every resistor by about that much (its heads) gives, and I_R1/I_R0 moves by -0.013 to 0.000% over the codes. Other versions of this drawing read from -0.0036% to +0.0074% at their worst code, so the last digit reflects how Magic lumps the network as much as the wires. The extraction with resistance takes 36 s and the bench on it about 3 minutes.
+Over the 32 codes the shift lies between -0.0059% and -0.0010%, against +0.065% at 00000 on the first drawing. With resistance the bench reads I_R0 (the current in VR0) 0.378 to 0.380% lower and I_R1 (in VR1) 0.380 to 0.392% lower than with capacitance only, and I_R1/I_R0 moves by -0.013 to 0.000% over the codes. The run does not show which heads or wires carry the added resistance. Other versions of this drawing read from -0.0036% (commit 40335bb, make core-rc, 2026-12-24) to +0.0074% at their worst code, so the last digit reflects how Magic lumps the network as much as the wires. The extraction with resistance takes 36 s and the bench on it about 3 minutes.
 
 ### Rejection
 
